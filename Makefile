@@ -1,0 +1,52 @@
+SHELL := /bin/bash
+export TMPDIR := /tmp
+export PDK_ROOT ?= /opt/pdk
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+ACTIVATE := source $(VENV)/bin/activate
+CONFIG := signoff/sulfur_hold.toml
+CORNERS := tt slow cold fast
+
+.PHONY: all setup build netlist tables test pytest signoff blocks clean
+
+all: build blocks signoff
+
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# logic netlist from the rtl, checked against the committed copy
+build: setup netlist
+	git diff --exit-code -- cells/th_ctrl.sp
+
+netlist: setup
+	yosys -q -c scripts/synth_th_ctrl.tcl
+	$(PYTHON) scripts/write_th_ctrl_sp.py
+
+tables: setup
+	$(PYTHON) -m sulfurhold.tables --out tables
+
+test: build pytest signoff
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	$(ACTIVATE) && signoff run $(CONFIG)
+
+# block runs of the design review, every corner, outside signoff's rows
+blocks: setup
+	mkdir -p build/blocks
+	$(ACTIVATE) && for bench in ron turnoff top_ron hold_ron cmp_cv clock_phases; do \
+	  for corner in $(CORNERS); do \
+	    signoff sim benches/blocks/blocks.toml $$bench --corner $$corner \
+	      | tee build/blocks/$$bench.$$corner.txt || exit 1; \
+	  done; \
+	done
+
+clean:
+	rm -rf build

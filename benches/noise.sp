@@ -1,0 +1,64 @@
+* noise: track-mode noise across each sampling capacitor, an estimate from .noise
+xcore inp inn vcm phi1e phi1 phi2 phi2b bp bn topp topn vdd 0 th_core
+xcaps bp bn topp topn 0 sample_caps
+xcmp topp topn 0 vdd 0 cmp_input
+
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 50
+vinp inp_src 0 dc {vcm} ac 1
+rinp inp_src inp 50
+vinn inn_src 0 dc {vcm}
+rinn inn_src inn 50
+
+* hold until 30 ns, then track; the operating point takes the dc (track) values
+vphi1e phi1e 0 dc {vdd} pulse(0 {vdd} 30n 100p 100p 200n 400n)
+vphi1 phi1 0 dc {vdd} pulse(0 {vdd} 30.5n 100p 100p 200n 400n)
+vphi2 phi2 0 dc 0 pulse({vdd} 0 29n 100p 100p 200n 400n)
+vphi2b phi2b 0 dc {vdd} pulse(0 {vdd} 29n 100p 100p 200n 400n)
+
+* Boosted gates float on their boost capacitors in track, which an operating point cannot
+* hold, so each is forced to the value the transient gives at mid-track. The forcing
+* switches stay open during the transient.
+vforce_ctl force_ctl 0 dc 0
+.model force_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
+vforce_bp force_bp 0 dc 0
+sforce_bp xcore.xbsp.gate force_bp force_ctl 0 force_switch
+vforce_bn force_bn 0 dc 0
+sforce_bn xcore.xbsn.gate force_bn force_ctl 0 force_switch
+vforce_tp force_tp 0 dc 0
+sforce_tp xcore.xtsp.gate force_tp force_ctl 0 force_switch
+vforce_tn force_tn 0 dc 0
+sforce_tn xcore.xtsn.gate force_tn force_ctl 0 force_switch
+
+* The kit's cap_cmim puts 55 mohm in series with its top plate. Its white noise, integrated
+* to 1 thz at the terminals, adds about 35 uv that no sample holds, so the noise is read
+* across the dielectric (internal node 1 to the bottom plate), where the held charge sits.
+.control
+tran 50p 100n
+meas tran gate_bp find v(xcore.xbsp.gate) at=100n
+meas tran gate_bn find v(xcore.xbsn.gate) at=100n
+meas tran gate_tp find v(xcore.xtsp.gate) at=100n
+meas tran gate_tn find v(xcore.xtsn.gate) at=100n
+alter vforce_bp dc = gate_bp
+alter vforce_bn dc = gate_bn
+alter vforce_tp dc = gate_tp
+alter vforce_tn dc = gate_tn
+alter vforce_ctl dc = 1
+
+noise v(xcaps.xcp.1,bp) vinp dec 10 1 1e12
+let half_uv = onoise_total * 1e6
+set noise_bp = "$&half_uv"
+noise v(xcaps.xcn.1,bn) vinp dec 10 1 1e12
+let half_uv = onoise_total * 1e6
+set noise_bn = "$&half_uv"
+let noise_uv = sqrt($noise_bp^2 + $noise_bn^2)
+echo "noise_bp_uv = $noise_bp"
+echo "noise_bn_uv = $noise_bn"
+echo "noise_uv = $&noise_uv"
+op
+let boost_bp_v = v(xcore.xbsp.gate) - v(inp)
+echo "boost_bp_v = $&boost_bp_v"
+.endc
+.end

@@ -1,0 +1,70 @@
+.subckt bootstrap_switch in out phi vdd vss
+
+* main switch
+Xmain in gate out vss sg13_lv_nmos w=40u l=0.13u ng=8 ; ron 32 ohm at vgs 1.0 vsb 0.9 slow, ron_nmos_slow
+
+* boost capacitor
+Xboost boost bottom cap_cmim w=32.5u l=32.5u ; 1.6 pF against about 0.13 pF on the gate node gives 0.92 efficiency at tt
+Cboost_wells boost vss 12f ; estimated n-well and wire load of the boosted node
+Cgate_wire gate vss 4f ; estimated wire load
+
+* charge and bottom devices
+Xcharge vdd gate boost boost sg13_lv_pmos w=2u l=0.13u ng=1 ; refills 0.1 pF of boost loss in under 1 ns, ron_pmos_tt
+Xground bottom ground vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ; pulls the gate node down by the input in about 100 ps, ron_nmos_slow
+
+* input link
+* The link keeps its own gate so that it can open before the bottom plate is grounded. Its
+* budget is 250 ohm at the slow corner, which keeps the gate lag under 70 mV on a 2.7 V/ns step.
+Xlink in link_gate bottom vss sg13_lv_nmos w=6u l=0.13u ng=1 ; 210 ohm at vgs 1.0 vsb 0.9 slow, ron_nmos_slow
+Xlink_feed boost pass_gate link_gate boost sg13_lv_pmos w=1u l=0.13u ng=1 ; kept weak so the link release wins the short overlap
+Xlink_cascode link_gate vdd link_release vss sg13_lv_nmos w=3u l=0.13u ng=1 ; keeps the release devices under vdd
+Xlink_release link_release phase_b bottom vss sg13_lv_nmos w=3u l=0.13u ng=1 ; low rail on the bottom plate, never on vss
+Xlink_hold vdd phase_b link_release vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; parks the cascode source at vdd in track
+
+* pass device
+Xpass boost pass_gate gate boost sg13_lv_pmos w=12u l=0.13u ng=2 ; 280 ohm at vgs 1.0, ron_pmos_slow
+Xpass_off vdd late_b pass_gate vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 25 fF of pass gate
+Xpass_on pass_gate link_gate bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds the pass gate on the bottom plate in track
+Xpass_start pass_gate late_b bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 ; starts the pass device and follows the bottom plate down
+
+* cascoded discharge
+Xcascode gate vdd discharge vss sg13_lv_nmos w=4u l=0.13u ng=1 ; gate node of 100 fF to 0.3 V in about 150 ps
+Xdischarge discharge drain vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xdischarge_hold vdd drain discharge vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; parks the cascode source at vdd and holds it against the kick of the discharge edge
+
+* phase logic
+Xinv_n phase_b phi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 12 fF load, delay_inv_tt
+Xinv_p phase_b phi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* turn-off delay
+* The late phase rises about 0.35 ns after phi falls and falls with phi, so the bottom plate
+* reaches ground before the pass device opens, and the track start is not delayed.
+Xdelay1_n delay1 phase_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 150 ps into 25 fF with the nand input, delay_inv_tt
+Xdelay1_p delay1 phase_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+Xdelay1_load delay1 vss cap_cmim w=4u l=4u ; linear delay load
+Xdelay2_n delay2 delay1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xdelay2_p delay2 delay1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+Xdelay3_n delay3 delay2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xdelay3_p delay3 delay2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* late = nor(phi, delay3)
+Xnor_na late phi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xnor_nb late delay3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xnor_pa nor_mid phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; series pair, 4 fF load
+Xnor_pb late delay3 nor_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xlate_n late_b late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xlate_p late_b late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* discharge one stage after the pass device opens
+Xdrain_n drain late_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; slow edge to limit the kick on the cascode source
+Xdrain_p drain late_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* ground = nand(phi, delay1)
+* The bottom plate stays grounded for one delay stage after phi rises. Released together with
+* the pass device, it would float and be pulled below ground as the gate takes its charge.
+Xnand_na ground delay1 nand_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 ; series pair, 14 fF load
+Xnand_nb nand_mid phi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; phi at the bottom so the middle node never floats below ground
+Xnand_pa ground phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xnand_pb ground delay1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+.ends bootstrap_switch

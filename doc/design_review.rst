@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirement and the plan. Each finding was worked in numbers from the kit's process data and models, without simulation. A second set of cases was read from the plan and the specification later. The table keeps each failing case, its severity, the fix taken and the test or run that covers it in this project. Where a part is not built yet, the row says so and the part is on the pending list (signoff/pending).
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The block diagram joined INP to INN behind their 50 ohm resistors (held gain of zero) and joined CLK to PD, so clock_gen received neither the clock nor PD.
+     - blocks function
+     - Diagram redrawn. th_ctrl hands clock_gen clk_run (the gated clock) and pd_force (an asynchronous force low).
+     - function bench, rows function_typical and function
+   * - 2
+     - At tt the bootstrap turn-off puts 16 to 30 fC on a floating bottom plate, so the plates settle 0.16 to 0.34 V below VCM in hold, where the reset input pair's capacitance steps from 5 to 20 fF (SFDR near 67 dBc).
+     - blocks sfdr
+     - hold_switch ties the shorted bottom plates to VCM. cmp_input holds its tail node at VDD in reset, so its pair stays depleted, and is budgeted by the change of its gate capacitance.
+     - function bench prints the hold common mode (function.hold_cm_v); block run cmp_cv (capacitance change from 0.3 to 0.9 V in reset); sfdr bench
+   * - 3
+     - The HD3 shares added in amplitude to -71.1 dBc, and a boost efficiency of 0.85 at the cold corner spreads Ron by -28 % to +42 %.
+     - risks sfdr
+     - Shares re-split to add to -74.9 dBc. Boost efficiency held to 0.90 to 0.94 and Ron spread to 15 % at every corner.
+     - block run ron (Ron against input and boost efficiency) at every corner; sfdr bench
+   * - 4
+     - The noise bench named no node or band. Read at TOPP and TOPN it gives 148 to 318 uV, and stopped at 1 GHz it gives a false pass below 2kT/C.
+     - blocks noise
+     - Noise read across each sampling capacitor from 1 Hz to 1 THz, halves added in power, labelled an estimate. The reading is taken on the dielectric of the kit's capacitor, inside its 55 mohm series resistor (see the failure log).
+     - noise bench
+   * - 5
+     - The wake record ended before the third sample, PD fell on a CLK edge, and benches that start with PD low begin on an unresolved synchroniser.
+     - blocks wake, risks function and sfdr
+     - Every bench starts with PD high and releases it at 212.5 ns, a quarter period from any CLK edge. Samples are counted from phi1e edges after PD falls, the wake record runs 8 periods and more, and every figure refuses a record in which READY never rises.
+     - wake, function and sfdr benches; tests of the held-sample script (READY held low and too few samples are refused)
+   * - 6
+     - Thirteen 3.35 us transistor records at 10 CPU minutes each come to 22 to 34 minutes of CI before layout checks.
+     - CI time
+     - Each sfdr record budgeted near 5 CPU minutes, only the read nodes saved.
+     - CPU time of the tt sfdr run and the CI wall time, both in the README
+   * - 7
+     - At 1.32 V with the input at 0.9 V, the discharge cascode sees 1.6 to 1.9 V when phi1 falls, before the gate moves.
+     - blocks stress
+     - Ordered turn-off in the switch: the bottom of the boost capacitor returns to ground while the pass device is on, then the gate is discharged. The top switch does the same.
+     - block run turnoff (cascode Vds during turn-off); stress bench at phi1 falling with the input at 0.9 V
+   * - 8
+     - A top-switch gate boosted by a whole VDD sees 1.47 to 1.64 V at the start of track when the top plate is dragged from VCM.
+     - blocks stress
+     - Top-switch boost of about 0.7 VDD. The first phase after wake is a hold phase that returns the bottom plates to VCM.
+     - block run top_ron (boost); stress bench with the input moved by full scale while PD is high
+   * - 9
+     - With an efficiency of 0.95, the main switch's gate to bottom plate reaches 1.38 V at 1.32 V.
+     - risks stress
+     - Efficiency 0.90 to 0.94 at every corner.
+     - block run ron; stress bench
+   * - 10
+     - The short NMOS leaks up to 1 nA/um at 27 C on the fast side and ten times that at 125 C, so the 5 uA power-down limit allows only a few tens of microns of off width across the supply.
+     - risks power-down current
+     - Leakage share of 2.5 uA. Drivers sized to their loads, smallest cells in th_ctrl.
+     - pd bench at the fast corner and 125 C
+
+Second set of cases
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Mid-track at 1.32 V, the input steps from 0.9 to 0.3 V in 100 ps while the boosted gate sits at 2.14 V. The gate follows only through the input link to the boost capacitor, so a resistive link lets Vgd of the main device exceed 1.35 V. No bench stepped the input in track.
+     - blocks stress
+     - The input link has a budget of 250 ohm at the slow corner (6 um). Steps of both signs with 100 ps edges were added in track.
+     - block run turnoff (gate_lag_vgd_max); stress bench (steps at 462.5 and 562.5 ns)
+   * - 2
+     - The logic that ships is the routed netlist, whose port, clock-tree and hold buffers on CLK keep toggling in power-down (1.2 uA for three buffers) and delay the sampling edge.
+     - risks power-down current and phase timing
+     - Not built yet. cells/th_ctrl.sp is written from the Yosys netlist today. Once the flow exists, the netlist of every whole-circuit bench, pd and power included, must come from the routed result with its wire loads.
+     - pending item sulfur_hold_flow
+   * - 3
+     - The model holds Ron(Vin), boost, pedestal, noise and jitter, but not the top-plate capacitance against voltage or the hold switch. A circuit on budget then differs from the model by 5.5 dB against the 3 dB allowed.
+     - risks model agreement
+     - Not built yet. The model must take the top-plate C-V (block run cmp_cv) and the hold switch's residue and feedthrough from block runs at the same corner, and SFDR is compared with noise and jitter off.
+     - pending item sulfur_hold_model

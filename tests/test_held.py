@@ -1,0 +1,159 @@
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from sulfurhold import held
+from sulfurhold.waveform import RecordError, read_table
+
+CASES = pathlib.Path(__file__).parent / "cases"
+ROOT = pathlib.Path(__file__).parent.parent
+VDD = 1.2
+PERIOD = 50e-9
+
+
+def square(time, rise, fall, period=PERIOD):
+    """High from rise to fall within each period, 100 ps edges."""
+    phase = np.mod(time, period)
+    up = np.clip((phase - rise) / 100e-12, 0, 1)
+    down = np.clip((phase - fall) / 100e-12, 0, 1)
+    return VDD * (up - down)
+
+
+def macro_table(vin_of, gain=0.97, pedestal=0.0, ready_at=400e-9, pd_fall=212.5e-9,
+                stop=1000e-9, supply_amps=0.0):
+    """A record of an ideal macro: track while phi1e is high, hold what was sampled."""
+    time = np.arange(0, stop, 50e-12)
+    phi1e = square(time, 0.5e-9, 25.5e-9)
+    phi2 = square(time, 28e-9, 49.5e-9)
+    phi1e[time < 250e-9] = 0
+    phi2[time < 225e-9] = 0
+    pd = np.where(time < pd_fall, VDD, 0.0)
+    ready = np.where(time > ready_at, VDD, 0.0)
+    vin = np.array([vin_of(t) for t in time])
+    held_value = np.zeros_like(time)
+    current = 0.0
+    for index, t in enumerate(time):
+        if phi1e[index] > VDD / 2 or t < 250e-9:
+            current = -gain * vin[index] + pedestal
+        held_value[index] = current
+    return {
+        "time": time, "topp": 0.6 + held_value / 2, "topn": 0.6 - held_value / 2,
+        "phi1e": phi1e, "phi2": phi2, "ready": ready, "pd": pd,
+        "inp_src": 0.6 + vin / 2, "inn_src": 0.6 - vin / 2,
+        "ivdd": np.full_like(time, -supply_amps),
+    }
+
+
+def staircase(t):
+    return -0.5 + 1.0 / 11 * min(11, max(0, int((t - 337.5e-9) // PERIOD) + 1))
+
+
+def test_held_gain_recovered():
+    record = held.samples(macro_table(staircase, gain=0.97, pedestal=0.002), VDD)
+    figures = held.function_figures(record)
+    assert figures["held_gain"] == pytest.approx(0.97, abs=1e-3)
+    assert figures["hold_cm_v"] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_inverted_hold_gives_negative_gain():
+    record = held.samples(macro_table(staircase, gain=-0.97), VDD)
+    assert held.function_figures(record)["held_gain"] == pytest.approx(-0.97, abs=1e-3)
+
+
+def test_samples_counted_from_pd_fall():
+    record = held.samples(macro_table(staircase), VDD)
+    assert record.samples[0].index == 1
+    assert record.samples[0].sampled_at == pytest.approx(275.5e-9, abs=0.1e-9)
+    assert record.ready_rise == pytest.approx(400e-9, abs=0.1e-9)
+
+
+def test_ready_never_rising_is_refused():
+    with pytest.raises(RecordError, match="READY never rises"):
+        held.samples(macro_table(staircase, ready_at=2e-6), VDD)
+
+
+def test_too_few_samples_after_ready_are_refused():
+    record = held.samples(macro_table(staircase, ready_at=700e-9), VDD)
+    with pytest.raises(RecordError, match="8 needed"):
+        held.function_figures(record)
+
+
+def test_wake_error_of_third_sample():
+    def settling(t):
+        return 0.5
+
+    table = macro_table(settling)
+    record = held.samples(table, VDD)
+    assert held.wake_figures(record)["settle_error_uv"] == pytest.approx(0.0, abs=1e-3)
+    third_read = record.samples[2].read_at
+    window = np.abs(table["time"] - third_read) < 0.2e-9
+    table["topp"][window] += 100e-6
+    record = held.samples(table, VDD)
+    assert held.wake_figures(record)["settle_error_uv"] == pytest.approx(100.0, abs=1.0)
+
+
+@pytest.mark.parametrize("late_error, step_error", [(0.0, 300e-6), (300e-6, 0.0)])
+def test_step_error_compares_stepped_and_last_sample(late_error, step_error):
+    def step(t):
+        return -0.6 if t < 500e-9 else 0.6
+
+    table = macro_table(step, stop=850e-9)
+    record = held.samples(table, VDD)
+    stepped = next(s for s in record.samples if s.vin > 0)
+    for sample, error in ((stepped, step_error), (record.samples[-1], late_error)):
+        window = np.abs(table["time"] - sample.read_at) < 0.2e-9
+        table["topp"][window] += error
+    figures = held.step_figures(held.samples(table, VDD))
+    assert figures["settle_error_uv"] == pytest.approx(300.0, abs=1.0)
+
+
+def test_step_without_step_is_refused():
+    record = held.samples(macro_table(lambda t: 0.3), VDD)
+    with pytest.raises(RecordError, match="no full-scale input step"):
+        held.step_figures(record)
+
+
+def test_power_of_known_current():
+    table = macro_table(staircase, supply_amps=100e-6)
+    record = held.samples(table, VDD)
+    assert held.power_figures(table, record, VDD)["supply_uw"] == pytest.approx(120.0, rel=1e-3)
+
+
+def test_pedestal_needs_zero_input():
+    record = held.samples(macro_table(lambda t: 0.0, pedestal=-250e-6), VDD)
+    assert held.pedestal_figures(record)["pedestal_uv"] == pytest.approx(-250.0, abs=0.5)
+    with pytest.raises(RecordError, match="not zero"):
+        held.pedestal_figures(held.samples(macro_table(lambda t: 0.1), VDD))
+
+
+def write_table(path, table):
+    names = ["time", "topp", "topn", "phi1e", "phi2", "ready", "pd", "inp_src", "inn_src"]
+    rows = np.column_stack([table[name] for name in names])
+    header = " ".join(["time"] + [f"v({name})" if name != "time" else name for name in names[1:]])
+    np.savetxt(path, rows, header=header, comments="")
+
+
+def test_cli_reads_wrdata_table(tmp_path):
+    write_table(tmp_path / "wave.txt", macro_table(staircase))
+    result = subprocess.run([sys.executable, "-m", "sulfurhold.held", "function", "--vdd", "1.2",
+                             "--record", str(tmp_path / "wave.txt")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "held_gain = 0.97" in result.stdout
+
+
+@pytest.mark.parametrize("name", ["wave_garbled.txt", "wave_truncated.txt", "wave_no_ready.txt"])
+def test_cli_refuses_bad_tables(name):
+    result = subprocess.run([sys.executable, "-m", "sulfurhold.held", "function", "--vdd", "1.2",
+                             "--record", str(CASES / name)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "held_gain" not in result.stdout
+
+
+def test_missing_table_is_refused(tmp_path):
+    with pytest.raises(RecordError):
+        read_table(tmp_path / "absent.txt")
