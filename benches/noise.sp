@@ -27,10 +27,8 @@ vforce_bp force_bp 0 dc 0
 sforce_bp xcore.xbsp.gate force_bp force_ctl 0 force_switch
 vforce_bn force_bn 0 dc 0
 sforce_bn xcore.xbsn.gate force_bn force_ctl 0 force_switch
-vforce_tp force_tp 0 dc 0
-sforce_tp xcore.xtsp.gate force_tp force_ctl 0 force_switch
-vforce_tn force_tn 0 dc 0
-sforce_tn xcore.xtsn.gate force_tn force_ctl 0 force_switch
+vforce_top force_top 0 dc 0
+sforce_top xcore.xtop.gate force_top force_ctl 0 force_switch
 
 * The kit's cap_cmim puts 55 mohm in series with its top plate. Its white noise, integrated
 * to 1 thz at the terminals, adds about 35 uv that no sample holds, so the noise is read
@@ -39,12 +37,10 @@ sforce_tn xcore.xtsn.gate force_tn force_ctl 0 force_switch
 tran 50p 100n
 meas tran gate_bp find v(xcore.xbsp.gate) at=100n
 meas tran gate_bn find v(xcore.xbsn.gate) at=100n
-meas tran gate_tp find v(xcore.xtsp.gate) at=100n
-meas tran gate_tn find v(xcore.xtsn.gate) at=100n
+meas tran gate_top find v(xcore.xtop.gate) at=100n
 alter vforce_bp dc = gate_bp
 alter vforce_bn dc = gate_bn
-alter vforce_tp dc = gate_tp
-alter vforce_tn dc = gate_tn
+alter vforce_top dc = gate_top
 alter vforce_ctl dc = 1
 
 noise v(xcaps.xcp.1,bp) vinp dec 10 1 1e12

@@ -5,8 +5,7 @@ xbsp inp bp phi1 vdd vss bootstrap_switch
 xbsn inn bn phi1 vdd vss bootstrap_switch
 
 * top plates to vcm, opened first
-xtsp topp vcm phi1e vdd vss top_switch
-xtsn topn vcm phi1e vdd vss top_switch
+xtop topp topn vcm phi1e vdd vss top_switch
 
 * bottom-plate short in hold
 xhold bp bn vcm phi2 phi2b vdd vss hold_switch

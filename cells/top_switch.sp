@@ -1,34 +1,38 @@
-.subckt top_switch top vcm phi vdd vss
+.subckt top_switch topp topn vcm phi vdd vss
 
-* main switch
-Xmain vcm gate top vss sg13_lv_nmos w=24u l=0.13u ng=4 ; ron 95 ohm at vgs 0.8 vsb 0.6 cold, ron_nmos_cold
+* main switches on one gate
+* Both plates share the boosted gate. The gate floats once charged, and each plate starts the
+* track at vcm plus or minus half the last held value, so a gate of its own would keep a share
+* of that value through the overlap charge. On a shared gate the two shares cancel.
+Xmain_p vcm gate topp vss sg13_lv_nmos w=24u l=0.13u ng=4 ; ron 95 ohm at vgs 0.8 vsb 0.6 cold, ron_nmos_cold
+Xmain_n vcm gate topn vss sg13_lv_nmos w=24u l=0.13u ng=4 ; mirror of Xmain_p
 
 * boost capacitor
-Xboost boost bottom cap_cmim w=11.5u l=11.5u ; 0.2 pF against about 70 fF on the gate node for a boost near 0.75 vdd
-Cboost_wells boost vss 6f ; estimated n-well and wire load of the boosted node
-Cgate_wire gate vss 4f ; estimated wire load
+Xboost boost bottom cap_cmim w=16.3u l=16.3u ; 0.4 pF against about 140 fF on the gate node for a boost near 0.75 vdd
+Cboost_wells boost vss 10f ; estimated n-well and wire load of the boosted node
+Cgate_wire gate vss 10f ; 80 um across th_core to both plates
 
 * charge and bottom devices
-Xcharge vdd gate boost boost sg13_lv_pmos w=1u l=0.13u ng=1 ; refills 60 fF of boost loss in under 1 ns, ron_pmos_tt
-Xground bottom ground vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; sets the sampling edge, gate node down by vcm in about 100 ps, ron_nmos_slow
+Xcharge vdd gate boost boost sg13_lv_pmos w=2u l=0.13u ng=1 ; refills 120 fF of boost loss in under 1 ns, ron_pmos_tt
+Xground bottom ground vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ; sets the sampling edge, gate node down by vcm in about 100 ps, ron_nmos_slow
 
 * input link
 * The link keeps its own gate so that it can open before the bottom plate is grounded.
-Xlink vcm link_gate bottom vss sg13_lv_nmos w=2u l=0.13u ng=1 ; vcm is quiet, 1.1 kohm at vgs 0.8 vsb 0.6 cold, ron_nmos_cold
+Xlink vcm link_gate bottom vss sg13_lv_nmos w=4u l=0.13u ng=1 ; vcm is quiet, 550 ohm at vgs 0.8 vsb 0.6 cold, ron_nmos_cold
 Xlink_feed boost pass_gate link_gate boost sg13_lv_pmos w=1u l=0.13u ng=1 ; kept weak so the link release wins the short overlap
 Xlink_cascode link_gate vdd link_release vss sg13_lv_nmos w=2u l=0.13u ng=1 ; keeps the release devices under vdd
 Xlink_release link_release phase_b bottom vss sg13_lv_nmos w=2u l=0.13u ng=1 ; low rail on the bottom plate, never on vss
 Xlink_hold vdd phase_b link_release vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; parks the cascode source at vdd in track
 
 * pass device
-Xpass boost pass_gate gate boost sg13_lv_pmos w=4u l=0.13u ng=1 ; 1.3 kohm at vgs 0.8 cold, 60 ps into the gate, ron_pmos_cold
+Xpass boost pass_gate gate boost sg13_lv_pmos w=8u l=0.13u ng=2 ; 650 ohm at vgs 0.8 cold, 60 ps into the gate, ron_pmos_cold
 Xpass_off vdd late_b pass_gate vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 10 fF of pass gate
 Xpass_on pass_gate link_gate bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds the pass gate on the bottom plate in track
 Xpass_start pass_gate late_b bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 ; starts the pass device and follows the bottom plate down
 
 * cascoded discharge
-Xcascode gate vdd discharge vss sg13_lv_nmos w=2u l=0.13u ng=1 ; gate node of 60 fF to 0.3 V in about 150 ps
-Xdischarge discharge drain vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xcascode gate vdd discharge vss sg13_lv_nmos w=4u l=0.13u ng=1 ; gate node of 140 fF to 0.3 V in about 150 ps
+Xdischarge discharge drain vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xdischarge_hold vdd drain discharge vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; parks the cascode source at vdd in track
 
 * phase logic

@@ -28,8 +28,8 @@ def test_netlist_is_flattened_with_hierarchical_nets():
 
 
 @pytest.mark.parametrize("raw, device, quantity, volts", [
-    ("stress_a.raw", "xdut.xn", "vds", 1.3),
-    ("stress_b.raw", "xdut.xp", "vgd", 1.35),
+    ("stress_a.raw.txt", "xdut.xn", "vds", 1.3),
+    ("stress_b.raw.txt", "xdut.xp", "vgd", 1.35),
 ])
 def test_worst_device_is_picked_in_both_orders(raw, device, quantity, volts):
     result = run_cli(raw)
@@ -50,13 +50,13 @@ def test_gate_to_bulk_counts_only_while_off():
 
 
 def test_truncated_raw_is_refused():
-    result = run_cli("stress_truncated.raw")
+    result = run_cli("stress_truncated.raw.txt")
     assert result.returncode != 0
     assert "max_stress_v" not in result.stdout
 
 
 def test_missing_node_is_refused():
-    table = read_raw(CASES / "stress_a.raw")
+    table = read_raw(CASES / "stress_a.raw.txt")
     del table["v(ng)"]
     with pytest.raises(RecordError, match="lacks node ng"):
         stress.worst_of(devices_of([CASES / "stress_cells.sp", CASES / "stress_deck.sp"]), table)

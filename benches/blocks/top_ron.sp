@@ -15,8 +15,9 @@ Xphase_load phi 0 cap_cmim w=3.6u l=3.6u ; rest of the 30 fF phase net
 * vcm through its source impedance, top plate held 10 mV below
 vcommon common 0 {vcm}
 rcommon common vcm_in 50
-Xswitch top vcm_in phi vdd 0 top_switch
+Xswitch top top_other vcm_in phi vdd 0 top_switch
 vtop top 0 {vcm-10m}
+vtop_other top_other 0 {vcm+10m}
 
 .tran 20p 85n 0 100p uic
 

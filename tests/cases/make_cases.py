@@ -48,11 +48,11 @@ def main():
     write("tone_off_bin.txt", off, "64 samples of a tone at 31.2 cycles, off its bin")
 
     # nodes na nb ng xdut.mid of stress_deck.sp
-    write_raw("stress_a.raw", [(0, 0, 0, 0, 0), (1e-9, 1.3, 0.2, 0.1, 0.0), (2e-9, 0.5, 0.6, 0.2, 0.1)],
+    write_raw("stress_a.raw.txt", [(0, 0, 0, 0, 0), (1e-9, 1.3, 0.2, 0.1, 0.0), (2e-9, 0.5, 0.6, 0.2, 0.1)],
               "xn worst, vds 1.3 V at 1 ns")
-    write_raw("stress_b.raw", [(0, 0, 0, 0, 0), (1e-9, 0.2, 1.0, 0.1, 0.0), (2e-9, 0.5, 1.25, -0.1, 0.1)],
+    write_raw("stress_b.raw.txt", [(0, 0, 0, 0, 0), (1e-9, 0.2, 1.0, 0.1, 0.0), (2e-9, 0.5, 1.25, -0.1, 0.1)],
               "xp worst, vgd 1.35 V at 2 ns")
-    write_raw("stress_truncated.raw", [(0, 0, 0, 0, 0), (1e-9, 1.3, 0.2, 0.1)], "a point cut short")
+    write_raw("stress_truncated.raw.txt", [(0, 0, 0, 0, 0), (1e-9, 1.3, 0.2, 0.1)], "a point cut short")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,61 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name the run that showed them.
+
+bootstrap_switch
+----------------
+
+Cold operating point of seven switches
+   The cold on-resistance deck stopped with "timestep too small" at the initial time point when seven switches shared one deck, though each ran alone. The transient now starts from ``uic`` and the first hold phase charges the boost capacitors.
+
+Gate discharged before the bottom plate was grounded (cold)
+   The input link was still on while the ground device pulled the bottom of the boost capacitor down, and the fixed delay ran out first. A stronger ground device (8 um) and a delay stage loaded with a MIM capacitor fixed it.
+
+Long-channel delay stages overshot the rail by 0.2 V
+   Miller coupling into weak long-channel nodes caused it. Short-channel stages with a cap_cmim load replaced them.
+
+Bottom plate pulled to -0.22 V at the start of track
+   The bottom of the boost capacitor was released together with the pass device and was coupled down as the gate took its charge, which put 1.53 V on Xpass_start. The plate is now kept grounded one delay stage longer by a NAND.
+
+NAND middle node floated at -0.15 V in hold
+   The stack's middle node was left floating. Putting the phi transistor at the bottom of the stack fixed it.
+
+Discharge started while the pass device was still on
+   This dragged the boosted node and the bottom plate below ground. An extra inverter now starts the discharge one stage after the pass device opens.
+
+hold_switch
+-----------
+
+Minimum-length hold gate at the cold corner
+   At ss, 1.08 V and -40 C a minimum-length NMOS measured 3.5 Mohm um at mid-rail, because its threshold plus body effect leaves no overdrive. The short and the ties now use L = 0.5 um NMOS and L = 0.26 um PMOS, where the threshold is lower.
+
+Narrow devices against the on-resistance tables
+   The tables are swept at W = 10 um. At W = 1 to 2 um the resistance near threshold is about 2.5 times the table's, so narrow switches are checked in the hold_ron block run rather than sized from the table alone.
+
+clock_gen
+---------
+
+phi1 to phi2 gap from an inverter chain
+   Gate delay spreads about 2.1 to 2.5 times between the fast and slow corners (delay_inv tables), so no inverter chain fits the 2.0 to 4.0 ns window. The gap is now an rppd resistor (29 kohm) into a 97 fF cap_cmim followed by an inverter, which spreads 1.84 times.
+
+Lag and settle stages too slow
+   With 97 fF MIM loads phi1 lagged phi1e by 1.16 ns at tt, which would pass 1.5 ns at the slow corner, and 75 fF on the settle stages left a 23.23 ns track window at cold. Both sets of capacitors were cut to about 50 fF (1.19 ns worst lag, 23.70 ns worst track in the clock_phases block run).
+
+th_ctrl
+-------
+
+Cold operating point of the standard cells
+   At ss and -40 C the operating point failed with "timestep too small", also in its transient fallback, because of the kit's latches and flops. ``rshunt=1e12`` in the simulator options fixes it at about 1 pA a node, so it is set for every bench in the signoff configuration.
+
+Whole macro
+-----------
+
+Noise read at the capacitor terminals
+   The first noise run (tt at 125 C) read 63.0 uV a half and 89.1 uV in all across BP to TOPP, against 52.4 uV for kT/C of 2 pF. The kit's cap_cmim holds a 55 mohm resistor in series with its top plate, and its white noise integrated to 1 THz at the terminals adds about 35 uV that no sample holds. The bench now reads across the dielectric (the capacitor's internal node to the bottom plate), where the held charge sits, and gives 52.6 uV a half and 74.4 uV in all.
+
+Overstress at 1.32 V
+   The first stress run (tt at 1.32 V) found 1.72 V. Inside the kit's flops with asynchronous reset, the stack nodes below the reset device are pushed to -0.45 V when RESET_B falls and stay there, so the device above sees 1.72 V. Other stack nodes in the kit's cells reach 1.5 V on clock edges. In the hand-written cells, three-high NMOS stacks in clock_gen reach 1.51 V, and inverter outputs overshoot the rail by 40 to 90 mV on fast edges (1.38 to 1.41 V). Not fixed yet; the row stands on the pending list.
+
+Step memory through the top-plate switch gates
+   The first step run (tt) held the first sample after a full-scale step 641 uV away from its long-track value, although the bottom plates had settled to 1 uV. Each top plate starts the track at vcm plus or minus half the last held value, and each top switch had its own boosted gate, which floats on its boost capacitor once charged. The overlap charge taken from that gate depended on where its plate started, so the two gates differed by 22 mV for the whole track and injected a differential charge at the sampling edge. Both top switches now share one boosted gate and one boost capacitor of twice the size, so the two shares cancel. The same run then gave 9.0 uV.
