@@ -8,7 +8,7 @@ ACTIVATE := source $(VENV)/bin/activate
 CONFIG := signoff/sulfur_hold.toml
 CORNERS := tt slow cold fast
 
-.PHONY: all setup build netlist tables test pytest signoff blocks clean
+.PHONY: all setup build netlist tables test pytest signoff blocks crossings sfdr_cpu clean
 
 all: build blocks signoff
 
@@ -41,8 +41,25 @@ signoff: setup
 # block runs of the design review, every corner, outside signoff's rows
 blocks: setup
 	mkdir -p build/blocks
-	$(ACTIVATE) && for bench in ron turnoff top_ron hold_ron cmp_cv clock_phases; do \
+	$(ACTIVATE) && set -o pipefail && for bench in ron turnoff top_ron hold_ron cmp_cv clock_phases; do \
 	  for corner in $(CORNERS); do \
+	    signoff sim benches/blocks/blocks.toml $$bench --corner $$corner \
+	      | tee build/blocks/$$bench.$$corner.txt || exit 1; \
+	  done; \
+	done
+
+# cpu time of one sfdr run at tt, mismatch samples left out
+sfdr_cpu: setup
+	mkdir -p build/blocks
+	$(ACTIVATE) && TIMEFORMAT='sfdr tt: cpu_s=%U wall_s=%R' && \
+	  { time signoff sim $(CONFIG) sfdr --corner tt --samples 0 -j 1 ; } > build/blocks/sfdr_cpu.tt.txt 2>&1 && \
+	  cat build/blocks/sfdr_cpu.tt.txt
+
+# the same block runs once at the crossings of the specification's ranges
+crossings: setup
+	mkdir -p build/blocks
+	$(ACTIVATE) && set -o pipefail && for bench in ron turnoff top_ron hold_ron cmp_cv clock_phases; do \
+	  for corner in slow_cold_bcs fast_hot_low; do \
 	    signoff sim benches/blocks/blocks.toml $$bench --corner $$corner \
 	      | tee build/blocks/$$bench.$$corner.txt || exit 1; \
 	  done; \

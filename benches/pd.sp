@@ -11,7 +11,8 @@ vinn vcm_b inn_src sin(0 0.275 9.6875meg)
 
 .control
 save vvdd#branch
-tran 50p 300n 0 1n
+* step capped at 0.2 ns, longer steps across the clock_gen rc gap ended runs on "timestep too small"
+tran 50p 300n 0 0.2n
 meas tran supply avg vvdd#branch from=100n to=300n
 let supply_ua = -supply * 1e6
 echo "supply_ua = $&supply_ua"

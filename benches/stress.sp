@@ -18,7 +18,8 @@ vinn inn_sine inn_src pwl(0 0.3 100n 0.3 100.1n -0.3 462.45n -0.3 462.55n 0.3
 vsinn vcm_b inn_sine sin(0 0.3 9.6875meg 600n)
 
 .control
-tran 20p 1150n 0 0.5n
+* step capped at 0.2 ns, longer steps across the clock_gen rc gap ended runs on "timestep too small"
+tran 20p 1150n 0 0.2n
 set filetype=binary
 write stress.raw
 .endc

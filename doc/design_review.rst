@@ -93,3 +93,21 @@ Second set of cases
      - risks model agreement
      - Not built yet. The model must take the top-plate C-V (block run cmp_cv) and the hold switch's residue and feedthrough from block runs at the same corner, and SFDR is compared with noise and jitter off.
      - pending item sulfur_hold_model
+
+Changes after the review
+------------------------
+
+The plan placed one top_switch on each top plate, each with its own boost capacitor and floating gate. Each top plate starts track at VCM plus or minus half the last held value, and the overlap charge of the two main devices left the two floating gates 22 mV apart at the next sampling edge. The phi1e edge then injected a differential charge that carried the last held value into the next one (641 uV after a full-scale step). Both main devices now share one boosted gate, driven by one boost capacitor, so both top plates see the same gate voltage when phi1e falls. The change was reviewed against the stress cases of the table above: the shared gate is boosted to the same level as before and is discharged by the same ordered path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 25 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Two floating top-switch gates differ by their overlap charge at the sampling edge, so a held value leaks into the next sample.
+     - blocks step
+     - One shared boosted gate for both top-plate switches.
+     - step bench; block run top_ron at every corner

@@ -51,11 +51,17 @@ Cold operating point of the standard cells
 Whole macro
 -----------
 
+Timestep too small in the phi1 to phi2 gap
+   The first whole signoff run on the shared top-switch gate lost 4 of its 38 transient runs (function at fast, sfdr at cold, two sfdr mismatch samples at tt) to "timestep too small" at node vdd, always 2 to 4 ns after CLK falls, while the rc gap node of clock_gen ramps through the threshold of its inverter. Just before each stop the step had grown to 0.3 to 0.6 ns across that slow ramp, and once Newton failed on the inverter's edge no shorter step converged. A 100 pF decoupling capacitor on vdd in the bench cleared three of the four and failed the fourth later. Raising vntol to 10 uV cleared the four, but the next whole run lost three others (sfdr at tt, an sfdr and a pedestal mismatch sample), so both were dropped. The transient step of every whole-macro bench is now capped at 0.2 ns, which cleared all seven failed runs when they were rerun alone.
+
 Noise read at the capacitor terminals
    The first noise run (tt at 125 C) read 63.0 uV a half and 89.1 uV in all across BP to TOPP, against 52.4 uV for kT/C of 2 pF. The kit's cap_cmim holds a 55 mohm resistor in series with its top plate, and its white noise integrated to 1 THz at the terminals adds about 35 uV that no sample holds. The bench now reads across the dielectric (the capacitor's internal node to the bottom plate), where the held charge sits, and gives 52.6 uV a half and 74.4 uV in all.
 
 Overstress at 1.32 V
    The first stress run (tt at 1.32 V) found 1.72 V. Inside the kit's flops with asynchronous reset, the stack nodes below the reset device are pushed to -0.45 V when RESET_B falls and stay there, so the device above sees 1.72 V. Other stack nodes in the kit's cells reach 1.5 V on clock edges. In the hand-written cells, three-high NMOS stacks in clock_gen reach 1.51 V, and inverter outputs overshoot the rail by 40 to 90 mV on fast edges (1.38 to 1.41 V). Not fixed yet; the row stands on the pending list.
+
+Top plates below ground on the first hold phase after a long PD
+   The stress bench at slow and 1.32 V found 1.56 V from gate to drain on the pair of cmp_input (signoff runs of 2026-12-24). In PD every switch is open, and the operating point leaves both bottom plates at 1.19 V and both top plates at 0.32 V. The first hold phase after wake pulls the bottom plates to VCM while the top plates still float, so the top plates follow to -0.24 V for the whole hold phase and the reset pair, whose drains sit at VDD, sees 1.56 V. The next track phase returns them to VCM. Not fixed yet. A fix must bring both plates of each capacitor to VCM together in the first phase after wake without putting a boosted gate across a plate far from VCM.
 
 Step memory through the top-plate switch gates
    The first step run (tt) held the first sample after a full-scale step 641 uV away from its long-track value, although the bottom plates had settled to 1 uV. Each top plate starts the track at vcm plus or minus half the last held value, and each top switch had its own boosted gate, which floats on its boost capacitor once charged. The overlap charge taken from that gate depended on where its plate started, so the two gates differed by 22 mV for the whole track and injected a differential charge at the sampling edge. Both top switches now share one boosted gate and one boost capacitor of twice the size, so the two shares cancel. The same run then gave 9.0 uV.

@@ -1,0 +1,114 @@
+# SULFUR-HOLD
+
+SULFUR-HOLD is a differential bottom-plate track-and-hold for the input of a 12-bit, 20 MS/s SAR ADC, built in IHP SG13G2 with sg13_lv devices at 1.2 V. Each input drives the bottom plate of a 2 pF cap_cmim sampling capacitor through a constant-VGS bootstrapped NMOS switch. The top plates are held at VCM by a pair of switches on one boosted gate, which open first on an early phase (phi1e), so the sampling instant is set at a fixed voltage and its charge injection does not depend on the signal. The bootstrapped switches then open, a transmission gate shorts the bottom plates and ties them to VCM, and the held differential appears on the top plates, which feed the input pair of the SAR comparator. A non-overlapping clock generator makes the phases from the bench clock, and a small control block gates that clock with PD.
+
+Full scale is 1.2 Vpp differential at 0.6 V common mode, each input driven through 50 ohm. One LSB is 293 uV, so half an LSB is 146 uV.
+
+```
+            50 ohm         bottom plate BP               top plate
+  INP --/\/\-- bootstrap_switch --+-- Cs 2 pF --+------------------ TOPP --> cmp_input
+                   (phi1)         |  cap_cmim   |
+                                  |             +--+
+                             hold_switch (phi2)    top_switch (phi1e, one shared boosted gate) -- VCM
+                              ties to VCM          |
+                   (phi1)         |             +--+
+  INN --/\/\-- bootstrap_switch --+-- Cs 2 pF --+------------------ TOPN --> cmp_input
+            50 ohm         bottom plate BN
+
+  CLK ---> th_ctrl --clk_run--> clock_gen --> phi1e, phi1, phi2, phi2b
+  PD  ---> th_ctrl --pd_force-> clock_gen
+           th_ctrl --ready----> READY
+```
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, -40 to 125 C |
+| INP, INN | analog in | 0.6 V common mode, 1.2 Vpp differential full scale, each driven through 50 ohm |
+| VCM | analog in | 0.6 V |
+| CLK | in | 20 MHz, 50 % duty, high for track |
+| PD | in | static power-down, active high, asynchronous |
+| TOPP, TOPN | analog out | top plates, holding minus the sampled differential times Cs/(Cs+Cp) about VCM |
+| READY | out | high from the third held sample after PD falls |
+
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet) and from one run of `signoff run signoff/sulfur_hold.toml` (`make signoff`) on 2026-12-24, the third of that day, which is also the configuration committed here. A row that spans corners gives its range and the corner of its worst figure.
+
+| row | limit | figure | worst at | status |
+|---|---|---|---|---|
+| function_typical, held gain (held over minus input differential) | 0.9 to 1.0 at tt | 0.9855 | tt | met |
+| function, held gain | 0.9 to 1.0 | 0.9841 to 0.9868 | fast | met |
+| sfdr, 1.1 Vpp at 31/64 of fs, 64 held samples | 70 dBc or more | 93.6 dBc (HD3 -99.5 dBc, HD2 -101.4 dBc) | cold | met on the schematic, extraction not run |
+| sfdr_mismatch, 8 fixed-seed samples at tt | 70 dBc or more | 98.7 to 103.4 dBc | tt, sample 3 | met on the schematic |
+| noise, across both sampling capacitors at 125 C, .noise estimate | 85 uV rms or less | 71.1 to 78.3 uV rms | fast | met, an estimate |
+| step, full-scale differential step | 146 uV or less | 4.8 to 8.5 uV | tt | met on the schematic, extraction not run |
+| wake, third sample after PD falls | 146 uV or less | 0.20 to 0.50 uV | fast | met on the schematic, extraction not run |
+| stress, Vgs, Vgd, Vds and off gate to bulk at 1.32 V | 1.35 V or less | 1.70 to 1.80 V | cold | not met, see signoff/pending |
+| power at 20 MS/s | 150 uW or less at tt | 42.4 uW | tt | met |
+| pd_current, fast at 125 C | 5 uA or less | 3.03 uA | fast, 125 C | met |
+| pedestal, mean and three sigma of 8 samples | reported only | -172.6 uV (samples from -55.0 to 120.6 uV) | tt | reported |
+| sfdr_stretch | 76 dBc or more at tt | 100.0 dBc | tt | met on the schematic |
+| model_agreement, model_sndr_stretch | 3 dB or less, 72 dB or more | no model yet | | open |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | 0 failures, 0 unknowns, no negative slack, 0 violations | not built yet | | open |
+
+The run ended in SIGNOFF OPEN, with stress and the rows of the parts not yet built on the pending list. The held gain is close to Cs/(Cs+Cp), where Cp is the load of the comparator pair and the wires on each top plate.
+
+## Block runs
+
+The block runs behind the design review are outside signoff's rows. `make blocks` runs each at the four corners, `make crossings` at the crossings of the specification's ranges (ss at -40 C with best-case passives, and ff at 125 C and 1.08 V), and `make sfdr_cpu` times one sfdr run at tt. Figures are from the schematic, from `make blocks` and `make crossings` run on 2026-12-24 with the simulator options of the signoff configuration.
+
+| block run | budget | tt | slow | cold | fast |
+|---|---|---|---|---|---|
+| bootstrap_switch Ron, largest from 0.3 to 0.9 V (ron) | 40 ohm or less | 22.0 ohm | 34.1 ohm | 30.2 ohm | 16.9 ohm |
+| bootstrap_switch Ron spread about its mean (ron) | 15 % or less | 8.9 % | 10.0 % | 14.0 % | 7.4 % |
+| bootstrap_switch boost efficiency (ron) | 0.90 to 0.94 | 0.921 | 0.929 | 0.931 | 0.909 |
+| cascode Vds during turn-off, input at 0.9 V (turnoff) | 1.35 V or less | 0.81 V | 0.79 V | 0.80 V | 0.79 V |
+| gate to input or output during a 0.6 V input step in track (turnoff) | 1.35 V or less | 1.19 V | 1.12 V | 1.11 V | 1.26 V |
+| top_switch Ron at 0.6 V (top_ron) | 150 ohm or less at cold | 57.4 ohm | 89.4 ohm | 93.5 ohm | 42.8 ohm |
+| top_switch boost above VCM (top_ron) | about 0.7 VDD | 0.87 V | 0.81 V | 0.81 V | 0.92 V |
+| hold_switch short, largest from 0.3 to 0.9 V (hold_ron) | 20 kohm or less at cold | 2.77 kohm | 4.79 kohm | 7.89 kohm | 1.63 kohm |
+| cmp_input gate capacitance change from 0.3 to 0.9 V in reset (cmp_cv) | 1 fF or less | 0.54 fF | 0.41 fF | 0.54 fF | 0.65 fF |
+| phi1e fall after CLK falls (clock_phases) | 0.2 to 1.0 ns | 0.36 ns | 0.55 ns | 0.55 ns | 0.24 ns |
+| phi1 fall after phi1e (clock_phases) | 0.3 to 1.5 ns | 0.67 ns | 1.18 ns | 1.19 ns | 0.40 ns |
+| phi2 rise after phi1 falls (clock_phases) | 2.0 to 4.0 ns | 2.72 ns | 3.58 ns | 3.86 ns | 2.10 ns |
+| phi2 fall ahead of phi1e and phi1 rise (clock_phases) | 0.3 ns or more | 0.78 ns | 1.36 ns | 1.38 ns | 0.47 ns |
+| track window (clock_phases) | 23 ns or more | 24.27 ns | 23.72 ns | 23.70 ns | 24.57 ns |
+
+The corners are those of the signoff configuration: tt at 1.2 V and 27 C, slow (ss, 1.08 V, 125 C), cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C), with worst-case passives at slow and cold and best-case at fast. The function bench prints the hold common mode of the top plates at every corner (function.hold_cm_v): 0.588 V at tt, 0.591 V at slow and cold, 0.586 V at fast in the same signoff run.
+
+At the crossings, every block run met its budget except the bootstrap Ron spread at ss, 1.08 V and -40 C with best-case passives, which reached 15.13 % (Ron from 23.9 to 32.0 ohm, boost efficiency 0.917). It is listed in signoff/pending. At that crossing the top switch measured 121.9 ohm and the hold short 7.89 kohm. At ff, 1.08 V and 125 C the largest Ron was 29.5 ohm with a spread of 8.2 % and an efficiency of 0.907, the top switch measured 77.8 ohm and the phi2 gap 2.34 ns. Every phase window of clock_phases was met at both crossings.
+
+@CPU@
+
+## Files
+
+| path | contents |
+|---|---|
+| cells/ | one subcircuit a block, hand-written SPICE, with the reason for each size beside the device; cells/th_ctrl.sp is generated |
+| rtl/th_ctrl.sv | PD synchroniser, glitch-free clock gate and ready counter |
+| scripts/ | Yosys synthesis of th_ctrl onto the kit's standard cells, and the writer of cells/th_ctrl.sp |
+| benches/ | ngspice decks of the signoff rows, and benches/blocks/ for the block runs |
+| sulfurhold/ | measurement scripts (held samples, FFT and SFDR, overstress) and the sizing-table sweep |
+| tables/ | gm/ID, Ron and inverter-delay tables at tt and the lock's corners, generated by `make tables` |
+| signoff/ | signoff configuration, the locked limits and the pending list |
+| tests/ | pytest tests of the measurement scripts; tests/cases/ holds their inputs, written by tests/cases/make_cases.py |
+| doc/ | design review and design failures |
+
+## Running
+
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Yosys, Python 3 and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+
+On a fresh machine:
+
+```
+make          # main job: builds the logic netlist, runs the block runs and the whole signoff
+make test     # the tests that CI runs: netlist check, pytest, then signoff run, whole
+```
+
+`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints signoff/pending. @CI@
+
+## Open items
+
+signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. It is printed at the end of every CI run.
