@@ -80,7 +80,7 @@ The corners are those of the signoff configuration: tt at 1.2 V and 27 C, slow (
 
 At the crossings, every block run met its budget except the bootstrap Ron spread at ss, 1.08 V and -40 C with best-case passives, which reached 15.13 % (Ron from 23.9 to 32.0 ohm, boost efficiency 0.917). It is listed in signoff/pending. At that crossing the top switch measured 121.9 ohm and the hold short 7.89 kohm. At ff, 1.08 V and 125 C the largest Ron was 29.5 ohm with a spread of 8.2 % and an efficiency of 0.907, the top switch measured 77.8 ohm and the phi2 gap 2.34 ns. Every phase window of clock_phases was met at both crossings.
 
-@CPU@
+One sfdr run at tt (3.8 us of the whole macro, 64 held samples) took 286 CPU seconds, 4.8 minutes, on one core (`make sfdr_cpu`, 2026-12-24).
 
 ## Files
 
