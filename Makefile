@@ -38,15 +38,26 @@ pytest: setup
 signoff: setup
 	$(ACTIVATE) && signoff run $(CONFIG)
 
-# block runs of the design review, every corner, outside signoff's rows
-blocks: setup
+BLOCK_BENCHES := ron turnoff top_ron hold_ron cmp_cv clock_phases
+CROSSINGS := slow_cold_bcs fast_hot_low
+
+# block runs of the design review, outside signoff's rows
+define block_runs
 	mkdir -p build/blocks
-	$(ACTIVATE) && set -o pipefail && for bench in ron turnoff top_ron hold_ron cmp_cv clock_phases; do \
-	  for corner in $(CORNERS); do \
+	$(ACTIVATE) && set -o pipefail && for bench in $(BLOCK_BENCHES); do \
+	  for corner in $(1); do \
 	    signoff sim benches/blocks/blocks.toml $$bench --corner $$corner \
 	      | tee build/blocks/$$bench.$$corner.txt || exit 1; \
 	  done; \
 	done
+endef
+
+blocks: setup
+	$(call block_runs,$(CORNERS))
+
+# the same runs once at the crossings of the specification's ranges
+crossings: setup
+	$(call block_runs,$(CROSSINGS))
 
 # cpu time of one sfdr run at tt, mismatch samples left out
 sfdr_cpu: setup
@@ -54,16 +65,6 @@ sfdr_cpu: setup
 	$(ACTIVATE) && TIMEFORMAT='sfdr tt: cpu_s=%U wall_s=%R' && \
 	  { time signoff sim $(CONFIG) sfdr --corner tt --samples 0 -j 1 ; } > build/blocks/sfdr_cpu.tt.txt 2>&1 && \
 	  cat build/blocks/sfdr_cpu.tt.txt
-
-# the same block runs once at the crossings of the specification's ranges
-crossings: setup
-	mkdir -p build/blocks
-	$(ACTIVATE) && set -o pipefail && for bench in ron turnoff top_ron hold_ron cmp_cv clock_phases; do \
-	  for corner in slow_cold_bcs fast_hot_low; do \
-	    signoff sim benches/blocks/blocks.toml $$bench --corner $$corner \
-	      | tee build/blocks/$$bench.$$corner.txt || exit 1; \
-	  done; \
-	done
 
 clean:
 	rm -rf build
