@@ -97,7 +97,7 @@ Second set of cases
 Changes after the review
 ------------------------
 
-The plan placed one top_switch on each top plate, each with its own boost capacitor and floating gate. Each top plate starts track at VCM plus or minus half the last held value, and the overlap charge of the two main devices left the two floating gates 22 mV apart at the next sampling edge. The phi1e edge then injected a differential charge that carried the last held value into the next one (641 uV after a full-scale step). Both main devices now share one boosted gate, driven by one boost capacitor, so both top plates see the same gate voltage when phi1e falls. The change was reviewed against the stress cases of the table above: the shared gate is boosted to the same level as before and is discharged by the same ordered path.
+The plan placed one top_switch on each top plate, each with its own boost capacitor and floating gate. Each top plate starts track at VCM plus or minus half the last held value, and the overlap charge of the two main devices left the two floating gates 22 mV apart at the next sampling edge. The phi1e edge then injected a differential charge that carried the last held value into the next one (641 uV after a full-scale step). Both main devices now share one boosted gate, driven by one boost capacitor, so both top plates see the same gate voltage when phi1e falls. The shared gate is boosted to the same level as before and is discharged by the same ordered path. The stress bench and the top_ron block run cover it at every corner.
 
 .. list-table::
    :header-rows: 1

@@ -58,7 +58,7 @@ Noise read at the capacitor terminals
    The first noise run (tt at 125 C) read 63.0 uV a half and 89.1 uV in all across BP to TOPP, against 52.4 uV for kT/C of 2 pF. The kit's cap_cmim holds a 55 mohm resistor in series with its top plate, and its white noise integrated to 1 THz at the terminals adds about 35 uV that no sample holds. The bench now reads across the dielectric (the capacitor's internal node to the bottom plate), where the held charge sits, and gives 52.6 uV a half and 74.4 uV in all.
 
 Overstress at 1.32 V
-   The first stress run (tt at 1.32 V) found 1.72 V. Inside the kit's flops with asynchronous reset, the stack nodes below the reset device are pushed to -0.45 V when RESET_B falls and stay there, so the device above sees 1.72 V. Other stack nodes in the kit's cells reach 1.5 V on clock edges. In the hand-written cells, three-high NMOS stacks in clock_gen reach 1.51 V, and inverter outputs overshoot the rail by 40 to 90 mV on fast edges (1.38 to 1.41 V). Not fixed yet; the row stands on the pending list.
+   The first stress run (tt at 1.32 V) found 1.72 V. Inside the kit's flops with asynchronous reset, the stack nodes below the reset device are pushed to -0.45 V when RESET_B falls and stay there, so the device above sees 1.72 V. Other stack nodes in the kit's cells reach 1.5 V on clock edges. In the hand-written cells, three-high NMOS stacks in clock_gen reach 1.51 V, and inverter outputs overshoot the rail by 40 to 90 mV on fast edges (1.38 to 1.41 V). Not fixed yet. The row stands on the pending list.
 
 Top plates below ground on the first hold phase after a long PD
    The stress bench at slow and 1.32 V found 1.56 V from gate to drain on the pair of cmp_input (signoff runs of 2026-12-24). In PD every switch is open, and the operating point leaves both bottom plates at 1.19 V and both top plates at 0.32 V. The first hold phase after wake pulls the bottom plates to VCM while the top plates still float, so the top plates follow to -0.24 V for the whole hold phase and the reset pair, whose drains sit at VDD, sees 1.56 V. The next track phase returns them to VCM. Not fixed yet. A fix must bring both plates of each capacitor to VCM together in the first phase after wake without putting a boosted gate across a plate far from VCM.
