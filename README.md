@@ -34,7 +34,7 @@ Full scale is 1.2 Vpp differential at 0.6 V common mode, each input driven throu
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and from one run of `signoff run signoff/sulfur_hold.toml` (`make signoff`) on 2026-12-24, the third of that day, which is also the configuration committed here. A row that spans corners gives its range and the corner of its worst figure.
+Every figure below comes from the schematic (no layout is drawn yet) and from one run of `signoff run signoff/sulfur_hold.toml` (`make signoff`) on 2026-12-24, the third of that day. The CI run on a clean clone of the committed configuration gave the same figures. A row that spans corners gives its range and the corner of its worst figure.
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ The run ended in SIGNOFF OPEN, with stress and the rows of the parts not yet bui
 
 ## Block runs
 
-The block runs behind the design review are outside signoff's rows. `make blocks` runs each at the four corners, `make crossings` at the crossings of the specification's ranges (ss at -40 C with best-case passives, and ff at 125 C and 1.08 V), and `make sfdr_cpu` times one sfdr run at tt. Figures are from the schematic, from `make blocks` and `make crossings` run on 2026-12-24 with the simulator options of the signoff configuration.
+The block runs behind the design review are outside signoff's rows. `make blocks` runs each at the four corners, `make crossings` at the crossings of the specification's ranges (ss at -40 C with best-case passives, and ff at 125 C and 1.08 V), and `make sfdr_cpu` times one sfdr run at tt. Figures are from the schematic, from `make blocks` (2026-12-24) and `make crossings` (2026-12-25), run with the simulator options of the signoff configuration.
 
 | block run | budget | tt | slow | cold | fast |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The corners are those of the signoff configuration: tt at 1.2 V and 27 C, slow (
 
 At the crossings, every block run met its budget except the bootstrap Ron spread at ss, 1.08 V and -40 C with best-case passives, which reached 15.13 % (Ron from 23.9 to 32.0 ohm, boost efficiency 0.917). It is listed in signoff/pending. At that crossing the top switch measured 121.9 ohm and the hold short 7.89 kohm. At ff, 1.08 V and 125 C the largest Ron was 29.5 ohm with a spread of 8.2 % and an efficiency of 0.907, the top switch measured 77.8 ohm and the phi2 gap 2.34 ns. Every phase window of clock_phases was met at both crossings.
 
-One sfdr run at tt (3.8 us of the whole macro, 64 held samples) took 286 CPU seconds, 4.8 minutes, on one core (`make sfdr_cpu`, 2026-12-24).
+One sfdr run at tt (3.8 us of the whole macro, 64 held samples) took 286 CPU seconds, 4.8 minutes, on one core (`make sfdr_cpu`, 2026-12-25).
 
 ## Files
 
@@ -107,7 +107,7 @@ make          # main job: builds the logic netlist, runs the block runs and the 
 make test     # the tests that CI runs: netlist check, pytest, then signoff run, whole
 ```
 
-`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints signoff/pending. @CI@
+`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints signoff/pending. On a clean clone with an empty HOME it took 746 s of wall time on 8 cores on 2026-12-25, of which `make test` took 743 s, against an aim of 30 minutes. It ended in SIGNOFF OPEN and exit 0.
 
 ## Open items
 
