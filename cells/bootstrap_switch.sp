@@ -5,8 +5,6 @@ Xmain in gate out vss sg13_lv_nmos w=40u l=0.13u ng=8 ; ron 32 ohm at vgs 1.0 vs
 
 * boost capacitor
 Xboost boost bottom cap_cmim w=32.5u l=32.5u ; 1.6 pF against about 0.13 pF on the gate node gives 0.92 efficiency at tt
-Cboost_wells boost vss 12f ; estimated n-well and wire load of the boosted node
-Cgate_wire gate vss 4f ; estimated wire load
 
 * charge and bottom devices
 Xcharge vdd gate boost boost sg13_lv_pmos w=2u l=0.13u ng=1 ; refills 0.1 pF of boost loss in under 1 ns, ron_pmos_tt

@@ -9,8 +9,6 @@ Xmain_n vcm gate topn vss sg13_lv_nmos w=24u l=0.13u ng=4 ; mirror of Xmain_p
 
 * boost capacitor
 Xboost boost bottom cap_cmim w=16.3u l=16.3u ; 0.4 pF against about 140 fF on the gate node for a boost near 0.75 vdd
-Cboost_wells boost vss 10f ; estimated n-well and wire load of the boosted node
-Cgate_wire gate vss 10f ; 80 um across th_core to both plates
 
 * charge and bottom devices
 Xcharge vdd gate boost boost sg13_lv_pmos w=2u l=0.13u ng=1 ; refills 120 fF of boost loss in under 1 ns, ron_pmos_tt
