@@ -8,7 +8,7 @@ ACTIVATE := source $(VENV)/bin/activate
 CONFIG := signoff/sulfur_hold.toml
 CORNERS := tt slow cold fast
 
-.PHONY: all setup build netlist tables test pytest signoff blocks crossings sfdr_cpu clean
+.PHONY: all setup build netlist tables test pytest signoff blocks crossings sfdr_cpu rules clean
 
 all: build blocks signoff
 
@@ -65,6 +65,10 @@ sfdr_cpu: setup
 	$(ACTIVATE) && TIMEFORMAT='sfdr tt: cpu_s=%U wall_s=%R' && \
 	  { time signoff sim $(CONFIG) sfdr --corner tt --samples 0 -j 1 ; } > build/blocks/sfdr_cpu.tt.txt 2>&1 && \
 	  cat build/blocks/sfdr_cpu.tt.txt
+
+# the project's own LU.b and wide-metal spacing on the built core
+rules: setup
+	$(PYTHON) layout/rules.py build/layout/th_core.gds --cell th_core
 
 clean:
 	rm -rf build
