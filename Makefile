@@ -8,7 +8,7 @@ ACTIVATE := source $(VENV)/bin/activate
 CONFIG := signoff/sulfur_hold.toml
 CORNERS := tt slow cold fast
 
-.PHONY: all setup build netlist tables test pytest signoff blocks crossings sfdr_cpu clean
+.PHONY: all setup build netlist tables test pytest signoff blocks crossings sfdr_cpu layout layout_png layout_drc clean
 
 all: build blocks signoff
 
@@ -65,6 +65,22 @@ sfdr_cpu: setup
 	$(ACTIVATE) && TIMEFORMAT='sfdr tt: cpu_s=%U wall_s=%R' && \
 	  { time signoff sim $(CONFIG) sfdr --corner tt --samples 0 -j 1 ; } > build/blocks/sfdr_cpu.tt.txt 2>&1 && \
 	  cat build/blocks/sfdr_cpu.tt.txt
+
+# drawn core: pcells from the kit, placed and wired by gdstk
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_GDS := build/layout/th_core.gds
+
+layout: setup
+	$(PYTHON) layout/th_core.py
+
+layout_png: layout
+	LAYOUT_GDS=$(LAYOUT_GDS) klayout -zz -r layout/png.py
+
+# the kit's deck on one thread, density left to the chip level
+layout_drc: layout
+	rm -rf build/layout/drc
+	python3 $(KIT_KLAYOUT)/tech/drc/run_drc.py --path=$(LAYOUT_GDS) --topcell=th_core \
+	  --run_dir=build/layout/drc --mp=1 --no_density
 
 clean:
 	rm -rf build

@@ -1,0 +1,21 @@
+import os
+
+import pya
+
+gds = os.environ.get("LAYOUT_GDS", "build/layout/th_core.gds")
+png = os.environ.get("LAYOUT_PNG", "doc/th_core_layout.png")
+width = int(os.environ.get("LAYOUT_PNG_WIDTH", "1600"))
+properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+view = pya.LayoutView()
+view.load_layout(gds)
+view.load_layer_props(properties)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+box = view.active_cellview().cell.dbbox()
+height = max(200, int(width * box.height() / box.width()))
+view.zoom_box(box.enlarged(box.width() * 0.01, box.width() * 0.01))
+view.save_image(png, width, height)
+print(f"{png}: {width} x {height}")

@@ -1,0 +1,749 @@
+import dataclasses
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+PCELLS = BUILD / "pcells"
+SCHEMATICS = ["cells/th_core.sp", "cells/bootstrap_switch.sp", "cells/top_switch.sp", "cells/hold_switch.sp"]
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NWELL = (31, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+LABEL_METAL3 = (30, 25)
+LABEL_METAL1 = (8, 25)
+
+# routing grid
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.3
+TRACK_GAP = 0.6
+STUB_WIDTH = 0.2
+VIA = 0.19
+ROW_GAP = 0.5
+GROUP_GAP = 1.0
+WELL_MARGIN = 0.4
+WELL_GAP = 2.0
+
+
+# schematic
+
+def parse_subcircuits(paths):
+    subcircuits = {}
+    for path in paths:
+        current = None
+        for raw in (ROOT / path).read_text().splitlines():
+            line = raw.split(";")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = {"ports": words[2:], "devices": []}
+                subcircuits[words[1]] = current
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and keyword.startswith("x"):
+                nodes = [word for word in words[1:] if "=" not in word]
+                params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                current["devices"].append({"name": words[0], "nodes": nodes[:-1], "model": nodes[-1], "params": params})
+            elif current is not None:
+                raise SystemExit(f"{path}: cannot place the line '{line}'")
+    return subcircuits
+
+
+def flatten(subcircuits, top):
+    """{instance: {device name: (model, nets, params)}} for the subcircuits that th_core places."""
+    blocks = {}
+    for instance in subcircuits[top]["devices"]:
+        child = subcircuits[instance["model"]]
+        binding = dict(zip(child["ports"], instance["nodes"]))
+        devices = {}
+        for device in child["devices"]:
+            nets = [binding.get(node, f"{instance['name']}/{node}") for node in device["nodes"]]
+            devices[device["name"]] = (device["model"], nets, device["params"])
+        blocks[instance["name"]] = devices
+    return blocks
+
+
+def microns(value):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value) * 1e6
+
+
+def micron_text(value):
+    return f"{value:g}u"
+
+
+# pcells
+
+@dataclasses.dataclass
+class Variant:
+    name: str
+    pcell: str
+    params: dict
+
+
+def mos_variant(model, params, width=None):
+    kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[model]
+    width = microns(params["w"]) if width is None else width
+    length = microns(params["l"])
+    fingers = int(params.get("ng", "1"))
+    name = f"{kind}_w{width:g}_l{length:g}_ng{fingers}".replace(".", "p")
+    return Variant(name, kind, {"w": micron_text(width), "l": micron_text(length), "ng": str(fingers)})
+
+
+def cap_variant(params):
+    width, length = microns(params["w"]), microns(params["l"])
+    name = f"cmim_w{width:g}_l{length:g}".replace(".", "p")
+    return Variant(name, "cmim", {"w": micron_text(width), "l": micron_text(length)})
+
+
+def tap_variant(kind, width, length):
+    name = f"{kind}_w{width:g}_l{length:g}".replace(".", "p")
+    return Variant(name, kind, {"w": micron_text(width), "l": micron_text(length)})
+
+
+def generate_pcells(variants):
+    PCELLS.mkdir(parents=True, exist_ok=True)
+    wanted = sorted({variant.name: variant for variant in variants}.values(), key=lambda variant: variant.name)
+    (PCELLS / "request.json").write_text(json.dumps([dataclasses.asdict(variant) for variant in wanted], indent=1))
+    for variant in wanted:
+        (PCELLS / f"{variant.name}.gds").unlink(missing_ok=True)
+    environment = dict(os.environ, PCELL_FOLDER=str(PCELLS),
+                       KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
+    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "pcells.py")], env=environment, check=True)
+    cells = {}
+    for variant in wanted:
+        path = PCELLS / f"{variant.name}.gds"
+        if not path.exists():
+            raise SystemExit(f"klayout wrote no {path}")
+        found = [cell for cell in gdstk.read_gds(str(path)).top_level() if cell.name == variant.name]
+        if len(found) != 1:
+            raise SystemExit(f"{path} holds no cell {variant.name}")
+        cells[variant.name] = found[0]
+    return cells
+
+
+def boxes(cell, layer):
+    found = set()
+    for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.add((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+    return sorted(found)
+
+
+# placed items
+
+@dataclasses.dataclass
+class Item:
+    kind: str                      # n, p, ntap, ptap, cap, gap
+    x0: float
+    x1: float
+    top: float
+    cell: str = None
+    shapes: list = dataclasses.field(default_factory=list)    # (layer, x0, y0, x1, y1)
+    terminals: list = dataclasses.field(default_factory=list)  # (net, x, y)
+    well: str = None
+    tall: bool = False
+    offset: float = 0.0
+    base: float = 0.0
+    mirrored: bool = False
+    parts: list = dataclasses.field(default_factory=list)     # (cell, x, y) placed beside the main cell
+
+    def moved(self, dx):
+        return dataclasses.replace(
+            self, x0=self.x0 + dx, x1=self.x1 + dx, offset=self.offset + dx,
+            shapes=[(layer, x0 + dx, y0, x1 + dx, y1) for layer, x0, y0, x1, y1 in self.shapes],
+            terminals=[(net, x + dx, y) for net, x, y in self.terminals])
+
+    def raised(self, dy):
+        return dataclasses.replace(
+            self, top=self.top + dy, base=self.base + dy,
+            shapes=[(layer, x0, y0 + dy, x1, y1 + dy) for layer, x0, y0, x1, y1 in self.shapes],
+            terminals=[(net, x, y + dy) for net, x, y in self.terminals])
+
+    def reflected(self, rename):
+        return dataclasses.replace(
+            self, x0=-self.x1, x1=-self.x0, offset=-self.offset, mirrored=not self.mirrored,
+            shapes=[(layer, -x1, y0, -x0, y1) for layer, x0, y0, x1, y1 in self.shapes],
+            terminals=[(rename(net), -x, y) for net, x, y in self.terminals],
+            well=rename(self.well) if self.well else None)
+
+
+def via_pad(x, y, lower, via, upper, lower_half=0.145, upper_half=0.145):
+    return [(lower, x - lower_half, y - lower_half, x + lower_half, y + lower_half),
+            (via, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2),
+            (upper, x - upper_half, y - upper_half, x + upper_half, y + upper_half)]
+
+
+def mos_item(cell, nets, centred=False):
+    """A transistor with a via on top of each source and drain strip and its gate contacted above.
+
+    The gate contact sits beside the device, or with centred on the middle of a one-finger device
+    and high enough to clear the strip vias, so that the device is its own mirror."""
+    (active,) = [box for box in boxes(cell, ACTIV) if box[2] - box[0] > 0.31 or box[3] - box[1] > 0.31]
+    strips = [box for box in boxes(cell, METAL1) if abs(box[3] - box[1] - (active[3] - active[1])) < 1e-3]
+    fingers = boxes(cell, GATPOLY)
+    height = active[3]
+    drain, gate, source, bulk = nets
+    shapes, terminals = [], []
+    via_y = max(height - 0.155, 0.155)
+    for index, strip in enumerate(strips):
+        x = (strip[0] + strip[2]) / 2
+        shapes += via_pad(x, via_y, METAL1, VIA1, METAL2, lower_half=0.155)
+        terminals.append((drain if index % 2 == 0 else source, x, via_y))
+    if centred:
+        pad_x, pad_y = (active[0] + active[2]) / 2, height + 0.45
+        shapes.append((GATPOLY, fingers[0][0], height + 0.15, fingers[-1][2], height + 0.65))
+        top = height + 0.65
+    else:
+        pad_x, pad_y = active[2] + 0.35, height + 0.3
+        shapes.append((GATPOLY, fingers[0][0], height + 0.15, pad_x + 0.15, height + 0.45))
+        top = height + 0.45
+    shapes.append((CONT, pad_x - 0.08, pad_y - 0.08, pad_x + 0.08, pad_y + 0.08))
+    shapes += via_pad(pad_x, pad_y, METAL1, VIA1, METAL2, lower_half=0.155)
+    terminals.append((gate, pad_x, pad_y))
+    (x0, _), (x1, _) = cell.bounding_box()
+    kind = "p" if cell.name.startswith("pmos") else "n"
+    return Item(kind, x0, max(x1, pad_x + 0.155), top, cell=cell.name, shapes=shapes, terminals=terminals,
+                well=bulk if kind == "p" else None)
+
+
+def stack(x, y, top_layer):
+    """Vias from top_layer (Metal5 or Metal3) down to a Metal2 stub start."""
+    layers = [METAL5, VIA4, METAL4, VIA3, METAL3, VIA2]
+    start = layers.index(top_layer)
+    shapes = []
+    for metal, via in zip(layers[start::2], layers[start + 1::2]):
+        shapes.append((metal, x - 0.19, y - 0.19, x + 0.19, y + 0.19))
+        shapes.append((via, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
+    return shapes
+
+
+def cap_item(cell, nets, tall=False):
+    """A cap_cmim with its top plate led out on TopMetal1 to a Metal5 island, both plates dropped to Metal2."""
+    plus, minus = nets
+    (mim,) = boxes(cell, (36, 0))
+    (plate,) = boxes(cell, TOPMETAL1)
+    width, length = mim[2], mim[3]
+    low = plate[1]
+    island = (width + 1.2, low, width + 2.84, low + 1.64)
+    shapes = [(TOPMETAL1, plate[2] - 1.0, low, island[2], low + 1.64), (METAL5, *island)]
+    middle_x, middle_y = (island[0] + island[2]) / 2, (island[1] + island[3]) / 2
+    shapes.append((TOPVIA1, middle_x - 0.21, middle_y - 0.21, middle_x + 0.21, middle_y + 0.21))
+    plus_x, plus_y = island[2] - 0.3, low + 0.3
+    minus_x, minus_y = width + 0.3, low + 2.4
+    shapes += stack(plus_x, plus_y, METAL5) + stack(minus_x, minus_y, METAL5)
+    terminals = [(plus, plus_x, plus_y), (minus, minus_x, minus_y)]
+    return Item("cap", -0.6, island[2], length + 0.6, cell=cell.name, shapes=shapes, terminals=terminals, tall=tall)
+
+
+def tap_item(cell, kind, net):
+    (active,) = boxes(cell, ACTIV)
+    x, y = (active[0] + active[2]) / 2, (active[1] + active[3]) / 2
+    (x0, _), (x1, y1) = cell.bounding_box()
+    return Item(kind, x0, x1, y1, cell=cell.name, shapes=via_pad(x, y, METAL1, VIA1, METAL2),
+                terminals=[(net, x, y)], well=net if kind == "ntap" else None)
+
+
+def gap_item(width):
+    return Item("gap", 0.0, width, 0.0)
+
+
+def spacing(left, right):
+    kinds = (left.kind, right.kind)
+    if "gap" in kinds or "cap" in kinds:
+        return 1.0
+    if "centre" in kinds:
+        return GROUP_GAP
+    wells = [item.well for item in (left, right) if item.kind in ("p", "ntap")]
+    if len(wells) == 2:
+        return ROW_GAP if wells[0] == wells[1] else 2 * WELL_MARGIN + WELL_GAP
+    if len(wells) == 1:
+        return WELL_MARGIN + GROUP_GAP
+    return ROW_GAP
+
+
+def place_leftward(items, right_edge):
+    """Items listed outer first, placed from right_edge towards -x."""
+    placed, edge, previous = [], right_edge, None
+    for item in reversed(items):
+        if previous is not None:
+            edge -= spacing(item, previous)
+        moved = item.moved(edge - item.x1)
+        placed.append(moved)
+        edge, previous = moved.x0, item
+    return list(reversed(placed))
+
+
+def place_rightward(items, left_edge):
+    placed, edge, previous = [], left_edge, None
+    for item in items:
+        if previous is not None:
+            edge += spacing(previous, item)
+        moved = item.moved(edge - item.x0)
+        placed.append(moved)
+        edge, previous = moved.x1, item
+    return placed
+
+
+def wells(items):
+    """One NWell over each run of PMOS and ntaps on the same bulk net."""
+    runs, current = [], []
+    for item in sorted(items, key=lambda item: item.x0):
+        if item.kind in ("p", "ntap") and current and current[-1].well == item.well:
+            current.append(item)
+            continue
+        if current:
+            runs.append(current)
+        current = [item] if item.kind in ("p", "ntap") else []
+    if current:
+        runs.append(current)
+    shapes = []
+    for run in runs:
+        if not any(item.kind == "ntap" for item in run):
+            raise SystemExit(f"the well of {run[0].well} has no tap")
+        x0 = min(item.x0 for item in run) - WELL_MARGIN
+        x1 = max(item.x1 for item in run) + WELL_MARGIN
+        top = max(item.top for item in run) + WELL_MARGIN
+        shapes.append((NWELL, x0, run[0].base - 0.31 - WELL_MARGIN, x1, top))
+    return shapes
+
+
+# channels
+
+@dataclasses.dataclass
+class Channel:
+    base: float
+    tracks: dict        # net: (track index, x0, x1)
+
+    def y(self, net):
+        return self.base + self.tracks[net][0] * TRACK_PITCH
+
+    @property
+    def top(self):
+        return self.base + max(index for index, _, _ in self.tracks.values()) * TRACK_PITCH
+
+
+def left_edge(intervals, first=0):
+    """Pack (net, x0, x1) onto the fewest tracks; returns {net: index}."""
+    ends, chosen = [], {}
+    for net, x0, x1 in sorted(intervals, key=lambda interval: interval[1]):
+        for index, end in enumerate(ends):
+            if end + TRACK_GAP + TRACK_WIDTH < x0:
+                ends[index] = x1
+                chosen[net] = first + index
+                break
+        else:
+            ends.append(x1)
+            chosen[net] = first + len(ends) - 1
+    return chosen
+
+
+def spans(points):
+    found = {}
+    for net, x in points:
+        x0, x1 = found.get(net, (x, x))
+        found[net] = (min(x0, x), max(x1, x))
+    return found
+
+
+def assign_tracks(points, base, top_nets=(), mirror=None):
+    """Tracks for (net, x) points. With mirror, nets right of the axis copy their left twins."""
+    found = spans(points)
+    if mirror:
+        left = {net: span for net, span in found.items() if span[1] < 0}
+        crossing = {net: span for net, span in found.items() if span[0] < 0 < span[1]}
+        for net, (x0, x1) in crossing.items():
+            if mirror(net) != net or abs(x0 + x1) > 1e-6:
+                raise SystemExit(f"net {net} crosses the axis but is not its own mirror")
+        packed = left_edge([(net, x0, x1) for net, (x0, x1) in {**left, **crossing}.items()
+                            if net not in top_nets])
+    else:
+        packed = left_edge([(net, x0, x1) for net, (x0, x1) in found.items() if net not in top_nets])
+    count = max(packed.values(), default=-1) + 1
+    for index, net in enumerate(top_nets):
+        packed[net] = count + index
+    tracks = {}
+    for net, index in packed.items():
+        x0, x1 = found[net]
+        tracks[net] = (index, x0, x1)
+        if mirror and mirror(net) != net:
+            tracks[mirror(net)] = (index, -x1, -x0)
+    missing = set(found) - set(tracks)
+    if missing:
+        raise SystemExit(f"no track for {sorted(missing)}")
+    return Channel(base, tracks)
+
+
+def channel_shapes(channel, terminals, anchors=()):
+    """Metal3 tracks, Metal2 stubs up from each terminal, and Via2 where they meet."""
+    shapes = []
+    for net, (index, x0, x1) in channel.tracks.items():
+        y = channel.y(net)
+        shapes.append((METAL3, x0 - 0.145, y - TRACK_WIDTH / 2, x1 + 0.145, y + TRACK_WIDTH / 2))
+    for net, x, y in terminals:
+        top = channel.y(net)
+        shapes.append((METAL2, x - STUB_WIDTH / 2, y - 0.145, x + STUB_WIDTH / 2, top + 0.145))
+        shapes.append((VIA2, x - VIA / 2, top - VIA / 2, x + VIA / 2, top + VIA / 2))
+    for net, x in anchors:
+        top = channel.y(net)
+        shapes.append((VIA2, x - VIA / 2, top - VIA / 2, x + VIA / 2, top + VIA / 2))
+    return shapes
+
+
+def riser(x, y0, y1):
+    return (METAL2, x - STUB_WIDTH / 2, y0 - 0.145, x + STUB_WIDTH / 2, y1 + 0.145)
+
+
+def check_columns(terminals, columns):
+    """Risers must keep clear of every stub."""
+    for net, x, _ in terminals:
+        for column_net, column_x in columns:
+            if abs(x - column_x) < STUB_WIDTH + 0.21:
+                raise SystemExit(f"the stub of {net} at x={x:.3f} meets the riser of {column_net}")
+
+
+# floorplan
+
+class Floorplan:
+    def __init__(self, blocks, cells):
+        self.blocks = blocks
+        self.cells = cells
+
+    def device(self, block, name, width=None, centred=False):
+        model, nets, params = self.blocks[block][name]
+        if model == "cap_cmim":
+            return cap_item(self.cells[cap_variant(params).name], nets)
+        return mos_item(self.cells[mos_variant(model, params, width).name], nets, centred)
+
+    def tap(self, pcell, net):
+        return tap_item(self.cells[tap_variant(pcell, 1, 1).name], pcell[:4], net)
+
+
+# the two top-plate switches drawn as one interdigitated device
+INTERDIGITATED = ("Xmain_p", "Xmain_n")
+
+SWITCH_FRONT = ["Xground", "Xlink", "Xlink_cascode", "Xlink_release", "Xpass_on", "Xpass_start"]
+SWITCH_LOGIC_P = ["Xdischarge_hold", "Xlink_hold", "Xpass_off", "Xinv_p", "Xdelay1_p", "Xdelay2_p", "Xdelay3_p",
+                  "Xnor_pa", "Xnor_pb", "Xlate_p", "Xdrain_p", "Xnand_pa", "Xnand_pb"]
+SWITCH_LOGIC_N = ["Xinv_n", "Xdelay1_n", "Xdelay2_n", "Xdelay3_n", "Xnor_na", "Xnor_nb", "Xlate_n", "Xdrain_n",
+                  "Xnand_na", "Xnand_nb"]
+
+
+def variants_needed(blocks):
+    found = [tap_variant("ptap1", 1, 1), tap_variant("ntap1", 1, 1)]
+    for block, devices in blocks.items():
+        for name, (model, nets, params) in devices.items():
+            if model == "cap_cmim":
+                found.append(cap_variant(params))
+            elif name not in INTERDIGITATED or block != "xtop":
+                found.append(mos_variant(model, params))
+    return found
+
+
+def drawn_devices(blocks):
+    """Every schematic device must be placed by one of the row lists below."""
+    listed = {("xtop", name) for name in INTERDIGITATED}
+    for block in ("xbsp", "xbsn", "xtop"):
+        listed |= {(block, name) for name in ["Xboost", "Xdelay1_load", "Xlink_feed", "Xcharge", "Xpass",
+                                                "Xcascode", "Xdischarge"] + SWITCH_FRONT + SWITCH_LOGIC_P
+                   + SWITCH_LOGIC_N}
+    listed |= {("xbsp", "Xmain"), ("xbsn", "Xmain")}
+    listed |= {("xhold", name) for name in ("xns", "xnp", "xnn", "xps", "xpp", "xpn")}
+    schematic = {(block, name) for block, devices in blocks.items() for name in devices}
+    if schematic != listed:
+        raise SystemExit(f"devices drawn and in the schematic differ: {sorted(schematic ^ listed)}")
+
+
+def bootstrap_row(plan, block):
+    """The bootstrap switch left of the axis, outer end first."""
+    device = lambda name: plan.device(block, name)
+    boost = f"{block}/boost"
+    items = [dataclasses.replace(device("Xboost"), tall=True), plan.tap("ptap1", "vss"),
+             plan.tap("ntap1", boost), device("Xlink_feed"), device("Xcharge"), device("Xpass"),
+             device("Xmain"), device("Xcascode"), device("Xdischarge")]
+    items += [device(name) for name in SWITCH_FRONT] + [plan.tap("ptap1", "vss")]
+    items += [plan.tap("ntap1", "vdd")] + [device(name) for name in SWITCH_LOGIC_P] + [plan.tap("ntap1", "vdd")]
+    items += [device(name) for name in SWITCH_LOGIC_N] + [plan.tap("ptap1", "vss"), device("Xdelay1_load")]
+    return items
+
+
+def hold_row(plan):
+    """The vcm ties of the hold switch left of the axis, outer end first."""
+    return [plan.tap("ntap1", "vdd"), plan.device("xhold", "xpp"), plan.tap("ptap1", "vss"),
+            plan.device("xhold", "xnp")]
+
+
+def hold_centre(plan):
+    """The bottom-plate short on the axis: xns below, xps above in its own well.
+
+    Each is one finger centred on the axis, so it is its own mirror. The xns strips are led out
+    sideways on Metal1 and its gate is contacted at both ends of a bar below it, so that its stubs
+    climb past xps."""
+    cells, blocks = plan.cells, plan.blocks
+    low_model, (low_drain, low_gate, low_source, _), low_params = blocks["xhold"]["xns"]
+    high_model, (high_drain, high_gate, high_source, high_bulk), high_params = blocks["xhold"]["xps"]
+    low = cells[mos_variant(low_model, low_params).name]
+    high = cells[mos_variant(high_model, high_params).name]
+    shapes, terminals, references = [], [], []
+    lead_x, low_gate_x, high_gate_x, tap_x = 1.5, 2.0, 0.95, 2.9
+
+    (active,) = [box for box in boxes(low, ACTIV) if box[3] - box[1] > 0.31]
+    (strip_left, strip_right) = [box for box in boxes(low, METAL1) if abs(box[3] - active[3]) < 1e-3]
+    offset = -(active[0] + active[2]) / 2
+    height = active[3]
+    references.append((low.name, offset, 0.0))
+    shapes.append((GATPOLY, -low_gate_x - 0.15, -0.6, low_gate_x + 0.15, -0.15))
+    for sign, strip, net in ((-1, strip_left, low_drain), (1, strip_right, low_source)):
+        inner, outer = sorted((strip[0] + offset, strip[2] + offset), key=abs)
+        x0, x1 = sorted((inner, sign * (lead_x + 0.145)))
+        shapes.append((METAL1, x0, height - 0.29, x1, height))
+        shapes += via_pad(sign * lead_x, height - 0.145, METAL1, VIA1, METAL2)
+        terminals.append((net, sign * lead_x, height - 0.145))
+        x = sign * low_gate_x
+        shapes.append((CONT, x - 0.08, -0.455, x + 0.08, -0.295))
+        shapes += via_pad(x, -0.375, METAL1, VIA1, METAL2, lower_half=0.155)
+        terminals.append((low_gate, x, -0.375))
+
+    (active,) = [box for box in boxes(high, ACTIV) if box[3] - box[1] > 0.31]
+    strips = [box for box in boxes(high, METAL1) if abs(box[3] - box[1] - active[3]) < 1e-3]
+    (x_left, _, x_right, _) = active
+    offset = -(x_left + x_right) / 2
+    base = height + 1.3
+    top = base + active[3]
+    references.append((high.name, offset, base))
+    shapes.append((GATPOLY, -high_gate_x - 0.15, top + 0.15, high_gate_x + 0.15, top + 0.45))
+    for strip, net in zip(sorted(strips), (high_drain, high_source)):
+        x = (strip[0] + strip[2]) / 2 + offset
+        shapes += via_pad(x, top - 0.145, METAL1, VIA1, METAL2)
+        terminals.append((net, x, top - 0.145))
+    tap = cells[tap_variant("ntap1", 1, 1).name]
+    for sign in (-1, 1):
+        x = sign * high_gate_x
+        shapes.append((CONT, x - 0.08, top + 0.22, x + 0.08, top + 0.38))
+        shapes += via_pad(x, top + 0.3, METAL1, VIA1, METAL2, lower_half=0.155)
+        terminals.append((high_gate, x, top + 0.3))
+        references.append((tap.name, sign * tap_x - 0.5, base))
+        shapes += via_pad(sign * tap_x, base + 0.5, METAL1, VIA1, METAL2)
+        terminals.append((high_bulk, sign * tap_x, base + 0.5))
+    reach = tap_x + 0.74 + WELL_MARGIN
+    shapes.append((NWELL, -reach, base - 0.31 - WELL_MARGIN, reach, top + 0.45 + WELL_MARGIN))
+    return Item("centre", -reach, reach, top + 0.45, shapes=shapes, terminals=terminals, parts=references)
+
+
+def top_rows(plan):
+    """The top switch helpers: left of its gate riser, outer end first, and right of it, inner end first."""
+    device = lambda name: plan.device("xtop", name)
+    left = [dataclasses.replace(device("Xboost"), tall=True), plan.tap("ptap1", "vss")]
+    left += [device(name) for name in SWITCH_FRONT] + [plan.tap("ptap1", "vss")]
+    left += [plan.tap("ntap1", "xtop/boost"), device("Xlink_feed"), device("Xpass"), device("Xcharge")]
+    right = [device("Xcascode"), device("Xdischarge"), plan.tap("ptap1", "vss"), plan.tap("ntap1", "vdd")]
+    right += [device(name) for name in SWITCH_LOGIC_P] + [plan.tap("ntap1", "vdd")]
+    right += [device(name) for name in SWITCH_LOGIC_N] + [plan.tap("ptap1", "vss"), device("Xdelay1_load")]
+    return left, right
+
+
+def mirror_net(net):
+    pairs = {"inp": "inn", "bp": "bn", "topp": "topn"}
+    pairs.update({value: key for key, value in pairs.items()})
+    if net in pairs:
+        return pairs[net]
+    if net.startswith("xbsp/"):
+        return "xbsn/" + net[5:]
+    if net.startswith("xbsn/"):
+        return "xbsp/" + net[5:]
+    return net
+
+
+def top_plate_switches(cell, base):
+    """Strips vcm, topp, vcm, topn, ... so that the mirror about x = 0 swaps topp and topn.
+
+    Both drains climb to the upper of their two tracks, so each crosses the other's track once per
+    strip and the pair stays balanced although the tracks cannot be mirrors."""
+    (active,) = [box for box in boxes(cell, ACTIV) if box[2] - box[0] > 0.31]
+    strips = [box for box in boxes(cell, METAL1) if abs(box[3] - box[1] - (active[3] - active[1])) < 1e-3]
+    fingers = boxes(cell, GATPOLY)
+    if len(strips) % 4 != 1:
+        raise SystemExit("the interdigitated switch needs a multiple of four fingers")
+    offset = -(active[0] + active[2]) / 2
+    height = active[3]
+    xs = [(strip[0] + strip[2]) / 2 + offset for strip in strips]
+    nets = [("vcm", "topp", "vcm", "topn")[index % 4] for index in range(len(strips))]
+    shapes = []
+
+    # gate bar below the fingers, contacted on the axis
+    shapes.append((GATPOLY, fingers[0][0] + offset, base - 0.6, fingers[-1][2] + offset, base - 0.15))
+    shapes.append((CONT, -0.08, base - 0.53, 0.08, base - 0.37))
+    shapes += via_pad(0.0, base - 0.45, METAL1, VIA1, METAL2, lower_half=0.155)
+
+    # tracks from the bottom: vcm, topp, topn, vcm
+    via_y = base + height - 0.145
+    track_y = [base + height + 0.9 + index * TRACK_PITCH for index in range(4)]
+    reach = 2.0
+    spans_x = [(xs[0], xs[-1]), (xs[0] - reach, max(x for x, net in zip(xs, nets) if net == "topp")),
+               (min(x for x, net in zip(xs, nets) if net == "topn"), xs[-1] + reach), (xs[0], xs[-1])]
+    for y, (x0, x1) in zip(track_y, spans_x):
+        shapes.append((METAL3, x0 - 0.145, y - TRACK_WIDTH / 2, x1 + 0.145, y + TRACK_WIDTH / 2))
+    for x, net in zip(xs, nets):
+        shapes += via_pad(x, via_y, METAL1, VIA1, METAL2)
+        climb = track_y[3] if net == "vcm" else track_y[2]
+        shapes.append((METAL2, x - STUB_WIDTH / 2, via_y - 0.145, x + STUB_WIDTH / 2, climb + 0.145))
+        for index in {"vcm": (0, 3), "topp": (1,), "topn": (2,)}[net]:
+            y = track_y[index]
+            shapes.append((VIA2, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
+    pins = {"topp": (spans_x[1][0], track_y[1]), "topn": (spans_x[2][1], track_y[2])}
+    return shapes, offset, track_y, pins, xs[-1]
+
+
+def extent_of(shapes, references, cells):
+    x0 = min(shape[1] for shape in shapes)
+    y0 = min(shape[2] for shape in shapes)
+    x1 = max(shape[3] for shape in shapes)
+    y1 = max(shape[4] for shape in shapes)
+    for name, x, y, mirrored in references:
+        (cx0, cy0), (cx1, cy1) = cells[name].bounding_box()
+        if mirrored:
+            cx0, cx1 = -cx1, -cx0
+        x0, y0, x1, y1 = min(x0, x + cx0), min(y0, y + cy0), max(x1, x + cx1), max(y1, y + cy1)
+    return x0, y0, x1, y1
+
+
+def build():
+    subcircuits = parse_subcircuits(SCHEMATICS)
+    blocks = flatten(subcircuits, "th_core")
+    drawn_devices(blocks)
+    ports = subcircuits["th_core"]["ports"]
+    _, pair_nets, pair_params = blocks["xtop"][INTERDIGITATED[0]]
+    twin = blocks["xtop"][INTERDIGITATED[1]]
+    if twin[2] != pair_params or twin[1][:2] != pair_nets[:2] or twin[1][3] != pair_nets[3]:
+        raise SystemExit("the two top-plate switches must share their size, source, gate and bulk")
+    paired = dict(pair_params, w=micron_text(2 * microns(pair_params["w"])), ng=str(2 * int(pair_params["ng"])))
+    cells = generate_pcells(variants_needed(blocks) + [mos_variant("sg13_lv_nmos", paired)])
+    plan = Floorplan(blocks, cells)
+    shapes = []
+
+    # band a: bootstrap switches and hold switch, mirrored about x = 0
+    centre = hold_centre(plan)
+    hold = place_leftward(hold_row(plan), centre.x0 - ROW_GAP)
+    riser_gap = place_leftward([gap_item(2.6)], hold[0].x0 - spacing(gap_item(0), hold[0]))
+    switch = place_leftward(bootstrap_row(plan, "xbsp"), riser_gap[0].x0 - 1.0)
+    left = switch + riser_gap + hold
+    band_a = left + [centre] + [item.reflected(mirror_net) for item in left]
+    gap_x = riser_gap[0].x0
+    risers = [("vdd", gap_x + 0.7), ("vss", gap_x + 1.3), ("vcm", gap_x + 1.9)]
+    risers += [(net, -x) for net, x in risers]
+
+    terminals_a = [terminal for item in band_a for terminal in item.terminals]
+    channel_a = assign_tracks([(net, x) for net, x, _ in terminals_a] + risers,
+                              max(item.top for item in band_a if not item.tall) + 0.8,
+                              top_nets=("vdd", "vss", "vcm"), mirror=mirror_net)
+    check_columns(terminals_a, risers)
+    shapes += wells(band_a) + channel_shapes(channel_a, terminals_a, risers)
+
+    # band b: top switch helpers either side of the column that carries risers
+    keepout = max(abs(x) for _, x in risers) + 0.8
+    band_b_base = channel_a.top + 2.0
+    helpers_left, helpers_right = top_rows(plan)
+    band_b = [item.raised(band_b_base) for item in
+              place_leftward(helpers_left, -keepout) + place_rightward(helpers_right, keepout)]
+    terminals_b = [terminal for item in band_b for terminal in item.terminals]
+    anchors_b = risers + [("xtop/gate", 0.0)]
+    channel_b = assign_tracks([(net, x) for net, x, _ in terminals_b] + anchors_b,
+                              max(item.top for item in band_b if not item.tall) + 0.8)
+    check_columns(terminals_b, anchors_b)
+    shapes += wells(band_b) + channel_shapes(channel_b, terminals_b, anchors_b)
+    for net, x in risers:
+        if net != "vcm":
+            shapes.append(riser(x, channel_a.y(net), channel_b.y(net)))
+
+    # band c: the two top-plate switches on their shared gate
+    band_c_base = channel_b.top + 2.0
+    pair_cell = cells[mos_variant("sg13_lv_nmos", paired).name]
+    pair_shapes, pair_offset, track_y, pins, half_width = top_plate_switches(pair_cell, band_c_base)
+    shapes += pair_shapes
+    shapes.append(riser(0.0, channel_b.y("xtop/gate"), band_c_base - 0.45))
+    for net, x in risers:
+        if net == "vcm":
+            shapes.append(riser(x, channel_a.y("vcm"), track_y[3]))
+            shapes.append((VIA2, x - VIA / 2, track_y[3] - VIA / 2, x + VIA / 2, track_y[3] + VIA / 2))
+    reach = max(abs(x) for net, x in risers if net == "vcm")
+    shapes.append((METAL3, -reach - 0.145, track_y[3] - TRACK_WIDTH / 2, reach + 0.145,
+                   track_y[3] + TRACK_WIDTH / 2))
+    tie = tap_variant("ptap1", 1, 1).name
+    tie_x = [half_width + 3.0, -half_width - 4.0]
+
+    references = [(item.cell, item.offset, item.base, item.mirrored) for item in band_a + band_b if item.cell]
+    references += [(cell, x, y, False) for item in band_a for cell, x, y in item.parts]
+    references.append((pair_cell.name, pair_offset, band_c_base, False))
+    references += [(tie, x, band_c_base, False) for x in tie_x]
+    for item in band_a + band_b:
+        shapes += item.shapes
+
+    # substrate ring, one tie piece a side
+    x0, y0, x1, y1 = extent_of(shapes, references, cells)
+    x0, y0, x1, y1 = x0 - 2.0, y0 - 2.0, x1 + 2.0, y1 + 2.0
+    width, height = round(x1 - x0, 2), round(y1 - y0, 2)
+    across, along = tap_variant("ptap1", width, 1), tap_variant("ptap1", 1, round(height - 3.0, 2))
+    cells.update(generate_pcells([across, along]))
+    references += [(across.name, x0, y0, False), (across.name, x0, y1 - 1.0, False),
+                   (along.name, x0, y0 + 1.5, False), (along.name, x1 - 1.0, y0 + 1.5, False)]
+    for box in ((x0, y0, x1, y0 + 1.0), (x0, y1 - 1.0, x1, y1), (x0, y0, x0 + 1.0, y1), (x1 - 1.0, y0, x1, y1)):
+        shapes.append((METAL1, box[0] + 0.08, box[1] + 0.08, box[2] - 0.08, box[3] - 0.08))
+
+    # row ties of band a down to the ring, those of band c up to it
+    for item in band_a:
+        if item.kind == "ptap":
+            shapes.append((METAL1, item.x0 + 0.2, y0 + 0.5, item.x1 - 0.2, item.base + 0.5))
+    for x in tie_x:
+        shapes.append((METAL1, x + 0.2, band_c_base + 0.5, x + 0.8, y1 - 0.5))
+
+    # ports, labelled on their tracks
+    labels = dict(pins)
+    for net in ports:
+        if net in labels:
+            continue
+        channel = channel_a if net in channel_a.tracks else channel_b
+        if net not in channel.tracks:
+            raise SystemExit(f"the port {net} has no track")
+        _, start, end = channel.tracks[net]
+        labels[net] = (start if start < 0 else end, channel.y(net))
+
+    library = gdstk.Library("th_core", unit=1e-6, precision=1e-9)
+    used = {}
+    top = gdstk.Cell("th_core")
+    for name, x, y, mirrored in references:
+        if name not in used:
+            used[name] = cells[name].copy(name)
+            library.add(used[name])
+        top.add(gdstk.Reference(used[name], (x, y), rotation=math.pi if mirrored else 0, x_reflection=mirrored))
+    for layer, sx0, sy0, sx1, sy1 in shapes:
+        top.add(gdstk.rectangle((sx0, sy0), (sx1, sy1), layer=layer[0], datatype=layer[1]))
+    for net in ports:
+        top.add(gdstk.Label(net, labels[net], layer=LABEL_METAL3[0], texttype=LABEL_METAL3[1]))
+    library.add(top)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(BUILD / "th_core.gds"))
+    print(f"th_core: {width:.2f} um x {height:.2f} um, {width * height:.0f} um2, {len(references)} pcell instances")
+
+
+if __name__ == "__main__":
+    build()
