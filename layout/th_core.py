@@ -685,9 +685,10 @@ def build():
         if net == "vcm":
             shapes.append(riser(x, channel_a.y("vcm"), track_y[3]))
             shapes.append((VIA2, x - VIA / 2, track_y[3] - VIA / 2, x + VIA / 2, track_y[3] + VIA / 2))
+    # both vcm tracks reach the risers, so that topp and topn see the same neighbours
     reach = max(abs(x) for net, x in risers if net == "vcm")
-    shapes.append((METAL3, -reach - 0.145, track_y[3] - TRACK_WIDTH / 2, reach + 0.145,
-                   track_y[3] + TRACK_WIDTH / 2))
+    for y in (track_y[0], track_y[3]):
+        shapes.append((METAL3, -reach - 0.145, y - TRACK_WIDTH / 2, reach + 0.145, y + TRACK_WIDTH / 2))
     tie = tap_variant("ptap1", 1, 1).name
     tie_x = [half_width + 3.0, -half_width - 4.0]
 
@@ -698,13 +699,15 @@ def build():
     for item in band_a + band_b:
         shapes += item.shapes
 
-    # substrate ring, one tie piece a side
+    # substrate ring in two mirrored halves, each holding the ties of its own side
     x0, y0, x1, y1 = extent_of(shapes, references, cells)
-    x0, y0, x1, y1 = x0 - 2.0, y0 - 2.0, x1 + 2.0, y1 + 2.0
+    x1 = max(-x0, x1) + 2.0
+    x0, y0, y1 = -x1, y0 - 2.0, y1 + 2.0
     width, height = round(x1 - x0, 2), round(y1 - y0, 2)
-    across, along = tap_variant("ptap1", width, 1), tap_variant("ptap1", 1, round(height - 3.0, 2))
+    across, along = tap_variant("ptap1", round(x1 - 0.25, 2), 1), tap_variant("ptap1", 1, round(height - 3.0, 2))
     cells.update(generate_pcells([across, along]))
     references += [(across.name, x0, y0, False), (across.name, x0, y1 - 1.0, False),
+                   (across.name, 0.25, y0, False), (across.name, 0.25, y1 - 1.0, False),
                    (along.name, x0, y0 + 1.5, False), (along.name, x1 - 1.0, y0 + 1.5, False)]
     for box in ((x0, y0, x1, y0 + 1.0), (x0, y1 - 1.0, x1, y1), (x0, y0, x0 + 1.0, y1), (x1 - 1.0, y0, x1, y1)):
         shapes.append((METAL1, box[0] + 0.08, box[1] + 0.08, box[2] - 0.08, box[3] - 0.08))
