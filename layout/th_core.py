@@ -36,6 +36,7 @@ TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
 TRACK_GAP = 0.6
 STUB_WIDTH = 0.2
+STUB_LENGTH = 0.76
 VIA = 0.19
 ROW_GAP = 0.5
 GROUP_GAP = 1.0
@@ -332,29 +333,28 @@ def wells(items):
 
 @dataclasses.dataclass
 class Channel:
-    base: float
-    tracks: dict        # net: (track index, x0, x1)
+    tracks: dict        # net: (y, x0, x1)
 
     def y(self, net):
-        return self.base + self.tracks[net][0] * TRACK_PITCH
+        return self.tracks[net][0]
 
     @property
     def top(self):
-        return self.base + max(index for index, _, _ in self.tracks.values()) * TRACK_PITCH
+        return max(y for y, _, _ in self.tracks.values())
 
 
-def left_edge(intervals, first=0):
+def left_edge(intervals):
     """Pack (net, x0, x1) onto the fewest tracks; returns {net: index}."""
     ends, chosen = [], {}
     for net, x0, x1 in sorted(intervals, key=lambda interval: interval[1]):
         for index, end in enumerate(ends):
             if end + TRACK_GAP + TRACK_WIDTH < x0:
                 ends[index] = x1
-                chosen[net] = first + index
+                chosen[net] = index
                 break
         else:
             ends.append(x1)
-            chosen[net] = first + len(ends) - 1
+            chosen[net] = len(ends) - 1
     return chosen
 
 
@@ -366,47 +366,75 @@ def spans(points):
     return found
 
 
-def assign_tracks(points, base, top_nets=(), mirror=None):
-    """Tracks for (net, x) points. With mirror, nets right of the axis copy their left twins."""
-    found = spans(points)
+def low_track(net, span, heights, placed, obstacles, ceiling):
+    """The lowest free height at or above the median of the net's terminals."""
+    heights = sorted(heights)
+    y = max(heights[len(heights) // 2], 1.0)
+    reach = TRACK_WIDTH / 2 + 0.145 + 0.21
+    for _ in range(400):
+        blocked = [other for other, (other_y, x0, x1) in placed.items()
+                   if x0 - reach < span[1] and span[0] < x1 + reach and abs(other_y - y) < TRACK_PITCH]
+        blocked += [other for other, x, pad_y in obstacles if other != net and span[0] - reach < x < span[1] + reach
+                    and abs(pad_y - y) < 0.19 + 0.21 + TRACK_WIDTH / 2]
+        if not blocked:
+            break
+        y += 0.05
+    else:
+        raise SystemExit(f"no room for the low track of {net}")
+    if y > ceiling:
+        raise SystemExit(f"the low track of {net} would enter the channel")
+    return round(y, 3)
+
+
+def assign_tracks(terminals, anchors, base, top_nets=(), low_nets=(), obstacles=(), mirror=None):
+    """Tracks for the terminals (net, x, y) and anchors (net, x) of a band.
+
+    Low nets run over the row near their own terminals, the others in the channel from base up,
+    top_nets last. With mirror, nets right of the axis copy their left twins."""
+    found = spans([(net, x) for net, x, _ in terminals] + list(anchors))
     if mirror:
         left = {net: span for net, span in found.items() if span[1] < 0}
         crossing = {net: span for net, span in found.items() if span[0] < 0 < span[1]}
         for net, (x0, x1) in crossing.items():
             if mirror(net) != net or abs(x0 + x1) > 1e-6:
                 raise SystemExit(f"net {net} crosses the axis but is not its own mirror")
-        packed = left_edge([(net, x0, x1) for net, (x0, x1) in {**left, **crossing}.items()
-                            if net not in top_nets])
+        chosen = {**left, **crossing}
     else:
-        packed = left_edge([(net, x0, x1) for net, (x0, x1) in found.items() if net not in top_nets])
+        chosen = found
+    tracks = {}
+    for net in low_nets:
+        heights = [y for other, _, y in terminals if other == net]
+        tracks[net] = (low_track(net, found[net], heights, tracks, obstacles, base - TRACK_PITCH), *found[net])
+    packed = left_edge([(net, x0, x1) for net, (x0, x1) in chosen.items() if net not in top_nets + tuple(low_nets)])
     count = max(packed.values(), default=-1) + 1
     for index, net in enumerate(top_nets):
         packed[net] = count + index
-    tracks = {}
     for net, index in packed.items():
-        x0, x1 = found[net]
-        tracks[net] = (index, x0, x1)
-        if mirror and mirror(net) != net:
-            tracks[mirror(net)] = (index, -x1, -x0)
+        tracks[net] = (base + index * TRACK_PITCH, *found[net])
+    if mirror:
+        for net, (y, x0, x1) in list(tracks.items()):
+            if mirror(net) != net:
+                tracks[mirror(net)] = (y, -x1, -x0)
     missing = set(found) - set(tracks)
     if missing:
         raise SystemExit(f"no track for {sorted(missing)}")
-    return Channel(base, tracks)
+    return Channel(tracks)
 
 
 def channel_shapes(channel, terminals, anchors=()):
-    """Metal3 tracks, Metal2 stubs up from each terminal, and Via2 where they meet."""
+    """Metal3 tracks, Metal2 stubs from each terminal to its track, and Via2 where they meet."""
     shapes = []
-    for net, (index, x0, x1) in channel.tracks.items():
-        y = channel.y(net)
+    for net, (y, x0, x1) in channel.tracks.items():
         shapes.append((METAL3, x0 - 0.145, y - TRACK_WIDTH / 2, x1 + 0.145, y + TRACK_WIDTH / 2))
     for net, x, y in terminals:
-        top = channel.y(net)
-        shapes.append((METAL2, x - STUB_WIDTH / 2, y - 0.145, x + STUB_WIDTH / 2, top + 0.145))
-        shapes.append((VIA2, x - VIA / 2, top - VIA / 2, x + VIA / 2, top + VIA / 2))
+        track = channel.y(net)
+        low, high = min(y, track) - 0.145, max(y, track) + 0.145
+        short = max(0.0, STUB_LENGTH - (high - low)) / 2
+        shapes.append((METAL2, x - STUB_WIDTH / 2, low - short, x + STUB_WIDTH / 2, high + short))
+        shapes.append((VIA2, x - VIA / 2, track - VIA / 2, x + VIA / 2, track + VIA / 2))
     for net, x in anchors:
-        top = channel.y(net)
-        shapes.append((VIA2, x - VIA / 2, top - VIA / 2, x + VIA / 2, top + VIA / 2))
+        track = channel.y(net)
+        shapes.append((VIA2, x - VIA / 2, track - VIA / 2, x + VIA / 2, track + VIA / 2))
     return shapes
 
 
@@ -441,6 +469,9 @@ class Floorplan:
 
 # the two top-plate switches drawn as one interdigitated device
 INTERDIGITATED = ("Xmain_p", "Xmain_n")
+
+# boosted nodes, routed low over their own devices to keep their stubs short
+BOOSTED = {block: (f"{block}/boost", f"{block}/gate") for block in ("xbsp", "xtop")}
 
 SWITCH_FRONT = ["Xground", "Xlink", "Xlink_cascode", "Xlink_release", "Xpass_on", "Xpass_start"]
 SWITCH_LOGIC_P = ["Xdischarge_hold", "Xlink_hold", "Xpass_off", "Xinv_p", "Xdelay1_p", "Xdelay2_p", "Xdelay3_p",
@@ -653,9 +684,10 @@ def build():
     risers += [(net, -x) for net, x in risers]
 
     terminals_a = [terminal for item in band_a for terminal in item.terminals]
-    channel_a = assign_tracks([(net, x) for net, x, _ in terminals_a] + risers,
-                              max(item.top for item in band_a if not item.tall) + 0.8,
-                              top_nets=("vdd", "vss", "vcm"), mirror=mirror_net)
+    obstacles_a = [terminal for item in band_a if item.kind == "cap" for terminal in item.terminals]
+    channel_a = assign_tracks(terminals_a, risers, max(item.top for item in band_a if not item.tall) + 0.8,
+                              top_nets=("vdd", "vss", "vcm"), low_nets=BOOSTED["xbsp"], obstacles=obstacles_a,
+                              mirror=mirror_net)
     check_columns(terminals_a, risers)
     shapes += wells(band_a) + channel_shapes(channel_a, terminals_a, risers)
 
@@ -667,8 +699,9 @@ def build():
               place_leftward(helpers_left, -keepout) + place_rightward(helpers_right, keepout)]
     terminals_b = [terminal for item in band_b for terminal in item.terminals]
     anchors_b = risers + [("xtop/gate", 0.0)]
-    channel_b = assign_tracks([(net, x) for net, x, _ in terminals_b] + anchors_b,
-                              max(item.top for item in band_b if not item.tall) + 0.8)
+    obstacles_b = [terminal for item in band_b if item.kind == "cap" for terminal in item.terminals]
+    channel_b = assign_tracks(terminals_b, anchors_b, max(item.top for item in band_b if not item.tall) + 0.8,
+                              low_nets=BOOSTED["xtop"], obstacles=obstacles_b)
     check_columns(terminals_b, anchors_b)
     shapes += wells(band_b) + channel_shapes(channel_b, terminals_b, anchors_b)
     for net, x in risers:
