@@ -65,3 +65,25 @@ Top plates below ground on the first hold phase after a long PD
 
 Step memory through the top-plate switch gates
    The first step run (tt) held the first sample after a full-scale step 641 uV away from its long-track value, although the bottom plates had settled to 1 uV. Each top plate starts the track at vcm plus or minus half the last held value, and each top switch had its own boosted gate, which floats on its boost capacitor once charged. The overlap charge taken from that gate depended on where its plate started, so the two gates differed by 22 mV for the whole track and injected a differential charge at the sampling edge. Both top switches now share one boosted gate and one boost capacitor of twice the size, so the two shares cancel. The same run then gave 9.0 uV.
+
+th_core layout
+--------------
+
+Hold short split across the axis
+   xps was first drawn as two halves of 1.5 um, one each side of the axis. Each half joins bp to bn, so both nets reached both sides and the mirrored tracks of the bottom-plate straps could not be assigned. xns and xps now sit on the axis one above the other, each one finger wide and its own mirror, with the xns strips led out sideways on Metal1 past xps.
+
+Notch in the lead of the boost capacitor (TM1.a)
+   The TopMetal1 lead was placed for the 0.11 um plate inset of the small cap_cmim, but the 32.5 um capacitor's plate is inset 0.5 um, which left a notch below 1.64 um. The lead is now taken from the plate's own outline.
+
+Via pads on 0.3 um fingers (M1.d)
+   On devices only 0.3 um wide the strip and its 0.29 um via pad together stayed under 0.09 um2 of Metal1. The pads are 0.31 um square.
+
+topp and topn 3.5 % apart
+   The first extraction gave 5.38 fF on topp and 5.58 fF on topn. The upper vcm track beside the top-plate tracks was extended to the vcm risers and the lower one was not, so only topn had a vcm neighbour along its lead to the pin. Both vcm tracks now reach the risers, and the two nets agree within 0.03 %.
+
+Long stubs on the boosted nodes
+   The routing channel sat above the tallest device of the row (Xground, one 8 um finger), so the stubs of the boost and gate nodes climbed 5 to 9 um, and extraction gave 20.7 fF on the bootstrap boost node and 12.5 fF on its gate. These nets now run on tracks of their own over their devices, at the middle height of their terminals, which gave 12.4 fF and 6.3 fF. Stubs that became shorter than 0.76 um broke M2.d and are lengthened to it.
+
+Boost efficiency of the extracted core at the fast corner
+   A deck that drives the extracted th_core as the ron block run drives one switch (through `signoff sim`, not committed) gave a boost efficiency at 0.6 V input of 0.909 at tt, 0.917 at slow, 0.922 at cold and 0.899 at fast. The ron block run on the schematic gives 0.927, 0.935, 0.937 and 0.915. Merging the eight extracted fingers of Xmain back into one device with ng=8 gives 0.923 at tt, so the drop comes mostly from the extracted main switch being simulated finger by finger, and the wiring of the boosted nodes adds about 0.003. Not fixed: the fast corner misses 0.90 by 0.001, and needs a larger boost capacitor or a smaller load on the gate node, which is a change to the schematic.
+

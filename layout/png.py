@@ -11,6 +11,11 @@ view = pya.LayoutView()
 view.load_layout(gds)
 view.load_layer_props(properties)
 view.max_hier()
+
+# the pcells' own device names hide the wiring at this scale
+for properties_entry in view.each_layer():
+    if properties_entry.source_layer in (51, 63):
+        properties_entry.visible = False
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")

@@ -3,7 +3,6 @@ import json
 import math
 import os
 import subprocess
-import sys
 from pathlib import Path
 
 import gdstk
@@ -29,7 +28,6 @@ METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 LABEL_METAL3 = (30, 25)
-LABEL_METAL1 = (8, 25)
 
 # routing grid
 TRACK_PITCH = 0.6
@@ -102,9 +100,9 @@ class Variant:
     params: dict
 
 
-def mos_variant(model, params, width=None):
+def mos_variant(model, params):
     kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[model]
-    width = microns(params["w"]) if width is None else width
+    width = microns(params["w"])
     length = microns(params["l"])
     fingers = int(params.get("ng", "1"))
     name = f"{kind}_w{width:g}_l{length:g}_ng{fingers}".replace(".", "p")
@@ -195,11 +193,8 @@ def via_pad(x, y, lower, via, upper, lower_half=0.145, upper_half=0.145):
             (upper, x - upper_half, y - upper_half, x + upper_half, y + upper_half)]
 
 
-def mos_item(cell, nets, centred=False):
-    """A transistor with a via on top of each source and drain strip and its gate contacted above.
-
-    The gate contact sits beside the device, or with centred on the middle of a one-finger device
-    and high enough to clear the strip vias, so that the device is its own mirror."""
+def mos_item(cell, nets):
+    """A transistor with a via on top of each source and drain strip and its gate contacted beside it."""
     (active,) = [box for box in boxes(cell, ACTIV) if box[2] - box[0] > 0.31 or box[3] - box[1] > 0.31]
     strips = [box for box in boxes(cell, METAL1) if abs(box[3] - box[1] - (active[3] - active[1])) < 1e-3]
     fingers = boxes(cell, GATPOLY)
@@ -211,14 +206,9 @@ def mos_item(cell, nets, centred=False):
         x = (strip[0] + strip[2]) / 2
         shapes += via_pad(x, via_y, METAL1, VIA1, METAL2, lower_half=0.155)
         terminals.append((drain if index % 2 == 0 else source, x, via_y))
-    if centred:
-        pad_x, pad_y = (active[0] + active[2]) / 2, height + 0.45
-        shapes.append((GATPOLY, fingers[0][0], height + 0.15, fingers[-1][2], height + 0.65))
-        top = height + 0.65
-    else:
-        pad_x, pad_y = active[2] + 0.35, height + 0.3
-        shapes.append((GATPOLY, fingers[0][0], height + 0.15, pad_x + 0.15, height + 0.45))
-        top = height + 0.45
+    pad_x, pad_y = active[2] + 0.35, height + 0.3
+    shapes.append((GATPOLY, fingers[0][0], height + 0.15, pad_x + 0.15, height + 0.45))
+    top = height + 0.45
     shapes.append((CONT, pad_x - 0.08, pad_y - 0.08, pad_x + 0.08, pad_y + 0.08))
     shapes += via_pad(pad_x, pad_y, METAL1, VIA1, METAL2, lower_half=0.155)
     terminals.append((gate, pad_x, pad_y))
@@ -239,7 +229,7 @@ def stack(x, y, top_layer):
     return shapes
 
 
-def cap_item(cell, nets, tall=False):
+def cap_item(cell, nets):
     """A cap_cmim with its top plate led out on TopMetal1 to a Metal5 island, both plates dropped to Metal2."""
     plus, minus = nets
     (mim,) = boxes(cell, (36, 0))
@@ -254,7 +244,7 @@ def cap_item(cell, nets, tall=False):
     minus_x, minus_y = width + 0.3, low + 2.4
     shapes += stack(plus_x, plus_y, METAL5) + stack(minus_x, minus_y, METAL5)
     terminals = [(plus, plus_x, plus_y), (minus, minus_x, minus_y)]
-    return Item("cap", -0.6, island[2], length + 0.6, cell=cell.name, shapes=shapes, terminals=terminals, tall=tall)
+    return Item("cap", -0.6, island[2], length + 0.6, cell=cell.name, shapes=shapes, terminals=terminals)
 
 
 def tap_item(cell, kind, net):
@@ -457,11 +447,11 @@ class Floorplan:
         self.blocks = blocks
         self.cells = cells
 
-    def device(self, block, name, width=None, centred=False):
+    def device(self, block, name):
         model, nets, params = self.blocks[block][name]
         if model == "cap_cmim":
             return cap_item(self.cells[cap_variant(params).name], nets)
-        return mos_item(self.cells[mos_variant(model, params, width).name], nets, centred)
+        return mos_item(self.cells[mos_variant(model, params).name], nets)
 
     def tap(self, pcell, net):
         return tap_item(self.cells[tap_variant(pcell, 1, 1).name], pcell[:4], net)
