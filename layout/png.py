@@ -1,4 +1,6 @@
 import os
+import struct
+import zlib
 
 import pya
 
@@ -23,4 +25,12 @@ box = view.active_cellview().cell.dbbox()
 height = max(200, int(width * box.height() / box.width()))
 view.zoom_box(box.enlarged(box.width() * 0.01, box.width() * 0.01))
 view.save_image(png, width, height)
+
+# say where the picture comes from, in a text chunk after the header
+with open(png, "rb") as handle:
+    data = handle.read()
+text = b"Comment\x00written by layout/png.py from " + gds.encode()
+chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+with open(png, "wb") as handle:
+    handle.write(data[:33] + chunk + data[33:])
 print(f"{png}: {width} x {height}")
