@@ -38,6 +38,7 @@ STUB_LENGTH = 0.76
 VIA = 0.19
 ROW_GAP = 0.5
 GROUP_GAP = 1.0
+CAP_GAP = 2.0
 WELL_MARGIN = 0.4
 WELL_GAP = 2.0
 
@@ -261,6 +262,8 @@ def gap_item(width):
 
 def spacing(left, right):
     kinds = (left.kind, right.kind)
+    if kinds == ("cap", "cap"):
+        return CAP_GAP
     if "gap" in kinds or "cap" in kinds:
         return 1.0
     if "centre" in kinds:
@@ -468,6 +471,7 @@ SWITCH_LOGIC_P = ["Xdischarge_hold", "Xlink_hold", "Xpass_off", "Xinv_p", "Xdela
                   "Xnor_pa", "Xnor_pb", "Xlate_p", "Xdrain_p", "Xnand_pa", "Xnand_pb"]
 SWITCH_LOGIC_N = ["Xinv_n", "Xdelay1_n", "Xdelay2_n", "Xdelay3_n", "Xnor_na", "Xnor_nb", "Xlate_n", "Xdrain_n",
                   "Xnand_na", "Xnand_nb"]
+SWITCH_LOADS = ["Xdelay1_load", "Xphase_b_load", "Xdelay3_load", "Xlate_load", "Xdrain_load"]
 
 
 def variants_needed(blocks):
@@ -485,9 +489,9 @@ def drawn_devices(blocks):
     """Every schematic device must be placed by one of the row lists below."""
     listed = {("xtop", name) for name in INTERDIGITATED}
     for block in ("xbsp", "xbsn", "xtop"):
-        listed |= {(block, name) for name in ["Xboost", "Xdelay1_load", "Xlink_feed", "Xcharge", "Xpass",
+        listed |= {(block, name) for name in ["Xboost", "Xlink_feed", "Xcharge", "Xpass",
                                                 "Xcascode", "Xdischarge"] + SWITCH_FRONT + SWITCH_LOGIC_P
-                   + SWITCH_LOGIC_N}
+                   + SWITCH_LOGIC_N + SWITCH_LOADS}
     listed |= {("xbsp", "Xmain"), ("xbsn", "Xmain")}
     listed |= {("xhold", name) for name in ("xns", "xnp", "xnn", "xps", "xpp", "xpn")}
     schematic = {(block, name) for block, devices in blocks.items() for name in devices}
@@ -504,7 +508,7 @@ def bootstrap_row(plan, block):
              device("Xmain"), device("Xcascode"), device("Xdischarge")]
     items += [device(name) for name in SWITCH_FRONT] + [plan.tap("ptap1", "vss")]
     items += [plan.tap("ntap1", "vdd")] + [device(name) for name in SWITCH_LOGIC_P] + [plan.tap("ntap1", "vdd")]
-    items += [device(name) for name in SWITCH_LOGIC_N] + [plan.tap("ptap1", "vss"), device("Xdelay1_load")]
+    items += [device(name) for name in SWITCH_LOGIC_N] + [plan.tap("ptap1", "vss")] + [device(name) for name in SWITCH_LOADS]
     return items
 
 
@@ -579,7 +583,7 @@ def top_rows(plan):
     left += [plan.tap("ntap1", "xtop/boost"), device("Xlink_feed"), device("Xpass"), device("Xcharge")]
     right = [device("Xcascode"), device("Xdischarge"), plan.tap("ptap1", "vss"), plan.tap("ntap1", "vdd")]
     right += [device(name) for name in SWITCH_LOGIC_P] + [plan.tap("ntap1", "vdd")]
-    right += [device(name) for name in SWITCH_LOGIC_N] + [plan.tap("ptap1", "vss"), device("Xdelay1_load")]
+    right += [device(name) for name in SWITCH_LOGIC_N] + [plan.tap("ptap1", "vss")] + [device(name) for name in SWITCH_LOADS]
     return left, right
 
 
