@@ -62,7 +62,7 @@ Xlate_n late_b late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xlate_p late_b late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * discharge one stage after the pass device opens
-Xdrain_n drain late_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; slow edge to limit the kick on the cascode source
+Xdrain_n drain late_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; shuts the discharge path before the pass device opens at the start of track, 0.3 um lost 0.02 of the boost efficiency
 Xdrain_p drain late_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xdrain_load drain vss cap_cmim w=2.5u l=2.5u ; 10 fF edge load
 
