@@ -6,9 +6,10 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 ACTIVATE := source $(VENV)/bin/activate
 CONFIG := signoff/sulfur_hold.toml
+CORE_CONFIG := signoff/th_core.toml
 CORNERS := tt slow cold fast
 
-.PHONY: all setup build netlist tables test pytest signoff blocks crossings sfdr_cpu layout layout_png layout_drc rules clean
+.PHONY: all setup build netlist tables test pytest signoff blocks crossings sfdr_cpu layout layout_png layout_drc rules match clean
 
 all: build blocks signoff
 
@@ -30,33 +31,39 @@ netlist: setup
 tables: setup
 	$(PYTHON) -m sulfurhold.tables --out tables
 
-test: build pytest signoff
+test: build pytest rules match signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
-	$(ACTIVATE) && signoff run $(CONFIG)
+# the drawn core first, then the whole macro with that core extracted
+signoff: setup layout
+	$(ACTIVATE) && signoff run $(CORE_CONFIG) && signoff run $(CONFIG)
 
 BLOCK_BENCHES := ron turnoff top_ron hold_ron cmp_cv clock_phases
+CORE_BENCHES := core_ron
 CROSSINGS := slow_cold_bcs fast_hot_low
 
-# block runs of the design review, outside signoff's rows
+# block runs of the design review, outside signoff's rows; core_ron reads the extracted core
 define block_runs
 	mkdir -p build/blocks
-	$(ACTIVATE) && set -o pipefail && for bench in $(BLOCK_BENCHES); do \
-	  for corner in $(1); do \
+	$(ACTIVATE) && set -o pipefail && for corner in $(1); do \
+	  for bench in $(BLOCK_BENCHES); do \
 	    signoff sim benches/blocks/blocks.toml $$bench --corner $$corner \
+	      | tee build/blocks/$$bench.$$corner.txt || exit 1; \
+	  done; \
+	  for bench in $(CORE_BENCHES); do \
+	    signoff sim benches/blocks/core.toml $$bench --corner $$corner \
 	      | tee build/blocks/$$bench.$$corner.txt || exit 1; \
 	  done; \
 	done
 endef
 
-blocks: setup
+blocks: setup layout
 	$(call block_runs,$(CORNERS))
 
 # the same runs once at the crossings of the specification's ranges
-crossings: setup
+crossings: setup layout
 	$(call block_runs,$(CROSSINGS))
 
 # cpu time of one sfdr run at tt, mismatch samples left out
@@ -81,6 +88,15 @@ layout_drc: layout
 	rm -rf build/layout/drc
 	python3 $(KIT_KLAYOUT)/tech/drc/run_drc.py --path=$(LAYOUT_GDS) --topcell=th_core \
 	  --run_dir=build/layout/drc --mp=1 --no_density
+
+# budgets that signoff's goals check cannot read, since it bounds row figures only:
+# matching of the drawn core's extracted nets
+match: layout
+	$(ACTIVATE) && signoff extract $(CORE_CONFIG) th_core
+	$(PYTHON) -m sulfurhold.extracted build/extracted/th_core.spice --pair bp bn --pair topp topn \
+	  | tee build/extracted/match.txt
+	$(PYTHON) -m sulfurhold.bound build/extracted/match.txt \
+	  --max bp_bn_mismatch_pct=1 --max topp_topn_mismatch_pct=1
 
 # the project's own LU.b and wide-metal spacing on the built core
 rules: layout

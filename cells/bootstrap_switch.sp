@@ -4,7 +4,7 @@
 Xmain in gate out vss sg13_lv_nmos w=40u l=0.13u ng=8 ; ron 32 ohm at vgs 1.0 vsb 0.9 slow, ron_nmos_slow
 
 * boost capacitor
-Xboost boost bottom cap_cmim w=33.5u l=33.5u ; 1.69 pF against about 0.14 pF on the drawn gate node gives 0.90 efficiency at fast and 0.93 at cold
+Xboost boost bottom cap_cmim w=34.5u l=34.5u ; 1.79 pF against about 0.14 pF on the drawn gate node, efficiency 0.92 at fast and 0.937 at cold extracted (core_ron)
 
 * charge and bottom devices
 Xcharge vdd gate boost boost sg13_lv_pmos w=2u l=0.13u ng=1 ; refills 0.1 pF of boost loss in under 1 ns, ron_pmos_tt
