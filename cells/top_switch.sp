@@ -39,31 +39,27 @@ Xinv_p phase_b phi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xphase_b_load phase_b vss cap_cmim w=2.5u l=2.5u ; 10 fF, a fast phase_b kicked the link and ground nodes 45 mV past a rail
 
 * turn-off delay
-* Unloaded, these small stages switched in about 25 ps at the fast corner and their Miller
-* charge pushed the next node 30 to 60 mV past a rail, so each fast node carries a 10 fF mim.
-* The late phase rises about 0.35 ns after phi falls and falls with phi, so the bottom plate
-* reaches ground before the pass device opens, and the track start is not delayed.
-Xdelay1_n delay1 phase_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; 150 ps into 40 fF with the nand input, held hard against the kicks of phase_b and ground, delay_inv_tt
+* After the ground step the shared gate still sits about 0.35 V above vcm, so the top plates
+* are sampled only when the discharge pulls the gate down. The late phase therefore follows
+* the ground step by one stage, and the gate is off before phi1 falls (0.4 ns at fast). With
+* the bootstrap chain of three stages here the gate came down 2 ns after phi1e, after the
+* bottom plates had moved, and the extracted core lost 35 dB of sfdr.
+Xdelay1_n delay1 phase_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; about 100 ps into 20 fF with the nand input, held hard against the kicks of phase_b and ground, delay_inv_tt
 Xdelay1_p delay1 phase_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-Xdelay1_load delay1 vss cap_cmim w=5u l=5u ; 38 fF linear delay load
-Xdelay2_n delay2 delay1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-Xdelay2_p delay2 delay1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xdelay3_n delay3 delay2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xdelay3_p delay3 delay2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xdelay3_load delay3 vss cap_cmim w=2.5u l=2.5u ; 10 fF, keeps the delay3 edge from pulling late past a rail
+Xdelay1_load delay1 vss cap_cmim w=2.5u l=2.5u ; 10 fF, the ground step of 12 um ends first
 
-* late = nor(phi, delay3)
+* late = nor(phi, delay1)
 Xnor_na late phi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xnor_nb late delay3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xnor_pa nor_mid phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; series pair, 4 fF load
-Xnor_pb late delay3 nor_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xnor_nb late delay1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xnor_pa nor_mid phi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; series pair, sized for a 60 ps rise into the 10 fF load
+Xnor_pb late delay1 nor_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xlate_load late vss cap_cmim w=2.5u l=2.5u ; 10 fF edge load
-Xlate_n late_b late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xlate_p late_b late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xlate_n late_b late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives the pass gate devices and the drain stage
+Xlate_p late_b late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * discharge one stage after the pass device opens
 Xdrain_n drain late_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; shuts the discharge path before the pass device opens at the start of track, 0.3 um lost 0.02 of the boost efficiency
-Xdrain_p drain late_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+Xdrain_p drain late_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; starts the discharge within 60 ps of the pass device opening
 Xdrain_load drain vss cap_cmim w=2.5u l=2.5u ; 10 fF edge load
 
 * ground = nand(phi, delay1)

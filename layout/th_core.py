@@ -485,13 +485,18 @@ def variants_needed(blocks):
     return found
 
 
+def present(blocks, block, names):
+    """The logic of the top switch is shorter than that of the bootstrap switch."""
+    return [name for name in names if name in blocks[block]]
+
+
 def drawn_devices(blocks):
     """Every schematic device must be placed by one of the row lists below."""
     listed = {("xtop", name) for name in INTERDIGITATED}
     for block in ("xbsp", "xbsn", "xtop"):
         listed |= {(block, name) for name in ["Xboost", "Xlink_feed", "Xcharge", "Xpass",
-                                                "Xcascode", "Xdischarge"] + SWITCH_FRONT + SWITCH_LOGIC_P
-                   + SWITCH_LOGIC_N + SWITCH_LOADS}
+                                                "Xcascode", "Xdischarge"] + SWITCH_FRONT
+                   + present(blocks, block, SWITCH_LOGIC_P + SWITCH_LOGIC_N + SWITCH_LOADS)}
     listed |= {("xbsp", "Xmain"), ("xbsn", "Xmain")}
     listed |= {("xhold", name) for name in ("xns", "xnp", "xnn", "xps", "xpp", "xpn")}
     schematic = {(block, name) for block, devices in blocks.items() for name in devices}
@@ -582,8 +587,9 @@ def top_rows(plan):
     left += [device(name) for name in SWITCH_FRONT] + [plan.tap("ptap1", "vss")]
     left += [plan.tap("ntap1", "xtop/boost"), device("Xlink_feed"), device("Xpass"), device("Xcharge")]
     right = [device("Xcascode"), device("Xdischarge"), plan.tap("ptap1", "vss"), plan.tap("ntap1", "vdd")]
-    right += [device(name) for name in SWITCH_LOGIC_P] + [plan.tap("ntap1", "vdd")]
-    right += [device(name) for name in SWITCH_LOGIC_N] + [plan.tap("ptap1", "vss")] + [device(name) for name in SWITCH_LOADS]
+    right += [device(name) for name in present(plan.blocks, "xtop", SWITCH_LOGIC_P)] + [plan.tap("ntap1", "vdd")]
+    right += [device(name) for name in present(plan.blocks, "xtop", SWITCH_LOGIC_N)] + [plan.tap("ptap1", "vss")]
+    right += [device(name) for name in present(plan.blocks, "xtop", SWITCH_LOADS)]
     return left, right
 
 
