@@ -42,6 +42,18 @@ phi1 to phi2 gap from an inverter chain
 Lag and settle stages too slow
    With 97 fF MIM loads phi1 lagged phi1e by 1.16 ns at tt, which would pass 1.5 ns at the slow corner, and 75 fF on the settle stages left a 23.23 ns track window at cold. Both sets of capacitors were cut to about 50 fF (1.19 ns worst lag, 23.70 ns worst track in the clock_phases block run).
 
+Stack nodes kicked below ground at 1.32 V
+   In the track and hold sets (three-high NMOS stacks), the node between two devices that were both off floated, and the later falling gate edge pulled it 0.2 V below ground, where it stayed until the next edge. The device above it then saw 1.52 V from drain to source (stress bench at fast, 1.32 V). Each stack is now ordered by the falling edges of its inputs, first to fall at the bottom, so a node is always left connected to the output or to ground when its neighbours open.
+
+Miller overshoot of small inverters
+   Unloaded inverters of 0.5 and 1 um switched in 20 to 30 ps at the fast corner, and each edge pushed the next node 40 to 90 mV past a rail (1.38 to 1.41 V across the devices). The fast nodes now carry cap_cmim edge loads of 10 to 16 fF, and the force pull-ups of the two sets are weak (0.3 um), since they act only on a PD entry.
+
+Sampling edge late at the slow corner
+   With 16 fF on each of the four inverters between clk_run and clk_late, phi1e fell 1.36 ns after CLK at the slow corner, past the 1.0 ns allowed (clock_phases). The chain was cut to two loaded inverters (clk_b and clk_late, 10 fF each), which gave 0.87 ns at slow and 0.34 ns at fast.
+
+Cold operating point with an edge load on hold_b or phi1_off
+   A cap_cmim on hold_b, and later one on phi1_off, each made the operating point of the clock_phases block run at the cold corner stop with "timestep too small" at the initial time point, and the transient fallback failed as well. Each load alone was enough; removing it restored the run. Neither node carries a load now. The kick on phi1_off at a PD entry is reduced by the weak force pull-ups instead.
+
 th_ctrl
 -------
 
@@ -85,5 +97,10 @@ Long stubs on the boosted nodes
    The routing channel sat above the tallest device of the row (Xground, one 8 um finger), so the stubs of the boost and gate nodes climbed 5 to 9 um, and extraction gave 20.7 fF on the bootstrap boost node and 12.5 fF on its gate. These nets now run on tracks of their own over their devices, at the middle height of their terminals, which gave 12.4 fF and 6.3 fF. Stubs that became shorter than 0.76 um broke M2.d and are lengthened to it.
 
 Boost efficiency of the extracted core at the fast corner
-   A deck that drives the extracted th_core as the ron block run drives one switch (through `signoff sim`, not committed) gave a boost efficiency at 0.6 V input of 0.909 at tt, 0.917 at slow, 0.922 at cold and 0.899 at fast. The ron block run on the schematic gives 0.927, 0.935, 0.937 and 0.915. Merging the eight extracted fingers of Xmain back into one device with ng=8 gives 0.923 at tt, so the drop comes mostly from the extracted main switch being simulated finger by finger, and the wiring of the boosted nodes adds about 0.003. Not fixed: the fast corner misses 0.90 by 0.001, and needs a larger boost capacitor or a smaller load on the gate node, which is a change to the schematic.
+   A deck that drives the extracted th_core as the ron block run drives one switch gave a boost efficiency at 0.6 V input of 0.909 at tt, 0.917 at slow, 0.922 at cold and 0.899 at fast, against 0.927, 0.935, 0.937 and 0.915 for the schematic. Merging the eight extracted fingers of Xmain back into one device with ng=8 gave 0.923 at tt, so the drop comes mostly from the extracted main switch being simulated finger by finger, and the wiring of the boosted nodes adds about 0.003. The boost capacitor went from 32.5 to 34.5 um a side, and the discharge path is now shut before the pass device opens (next entry). That deck is now the core_ron block run.
 
+Discharge path still on at the start of track
+   A 10 fF edge load on the drain node of each switch, added against overshoot, slowed its fall at the start of track while the pass device was already on, so part of the boost charge went to ground through the cascoded discharge path. The schematic ron run at fast fell from 0.915 to 0.908. Xdrain_n went from 0.3 to 1 um, which gave 0.927 on the schematic.
+
+Top plates sampled late on the extracted core
+   The first runs with th_core extracted gave an SFDR of 65.7 dBc at tt (HD3 -65.7 dBc) and a step error of 153.5 uV at fast, against 102.9 dBc and 9.1 uV for the same cells as schematic. After its ground step the top switch's shared gate still sits about 0.35 V above VCM, so the switch stays weakly on until the gate is discharged. It used the same three-stage late chain as the bootstrap switch, which with the edge loads and the extracted wiring brought the gate down 2.0 to 2.5 ns after phi1e, after phi1 had fallen and the bootstrap turn-off had moved the bottom plates. The top switch now starts its discharge one stage after the ground step (late = nor(phi, delay1)), and the extracted step error became 6.0 uV at fast and 13.2 uV at tt, with an SFDR of 100.7 dBc at tt (`signoff sim`, 2026-12-25).
