@@ -94,6 +94,84 @@ Second set of cases
      - Not built yet. The model must take the top-plate C-V (block run cmp_cv) and the hold switch's residue and feedthrough from block runs at the same corner, and SFDR is compared with noise and jitter off.
      - pending item sulfur_hold_model
 
+Second round of the plan
+------------------------
+
+The plan was revised after the first step for the wake sequence, the overstress of the kit's cells, the drawn core and the planted faults, and the revision was read again against the requirement. Findings 11 to 15 are numbered on from the first round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Wake with 1.32 V held across a capacitor (top plate at VSS, bottom at VDD). Ties to VCM on both plates, closed together, split the plates about VCM in the ratio of their resistances, which puts the top plate at -0.06 V and 1.38 V on the reset pair.
+     - blocks stress
+     - The plates of each capacitor first meet through a switch across the capacitor (wake_switch), and only then are tied to VCM.
+     - stress bench, wake runs from plates preset at VSS and VDD in both orders, at every corner
+   * - 12
+     - A pd_force that follows PD lets clock_gen's idle state, hold, run while clk_run is still gated, so the bottom plates are pulled to VCM with the top plates floating.
+     - blocks stress
+     - th_ctrl runs a wake phase of a fixed count of CLK periods with every phase forced low and releases pd_force synchronously at its end.
+     - stress bench wake runs; wake bench; clock_phases block run (first phase after wake is a hold phase of a whole period)
+   * - 13
+     - With the stress row over every device unmet in the kit's flops, overstress of the hand-written cells moves no figure that gates anything.
+     - risks stress
+     - The stress bench prints the worst hand-written device (stress.hand_max_v) and the worst kit device (stress.kit_max_v) apart. The goals check of signoff reads only row and cell figures, so a bound on stress.hand_max_v there cannot be judged. The bound of 1.35 V is applied by ``make test`` to the stress runs of the signoff run (sulfurhold/bound.py), and the goal stays listed as open.
+     - ``make test`` (target budgets); pending row with a 'tool:' reason
+   * - 14
+     - Once th_core is drawn, a planted fault that patches only a drawn block's schematic leaves the extracted netlist, and so every figure, unchanged.
+     - blocks faults
+     - The second circuit fault sits in a block that stays schematic: the comparator input stage left out of reset in sulfur_hold.sp, caught by the power row. The layout fault patches the drawing and rebuilds it.
+     - faults check of both configurations
+   * - 15
+     - The kit's LU.b reports an N+ shape only when no part of it lies within 20 um of a tie, and the matching of BP and BN was only printed.
+     - risks faults
+     - The layout fault removes every tie of one half, ring included. layout/rules.py measures the stricter rule on every point and runs as a fault command as well. The extracted matching of BP to BN and TOPP to TOPN is bounded at 1 % by ``make match``, since the goals check cannot read it.
+     - faults check of the th_core configuration (kit DRC and layout/rules.py); ``make match``
+
+Cases from the review of the first step
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Wake from any plate voltage. The first hold after PD pulled the bottom plates to VCM while the top plates floated (-0.24 V, 1.56 V on the reset pair at slow).
+     - blocks stress
+     - Wake sequence of th_ctrl and wake_switch (findings 11 and 12).
+     - stress bench wake runs at every corner; wake bench
+   * - 2
+     - clock_gen's three-high stacks reached 1.51 V and inverter outputs overshot to 1.38 to 1.41 V on fast edges.
+     - blocks stress
+     - Stacks ordered by falling edge, edge loads on the fast nodes of clock_gen and of the switches' turn-off logic, weak force pull-ups (design failures, clock_gen).
+     - stress.hand_max_v at every corner, bounded by ``make test``
+   * - 3
+     - The kit's sequential cells reach 1.57 V inside their clocked stacks by themselves.
+     - stress row unmet
+     - Three attempts on th_ctrl, each recorded in the design failures with its figure. The row stays on the pending list with the analysis.
+     - block run kit_cells (the cells alone); stress.kit_max_v
+   * - 4
+     - The pedestal row prints mean minus and mean plus three sigma, and the mean minus three sigma had been reported.
+     - reporting
+     - The README reports mean plus three sigma, with the mean and sigma, and names its run.
+     - pedestal row of the signoff run
+   * - 5
+     - The bootstrap Ron spread reached 15.13 % at ss, 1.08 V, -40 C with bcs passives.
+     - risks sfdr
+     - Measured again on the extracted core (core_ron). A boost capacitor of 34.5 um a side and a discharge path that shuts before the pass device opens bring it to 14.6 %.
+     - ``make crossings`` (core_ron at slow_cold_bcs)
+
 Changes after the review
 ------------------------
 
