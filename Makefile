@@ -9,9 +9,9 @@ CONFIG := signoff/sulfur_hold.toml
 CORE_CONFIG := signoff/th_core.toml
 CORNERS := tt slow cold fast
 
-.PHONY: all setup build netlist tables test pytest signoff blocks crossings sfdr_cpu layout layout_png layout_drc rules match clean
+.PHONY: all setup build netlist tables test pytest signoff blocks crossings sfdr_cpu layout layout_png layout_drc rules match budgets clean
 
-all: build blocks signoff
+all: build blocks signoff budgets
 
 setup: $(VENV)/ready
 
@@ -31,7 +31,7 @@ netlist: setup
 tables: setup
 	$(PYTHON) -m sulfurhold.tables --out tables
 
-test: build pytest rules match signoff
+test: build pytest rules match signoff budgets
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
@@ -97,6 +97,11 @@ match: layout
 	  | tee build/extracted/match.txt
 	$(PYTHON) -m sulfurhold.bound build/extracted/match.txt \
 	  --max bp_bn_mismatch_pct=1 --max topp_topn_mismatch_pct=1
+
+# worst hand-written device of the stress runs of the last signoff run, one run a corner
+budgets: setup
+	$(PYTHON) -m sulfurhold.bound build/signoff/sulfur_hold/spec/stress/*/post.log --expect 4 \
+	  --max hand_max_v=1.35
 
 # the project's own LU.b and wide-metal spacing on the built core
 rules: layout
