@@ -8,7 +8,7 @@ Xboost boost bottom cap_cmim w=33.5u l=33.5u ; 1.69 pF against about 0.14 pF on 
 
 * charge and bottom devices
 Xcharge vdd gate boost boost sg13_lv_pmos w=2u l=0.13u ng=1 ; refills 0.1 pF of boost loss in under 1 ns, ron_pmos_tt
-Xground bottom ground vss vss sg13_lv_nmos w=12u l=0.13u ng=1 ; pulls the gate node down by the input in about 100 ps, ron_nmos_slow, 12 um keeps the plate within 30 mV of ground while the gate charges
+Xground bottom ground vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ; pulls the gate node down by the input in about 100 ps, ron_nmos_slow, 20 um keeps the plate within 20 mV of ground while the gate charges
 
 * input link
 * The link keeps its own gate so that it can open before the bottom plate is grounded. Its
@@ -21,54 +21,58 @@ Xlink_hold vdd phase_b link_release vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; parks
 
 * pass device
 Xpass boost pass_gate gate boost sg13_lv_pmos w=12u l=0.13u ng=2 ; 280 ohm at vgs 1.0, ron_pmos_slow
-Xpass_off vdd late_b pass_gate vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 25 fF of pass gate
+Xpass_gate_load pass_gate bottom cap_cmim w=3.6u l=3.6u ; 20 fF, holds the pass gate at vdd while link_gate and late_b rise at the start of track
+Xpass_off vdd late_b pass_gate vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 45 fF of pass gate with its load
 Xpass_on pass_gate link_gate bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds the pass gate on the bottom plate in track
 Xpass_start pass_gate late_b bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 ; starts the pass device and follows the bottom plate down
 
 * cascoded discharge
 Xcascode gate vdd discharge vss sg13_lv_nmos w=4u l=0.13u ng=1 ; gate node of 100 fF to 0.3 V in about 150 ps
-Xdischarge discharge drain vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xdischarge discharge drain vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ; holds the gate node low against full-scale input steps through xmain in hold
 Xdischarge_hold vdd drain discharge vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; parks the cascode source at vdd and holds it against the kick of the discharge edge
 
 * phase logic
 Xinv_n phase_b phi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 12 fF load, delay_inv_tt
 Xinv_p phase_b phi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xphase_b_load phase_b vss cap_cmim w=2.5u l=2.5u ; 10 fF, a fast phase_b kicked the link and ground nodes 45 mV past a rail
+Xphase_b_load phase_b vss cap_cmim w=3.6u l=3.6u ; 20 fF, a fast phase_b kicked the link and ground nodes 45 mV past a rail
 
 * turn-off delay
 * Unloaded, these small stages switched in about 25 ps at the fast corner and their Miller
 * charge pushed the next node 30 to 60 mV past a rail, so each fast node carries a 10 fF mim.
 * The late phase rises about 0.35 ns after phi falls and falls with phi, so the bottom plate
 * reaches ground before the pass device opens, and the track start is not delayed.
-Xdelay1_n delay1 phase_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; 150 ps into 40 fF with the nand input, held hard against the kicks of phase_b and ground, delay_inv_tt
+Xdelay1_n delay1 phase_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; 150 ps into 40 fF, held hard against the kick of phase_b, delay_inv_tt
 Xdelay1_p delay1 phase_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 Xdelay1_load delay1 vss cap_cmim w=5u l=5u ; 38 fF linear delay load
 Xdelay2_n delay2 delay1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xdelay2_p delay2 delay1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xdelay3_n delay3 delay2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xdelay3_p delay3 delay2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xdelay3_load delay3 vss cap_cmim w=2.5u l=2.5u ; 10 fF, keeps the delay3 edge from pulling late past a rail
+Xdelay3_n delay3 delay2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds delay3 against the edges of late and ground
+Xdelay3_p delay3 delay2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xdelay3_load delay3 vss cap_cmim w=5u l=5u ; 38 fF, holds delay3 against the nor_mid and ground edges and keeps its own edge from pulling late past a rail
 
 * late = nor(phi, delay3)
 Xnor_na late phi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xnor_nb late delay3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xnor_pa nor_mid phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; series pair, 4 fF load
+Xnor_nb late delay3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds late low against the falling phi edge
+Xnor_pa nor_mid phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; series pair
 Xnor_pb late delay3 nor_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xnor_mid_load nor_mid vss cap_cmim w=2.5u l=2.5u ; 10 fF, the rising phi edge pushed the floating middle node 35 mV past vdd
 Xlate_load late vss cap_cmim w=2.5u l=2.5u ; 10 fF edge load
-Xlate_n late_b late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xlate_p late_b late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xlate_n late_b late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives the late_b load
+Xlate_p late_b late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; holds late_b against the bottom plate rising under xpass_start
+Xlate_b_load late_b vss cap_cmim w=4.4u l=4.4u ; 30 fF, a fast late_b kicked the pass gate 50 to 60 mV past vdd
 
 * discharge one stage after the pass device opens
 Xdrain_n drain late_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; slow edge to limit the kick on the cascode source
 Xdrain_p drain late_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xdrain_load drain vss cap_cmim w=2.5u l=2.5u ; 10 fF edge load
+Xdrain_load drain vss cap_cmim w=3.6u l=3.6u ; 20 fF, slows the edge that kicks the discharge node
 
-* ground = nand(phi, delay1)
-* The bottom plate stays grounded for one delay stage after phi rises. Released together with
+* ground = nand(phi, delay3)
+* The bottom plate stays grounded for three delay stages after phi rises. Released together with
 * the pass device, it would float and be pulled below ground as the gate takes its charge.
-Xnand_na ground delay1 nand_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 ; series pair, 14 fF load
+Xnand_na ground delay3 nand_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 ; holds ground against the kick of input steps through xground
 Xnand_nb nand_mid phi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; phi at the bottom so the middle node never floats below ground
-Xnand_pa ground phi vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; drives the wider ground device
-Xnand_pb ground delay1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+Xnand_pa ground phi vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; drives the ground device and its load
+Xnand_pb ground delay3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xground_load ground vss cap_cmim w=3.6u l=3.6u ; 20 fF, the rising delay3 edge kicked ground 45 mV past vdd while only xnand_pb held it
 
 .ends bootstrap_switch

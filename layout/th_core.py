@@ -471,7 +471,7 @@ SWITCH_LOGIC_P = ["Xdischarge_hold", "Xlink_hold", "Xpass_off", "Xinv_p", "Xdela
                   "Xnor_pa", "Xnor_pb", "Xlate_p", "Xdrain_p", "Xnand_pa", "Xnand_pb"]
 SWITCH_LOGIC_N = ["Xinv_n", "Xdelay1_n", "Xdelay2_n", "Xdelay3_n", "Xnor_na", "Xnor_nb", "Xlate_n", "Xdrain_n",
                   "Xnand_na", "Xnand_nb"]
-SWITCH_LOADS = ["Xdelay1_load", "Xphase_b_load", "Xdelay3_load", "Xlate_load", "Xdrain_load"]
+SWITCH_LOADS = ["Xdelay1_load", "Xphase_b_load", "Xdelay3_load", "Xlate_load", "Xlate_b_load", "Xdrain_load", "Xpass_gate_load", "Xnor_mid_load", "Xground_load"]
 
 
 def variants_needed(blocks):
