@@ -62,7 +62,7 @@ Xlate_p late_b late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; holds late_b agains
 Xlate_b_load late_b vss cap_cmim w=4.4u l=4.4u ; 30 fF, a fast late_b kicked the pass gate 50 to 60 mV past vdd
 
 * discharge one stage after the pass device opens
-Xdrain_n drain late_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; slow edge to limit the kick on the cascode source
+Xdrain_n drain late_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; ends the discharge before the pass device charges the gate, 0.3 um cost 0.02 of boost efficiency
 Xdrain_p drain late_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xdrain_load drain vss cap_cmim w=3.6u l=3.6u ; 20 fF, slows the edge that kicks the discharge node
 

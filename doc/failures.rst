@@ -24,6 +24,24 @@ NAND middle node floated at -0.15 V in hold
 Discharge started while the pass device was still on
    This dragged the boosted node and the bottom plate below ground. An extra inverter now starts the discharge one stage after the pass device opens.
 
+Bottom plate pulled below ground while the gate charges (cold, 1.32 V)
+   With late_b loaded to slow the pass gate, the ground device, released one delay stage after phi, was already turning off when the gate took its charge through the pass device, and the bottom plate reached -70 mV (1.36 V on xlink_release). Ground is now nand(phi, delay3), so the plate is released three stages after phi. Even fully on, the 12 um ground device let the charging current pull the plate to -27 mV at fast, so it is now 20 um in two fingers.
+
+Pass gate kicked past VDD at the start of track
+   When phase_b falls, xlink_hold pulls link_release and with it link_gate up to about a threshold below VDD, and late_b rises at the same time. Both edges couple into the pass gate while xpass_off is turning off, which put 1.36 to 1.38 V on xpass. A 20 fF cap_cmim from the pass gate to the bottom plate and a 30 fF load on late_b, driven by a 2 um inverter, keep it within 20 mV. The capacitor goes to the bottom plate, not to ground, so it carries no charge while the pass gate follows the plate in track.
+
+Ground node kicked by the delay3 edge
+   At the start of track only xnand_pb holds ground high once phi has risen, and the rising delay3 edge pushed ground 45 mV past VDD through the nand inputs. A 20 fF cap_cmim on ground, which also divides the kick of input steps through the ground device, leaves about 7 mV.
+
+Middle node of the nor kicked by phi
+   The rising phi edge turns xnor_pa off and pushed the small nor_mid node 35 mV past VDD. A 10 fF cap_cmim on nor_mid fixed it.
+
+Gate node pulled below ground by an input step in power-down (slow)
+   The full-scale input step of the stress bench while PD is high couples through the 40 um main switch into the gate node, which the cascoded discharge holds at ground, and reached -32 mV (1.352 V on xcharge). The discharge device is now 6 um, which leaves -27 mV. The cascode stays at 4 um because its drain loads the boosted gate node.
+
+Boost efficiency lost to the discharge at the start of track
+   With the discharge device at 6 um and 20 fF on its gate (drain), the ron block run gave a boost efficiency of 0.887 at fast against 0.908 before. The 0.3 um pull-down of drain kept the discharge path on while the pass device charged the gate, and part of the boost charge went to ground. Xdrain_n is now 0.5 um, which gives 0.913 at fast and 0.939 at cold. At 0.6 um the cold corner reached 0.941, past the 0.94 bound.
+
 hold_switch
 -----------
 
@@ -41,6 +59,12 @@ phi1 to phi2 gap from an inverter chain
 
 Lag and settle stages too slow
    With 97 fF MIM loads phi1 lagged phi1e by 1.16 ns at tt, which would pass 1.5 ns at the slow corner, and 75 fF on the settle stages left a 23.23 ns track window at cold. Both sets of capacitors were cut to about 50 fF (1.19 ns worst lag, 23.70 ns worst track in the clock_phases block run).
+
+Cold operating point after clock_gen changes
+   The cold clock_phases run (ss, -40 C, 1.08 V) reaches its operating point only through source stepping, after both gmin methods fail. A 10 or 15 fF cap_cmim on phi1_off, a 20 fF cap_cmim on pd_force together with a 0.7 or 1 um xn_phi1_off, and reverting xn_phi2 to 1 um each made it fail with "timestep too small", while neighbouring sizes passed. The converging set is kept (xn_phi1_off 0.65 um, xp_phi1_off 2 um, xn_phi2 1.5 um, 20 fF on pd_force), and every clock_gen change must be checked with that run.
+
+phi1_off kicked below ground at the start of hold (fast)
+   hold_s1 is charged to a threshold below VDD at the end of hold and floats there through track. When clk_b rises it is discharged, and xn_hold_1 couples the edge into phi1_off, which was held low by a 0.5 um device and reached -36 mV (1.356 V on xn_hold_1). A 1 um xn_phi1_off delayed phi2 past the 4.0 ns window at cold (4.04 ns), and a capacitor on phi1_off broke the cold operating point, so xn_phi1_off is 0.65 um. That leaves 1.3505 V at fast, just past the 1.35 V bound. Not fixed.
 
 th_ctrl
 -------
