@@ -61,10 +61,10 @@ Lag and settle stages too slow
    With 97 fF MIM loads phi1 lagged phi1e by 1.16 ns at tt, which would pass 1.5 ns at the slow corner, and 75 fF on the settle stages left a 23.23 ns track window at cold. Both sets of capacitors were cut to about 50 fF (1.19 ns worst lag, 23.70 ns worst track in the clock_phases block run).
 
 Cold operating point after clock_gen changes
-   The cold clock_phases run (ss, -40 C, 1.08 V) reaches its operating point only through source stepping, after both gmin methods fail. A 10 or 15 fF cap_cmim on phi1_off, a 20 fF cap_cmim on pd_force together with a 0.7 or 1 um xn_phi1_off, and reverting xn_phi2 to 1 um each made it fail with "timestep too small", while neighbouring sizes passed. The converging set is kept (xn_phi1_off 0.65 um, xp_phi1_off 2 um, xn_phi2 1.5 um, 20 fF on pd_force), and every clock_gen change must be checked with that run.
+   The cold clock_phases run (ss, -40 C, 1.08 V) reaches its operating point only through source stepping, after both gmin methods fail. A 10 or 15 fF cap_cmim on phi1_off, a 20 fF cap_cmim on pd_force together with a 0.7 or 1 um xn_phi1_off, reverting xn_phi2 to 1 um, and a 1.3 or 1.4 um xn_hold_1 each made it fail with "timestep too small", while neighbouring sizes passed. The converging set is kept (xn_phi1_off 0.65 um, xp_phi1_off 2 um, xn_phi2 1.5 um, 20 fF on pd_force), and every clock_gen change must be checked with that run.
 
 phi1_off kicked below ground at the start of hold (fast)
-   hold_s1 is charged to a threshold below VDD at the end of hold and floats there through track. When clk_b rises it is discharged, and xn_hold_1 couples the edge into phi1_off, which was held low by a 0.5 um device and reached -36 mV (1.356 V on xn_hold_1). A 1 um xn_phi1_off delayed phi2 past the 4.0 ns window at cold (4.04 ns), and a capacitor on phi1_off broke the cold operating point, so xn_phi1_off is 0.65 um. That leaves 1.3505 V at fast, just past the 1.35 V bound. Not fixed.
+   hold_s1 is charged to a threshold below VDD at the end of hold and floats there through track. When clk_b rises it is discharged, and xn_hold_1 couples the edge into phi1_off, which was held low by a 0.5 um device and reached -36 mV (1.356 V on xn_hold_1). A 1 um xn_phi1_off delayed phi2 past the 4.0 ns window at cold (4.04 ns), and a capacitor on phi1_off broke the cold operating point, so xn_phi1_off is 0.65 um. That leaves 1.351 V at fast, just past the 1.35 V bound. Not fixed.
 
 th_ctrl
 -------
@@ -82,7 +82,7 @@ Noise read at the capacitor terminals
    The first noise run (tt at 125 C) read 63.0 uV a half and 89.1 uV in all across BP to TOPP, against 52.4 uV for kT/C of 2 pF. The kit's cap_cmim holds a 55 mohm resistor in series with its top plate, and its white noise integrated to 1 THz at the terminals adds about 35 uV that no sample holds. The bench now reads across the dielectric (the capacitor's internal node to the bottom plate), where the held charge sits, and gives 52.6 uV a half and 74.4 uV in all.
 
 Overstress at 1.32 V
-   The first stress run (tt at 1.32 V) found 1.72 V. Inside the kit's flops with asynchronous reset, the stack nodes below the reset device are pushed to -0.45 V when RESET_B falls and stay there, so the device above sees 1.72 V. Other stack nodes in the kit's cells reach 1.5 V on clock edges. In the hand-written cells, three-high NMOS stacks in clock_gen reach 1.51 V, and inverter outputs overshoot the rail by 40 to 90 mV on fast edges (1.38 to 1.41 V). Not fixed yet. The row stands on the pending list.
+   The first stress run (tt at 1.32 V) found 1.72 V. Inside the kit's flops with asynchronous reset, the stack nodes below the reset device are pushed to -0.45 V when RESET_B falls and stay there, so the device above sees 1.72 V. Other stack nodes in the kit's cells reach 1.5 V on clock edges. In the hand-written cells, three-high NMOS stacks in clock_gen reach 1.51 V, and inverter outputs overshoot the rail by 40 to 90 mV on fast edges (1.38 to 1.41 V). Not fixed yet. The row stands on the pending list. The hand-written cells were later brought to 1.347 to 1.351 V at the four corners (reruns of the stress deck at 1.32 V, the first hold after wake left out at slow), through the entries under each cell above.
 
 Top plates below ground on the first hold phase after a long PD
    The stress bench at slow and 1.32 V found 1.56 V from gate to drain on the pair of cmp_input (signoff runs of 2026-12-24). In PD every switch is open, and the operating point leaves both bottom plates at 1.19 V and both top plates at 0.32 V. The first hold phase after wake pulls the bottom plates to VCM while the top plates still float, so the top plates follow to -0.24 V for the whole hold phase and the reset pair, whose drains sit at VDD, sees 1.56 V. The next track phase returns them to VCM. Not fixed yet. A fix must bring both plates of each capacitor to VCM together in the first phase after wake without putting a boosted gate across a plate far from VCM.
