@@ -24,6 +24,24 @@ NAND middle node floated at -0.15 V in hold
 Discharge started while the pass device was still on
    This dragged the boosted node and the bottom plate below ground. An extra inverter now starts the discharge one stage after the pass device opens.
 
+Bottom plate pulled below ground while the gate charges (cold, 1.32 V)
+   With late_b loaded to slow the pass gate, the ground device, released one delay stage after phi, was already turning off when the gate took its charge through the pass device, and the bottom plate reached -70 mV (1.36 V on xlink_release). Ground is now nand(phi, delay3), so the plate is released three stages after phi. Even fully on, the 12 um ground device let the charging current pull the plate to -27 mV at fast, so it is now 20 um in two fingers.
+
+Pass gate kicked past VDD at the start of track
+   When phase_b falls, xlink_hold pulls link_release and with it link_gate up to about a threshold below VDD, and late_b rises at the same time. Both edges couple into the pass gate while xpass_off is turning off, which put 1.36 to 1.38 V on xpass. A 20 fF cap_cmim from the pass gate to the bottom plate and a 30 fF load on late_b, driven by a 2 um inverter, keep it within 20 mV. The capacitor goes to the bottom plate, not to ground, so it carries no charge while the pass gate follows the plate in track.
+
+Ground node kicked by the delay3 edge
+   At the start of track only xnand_pb holds ground high once phi has risen, and the rising delay3 edge pushed ground 45 mV past VDD through the nand inputs. A 20 fF cap_cmim on ground, which also divides the kick of input steps through the ground device, leaves about 7 mV.
+
+Middle node of the nor kicked by phi
+   The rising phi edge turns xnor_pa off and pushed the small nor_mid node 35 mV past VDD. A 10 fF cap_cmim on nor_mid fixed it.
+
+Gate node pulled below ground by an input step in power-down (slow)
+   The full-scale input step of the stress bench while PD is high couples through the 40 um main switch into the gate node, which the cascoded discharge holds at ground, and reached -32 mV (1.352 V on xcharge). The discharge device is now 6 um, which leaves -27 mV. The cascode stays at 4 um because its drain loads the boosted gate node.
+
+Boost efficiency lost to the discharge at the start of track
+   With the discharge device at 6 um and 20 fF on its gate (drain), the ron block run gave a boost efficiency of 0.887 at fast against 0.908 before. The 0.3 um pull-down of drain kept the discharge path on while the pass device charged the gate, and part of the boost charge went to ground. Xdrain_n is now 0.5 um, which gives 0.913 at fast and 0.939 at cold. At 0.6 um the cold corner reached 0.941, past the 0.94 bound.
+
 hold_switch
 -----------
 
@@ -53,6 +71,11 @@ Sampling edge late at the slow corner
 
 Cold operating point with an edge load on hold_b or phi1_off
    A cap_cmim on hold_b, and later one on phi1_off, each made the operating point of the clock_phases block run at the cold corner stop with "timestep too small" at the initial time point, and the transient fallback failed as well. Each load alone was enough; removing it restored the run. Neither node carries a load now. The kick on phi1_off at a PD entry is reduced by the weak force pull-ups instead.
+Cold operating point after clock_gen changes
+   The cold clock_phases run (ss, -40 C, 1.08 V) reaches its operating point only through source stepping, after both gmin methods fail. A 10 or 15 fF cap_cmim on phi1_off, a 20 fF cap_cmim on pd_force together with a 0.7 or 1 um xn_phi1_off, reverting xn_phi2 to 1 um, and a 1.3 or 1.4 um xn_hold_1 each made it fail with "timestep too small", while neighbouring sizes passed. The converging set is kept (xn_phi1_off 0.65 um, xp_phi1_off 2 um, xn_phi2 1.5 um, 20 fF on pd_force), and every clock_gen change must be checked with that run.
+
+phi1_off kicked below ground at the start of hold (fast)
+   hold_s1 is charged to a threshold below VDD at the end of hold and floats there through track. When clk_b rises it is discharged, and xn_hold_1 couples the edge into phi1_off, which was held low by a 0.5 um device and reached -36 mV (1.356 V on xn_hold_1). A 1 um xn_phi1_off delayed phi2 past the 4.0 ns window at cold (4.04 ns), and a capacitor on phi1_off broke the cold operating point, so xn_phi1_off is 0.65 um. That leaves 1.351 V at fast, just past the 1.35 V bound. Not fixed.
 
 th_ctrl
 -------
@@ -70,7 +93,7 @@ Noise read at the capacitor terminals
    The first noise run (tt at 125 C) read 63.0 uV a half and 89.1 uV in all across BP to TOPP, against 52.4 uV for kT/C of 2 pF. The kit's cap_cmim holds a 55 mohm resistor in series with its top plate, and its white noise integrated to 1 THz at the terminals adds about 35 uV that no sample holds. The bench now reads across the dielectric (the capacitor's internal node to the bottom plate), where the held charge sits, and gives 52.6 uV a half and 74.4 uV in all.
 
 Overstress at 1.32 V
-   The first stress run (tt at 1.32 V) found 1.72 V. Inside the kit's flops with asynchronous reset, the stack nodes below the reset device are pushed to -0.45 V when RESET_B falls and stay there, so the device above sees 1.72 V. Other stack nodes in the kit's cells reach 1.5 V on clock edges. In the hand-written cells, three-high NMOS stacks in clock_gen reach 1.51 V, and inverter outputs overshoot the rail by 40 to 90 mV on fast edges (1.38 to 1.41 V). Not fixed yet. The row stands on the pending list.
+   The first stress run (tt at 1.32 V) found 1.72 V. Inside the kit's flops with asynchronous reset, the stack nodes below the reset device are pushed to -0.45 V when RESET_B falls and stay there, so the device above sees 1.72 V. Other stack nodes in the kit's cells reach 1.5 V on clock edges. In the hand-written cells, three-high NMOS stacks in clock_gen reach 1.51 V, and inverter outputs overshoot the rail by 40 to 90 mV on fast edges (1.38 to 1.41 V). Not fixed yet. The row stands on the pending list. The hand-written cells were later brought to 1.347 to 1.351 V at the four corners (reruns of the stress deck at 1.32 V, the first hold after wake left out at slow), through the entries under each cell above.
 
 Top plates below ground on the first hold phase after a long PD
    The stress bench at slow and 1.32 V found 1.56 V from gate to drain on the pair of cmp_input (signoff runs of 2026-12-24). In PD every switch is open, and the operating point leaves both bottom plates at 1.19 V and both top plates at 0.32 V. The first hold phase after wake pulls the bottom plates to VCM while the top plates still float, so the top plates follow to -0.24 V for the whole hold phase and the reset pair, whose drains sit at VDD, sees 1.56 V. The next track phase returns them to VCM. Not fixed yet. A fix must bring both plates of each capacitor to VCM together in the first phase after wake without putting a boosted gate across a plate far from VCM.
