@@ -4,7 +4,7 @@
 Xmain in gate out vss sg13_lv_nmos w=40u l=0.13u ng=8 ; ron 32 ohm at vgs 1.0 vsb 0.9 slow, ron_nmos_slow
 
 * boost capacitor
-Xboost boost bottom cap_cmim w=34.5u l=34.5u ; 1.79 pF against about 0.14 pF on the drawn gate node, efficiency 0.92 at fast and 0.937 at cold extracted (core_ron)
+Xboost boost bottom cap_cmim w=33.5u l=33.5u ; 1.69 pF against about 90 fF on the drawn gate node, efficiency 0.92 to 0.94 extracted with the discharge overlap (core_ron)
 
 * charge and bottom devices
 Xcharge vdd gate boost boost sg13_lv_pmos w=2u l=0.13u ng=1 ; refills 0.1 pF of boost loss in under 1 ns, ron_pmos_tt
@@ -62,7 +62,10 @@ Xlate_p late_b late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; holds late_b agains
 Xlate_b_load late_b vss cap_cmim w=4.4u l=4.4u ; 30 fF, a fast late_b kicked the pass gate 50 to 60 mV past vdd
 
 * discharge one stage after the pass device opens
-Xdrain_n drain late_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; ends the discharge before the pass device charges the gate, 0.3 um cost 0.02 of boost efficiency
+* At the start of track the discharge path stays on for a moment while the pass device
+* charges the gate, and the charge it takes sets the boost efficiency as much as the
+* capacitor ratio does. Xdrain_n and the boost capacitor are sized together for it.
+Xdrain_n drain late_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 0.5 um gave 0.896 efficiency at fast, extracted, and without the overlap the 34.5 um capacitor gave 0.95
 Xdrain_p drain late_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xdrain_load drain vss cap_cmim w=3.6u l=3.6u ; 20 fF, slows the edge that kicks the discharge node
 

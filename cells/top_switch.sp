@@ -66,9 +66,15 @@ Xlate_n late_b late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives the late_b l
 Xlate_p late_b late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; holds late_b against the bottom plate rising under xpass_start
 Xlate_b_load late_b vss cap_cmim w=4.4u l=4.4u ; 30 fF, a fast late_b kicked the pass gate 50 to 60 mV past vdd
 
-* discharge one stage after the pass device opens
-Xdrain_n drain late_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; shuts the discharge path before the pass device opens at the start of track
-Xdrain_p drain late_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; starts the discharge within 80 ps of the pass device opening
+* drain = nor(late_b, phi)
+* The discharge starts one stage after the pass device opens, and stops with phi at the start
+* of track, one stage before the pass device closes onto the gate. Driven from late_b alone it
+* overlapped the gate charge and cost 0.01 to 0.02 of boost efficiency, by an amount that
+* moved with every size on the path.
+Xdrain_na drain late_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xdrain_nb drain phi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; shuts the discharge first at the start of track
+Xdrain_pa drain_mid phi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; series pair, phi rises first so it sits at vdd and the middle node never floats high
+Xdrain_pb drain late_b drain_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xdrain_load drain vss cap_cmim w=3.6u l=3.6u ; 20 fF, slows the edge that kicks the discharge node
 
 * ground = nand(phi, delay3)

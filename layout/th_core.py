@@ -468,8 +468,8 @@ BOOSTED = {block: (f"{block}/boost", f"{block}/gate") for block in ("xbsp", "xto
 
 SWITCH_FRONT = ["Xground", "Xlink", "Xlink_cascode", "Xlink_release", "Xpass_on", "Xpass_start"]
 SWITCH_LOGIC_P = ["Xdischarge_hold", "Xlink_hold", "Xpass_off", "Xinv_p", "Xdelay1_p", "Xdelay2_p", "Xdelay3_p",
-                  "Xnor_pa", "Xnor_pb", "Xlate_p", "Xdrain_p", "Xnand_pa", "Xnand_pb"]
-SWITCH_LOGIC_N = ["Xinv_n", "Xdelay1_n", "Xdelay2_n", "Xdelay3_n", "Xnor_na", "Xnor_nb", "Xlate_n", "Xdrain_n",
+                  "Xnor_pa", "Xnor_pb", "Xlate_p", "Xdrain_p", "Xdrain_pa", "Xdrain_pb", "Xnand_pa", "Xnand_pb"]
+SWITCH_LOGIC_N = ["Xinv_n", "Xdelay1_n", "Xdelay2_n", "Xdelay3_n", "Xnor_na", "Xnor_nb", "Xlate_n", "Xdrain_n", "Xdrain_na", "Xdrain_nb",
                   "Xnand_na", "Xnand_nb"]
 SWITCH_LOADS = ["Xdelay1_load", "Xphase_b_load", "Xdelay3_load", "Xlate_load", "Xlate_b_load", "Xdrain_load", "Xpass_gate_load", "Xnor_mid_load", "Xground_load"]
 
@@ -486,7 +486,7 @@ def variants_needed(blocks):
 
 
 def present(blocks, block, names):
-    """The logic of the top switch is shorter than that of the bootstrap switch."""
+    """The two switches differ in their turn-off logic."""
     return [name for name in names if name in blocks[block]]
 
 
@@ -512,8 +512,10 @@ def bootstrap_row(plan, block):
              plan.tap("ntap1", boost), device("Xlink_feed"), device("Xcharge"), device("Xpass"),
              device("Xmain"), device("Xcascode"), device("Xdischarge")]
     items += [device(name) for name in SWITCH_FRONT] + [plan.tap("ptap1", "vss")]
-    items += [plan.tap("ntap1", "vdd")] + [device(name) for name in SWITCH_LOGIC_P] + [plan.tap("ntap1", "vdd")]
-    items += [device(name) for name in SWITCH_LOGIC_N] + [plan.tap("ptap1", "vss")] + [device(name) for name in SWITCH_LOADS]
+    logic_p, logic_n, loads = (present(plan.blocks, block, names)
+                               for names in (SWITCH_LOGIC_P, SWITCH_LOGIC_N, SWITCH_LOADS))
+    items += [plan.tap("ntap1", "vdd")] + [device(name) for name in logic_p] + [plan.tap("ntap1", "vdd")]
+    items += [device(name) for name in logic_n] + [plan.tap("ptap1", "vss")] + [device(name) for name in loads]
     return items
 
 
