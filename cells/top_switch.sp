@@ -25,7 +25,7 @@ Xlink_hold vdd phase_b link_release vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; parks
 * pass device
 Xpass boost pass_gate gate boost sg13_lv_pmos w=8u l=0.13u ng=2 ; 650 ohm at vgs 0.8 cold, 60 ps into the gate, ron_pmos_cold
 Xpass_gate_load pass_gate bottom cap_cmim w=3.6u l=3.6u ; 20 fF, holds the pass gate at vdd while link_gate and late_b rise at the start of track
-Xpass_off vdd late_b pass_gate vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 30 fF of pass gate with its load
+Xpass_off vdd late_b pass_gate vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; opens the pass device within 100 ps into 30 fF of pass gate with its load
 Xpass_on pass_gate link_gate bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds the pass gate on the bottom plate in track
 Xpass_start pass_gate late_b bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 ; starts the pass device and follows the bottom plate down
 
@@ -46,9 +46,9 @@ Xphase_b_load phase_b vss cap_cmim w=3.6u l=3.6u ; 20 fF, a fast phase_b kicked 
 * the three-stage chain of the bootstrap switch here the gate came down 2 ns after phi1e,
 * after the bottom plates had moved, and the extracted core lost 35 dB of sfdr. The slower
 * delay3 only releases the bottom plate at the start of track.
-Xdelay1_n delay1 phase_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; about 100 ps into 30 fF with the nor and nand inputs, held hard against the kicks of phase_b, delay_inv_tt
-Xdelay1_p delay1 phase_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-Xdelay1_load delay1 vss cap_cmim w=3.6u l=3.6u ; 20 fF, the ground step ends before the late phase
+Xdelay1_n delay1 phase_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; about 80 ps into 30 fF with the nor and nand inputs, held hard against the kicks of phase_b, delay_inv_tt
+Xdelay1_p delay1 phase_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xdelay1_load delay1 vss cap_cmim w=2.5u l=2.5u ; 10 fF edge load
 Xdelay2_n delay2 delay1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xdelay2_p delay2 delay1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xdelay3_n delay3 delay2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds delay3 against the edges of ground
@@ -82,7 +82,7 @@ Xdrain_load drain vss cap_cmim w=3.6u l=3.6u ; 20 fF, slows the edge that kicks 
 * the pass device, it would float and be pulled below ground as the gate takes its charge.
 Xnand_na ground delay3 nand_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 ; holds ground against the kick of input steps through xground
 Xnand_nb nand_mid phi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; phi at the bottom so the middle node never floats below ground
-Xnand_pa ground phi vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; drives the ground device and its load
+Xnand_pa ground phi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; raises ground within 100 ps at tt, the ground step sets when the late phase may start
 Xnand_pb ground delay3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xground_load ground vss cap_cmim w=3.6u l=3.6u ; 20 fF, the rising delay3 edge kicked ground 45 mV past vdd while only xnand_pb held it
 
