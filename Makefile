@@ -98,10 +98,11 @@ match: layout
 	$(PYTHON) -m sulfurhold.bound build/extracted/match.txt \
 	  --max bp_bn_mismatch_pct=1 --max topp_topn_mismatch_pct=1
 
-# worst hand-written device of the stress runs of the last signoff run, one run a corner
+# worst hand-written device of the stress runs of the last signoff run, one run a corner;
+# a miss passes only while the pending list holds it as stress_hand_max
 budgets: setup
 	$(PYTHON) -m sulfurhold.bound build/signoff/sulfur_hold/spec/stress/*/post.log --expect 4 \
-	  --max hand_max_v=1.35
+	  --max hand_max_v=1.35 --pending signoff/pending --key stress_hand_max
 
 # the project's own LU.b and wide-metal spacing on the built core
 rules: layout

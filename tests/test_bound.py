@@ -82,3 +82,33 @@ def test_fewer_logs_than_expected_fails(tmp_path):
     result = run_cli(a, "--max", "hand_max_v=1.35", "--expect", 4)
     assert result.returncode == 2
     assert "4 expected" in result.stderr
+
+
+def test_missed_bound_listed_as_pending_is_open(tmp_path):
+    a = write(tmp_path, "a.log", "hand_max_v = 1.38\n")
+    pending = write(tmp_path, "pending", "top:goals:hand_max_v  unmet, see the failure log\n")
+    result = run_cli(a, "--max", "hand_max_v=1.35", "--pending", pending, "--key", "top:goals:hand_max_v")
+    assert result.returncode == 0
+    assert "missed" in result.stdout
+    assert "is open in" in result.stdout
+
+
+def test_missed_bound_not_listed_fails(tmp_path):
+    a = write(tmp_path, "a.log", "hand_max_v = 1.38\n")
+    pending = write(tmp_path, "pending", "top:goals:other  reason\n")
+    result = run_cli(a, "--max", "hand_max_v=1.35", "--pending", pending, "--key", "top:goals:hand_max_v")
+    assert result.returncode == 1
+
+
+def test_met_bound_still_listed_fails(tmp_path):
+    a = write(tmp_path, "a.log", "hand_max_v = 1.30\n")
+    pending = write(tmp_path, "pending", "top:goals:hand_max_v  reason\n")
+    result = run_cli(a, "--max", "hand_max_v=1.35", "--pending", pending, "--key", "top:goals:hand_max_v")
+    assert result.returncode == 1
+    assert "still stands" in result.stdout
+
+
+def test_missing_pending_list_fails(tmp_path):
+    a = write(tmp_path, "a.log", "hand_max_v = 1.38\n")
+    result = run_cli(a, "--max", "hand_max_v=1.35", "--pending", tmp_path / "none", "--key", "k")
+    assert result.returncode == 2
