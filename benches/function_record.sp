@@ -5,25 +5,25 @@ vpd pd_src 0 pwl(0 {vdd} 212.45n {vdd} 212.55n 0)
 
 * staircase of twelve levels, each changed in the middle of a hold phase
 vcmb vcm_b 0 {vcm}
-vinp inp_src vcm_b pwl(0 -0.25 337.45n -0.25 337.55n -0.2083
-+ 387.45n -0.2083 387.55n -0.1667 437.45n -0.1667 437.55n -0.125
-+ 487.45n -0.125 487.55n -0.0833 537.45n -0.0833 537.55n -0.0417
-+ 587.45n -0.0417 587.55n 0 637.45n 0 637.55n 0.0417
-+ 687.45n 0.0417 687.55n 0.0833 737.45n 0.0833 737.55n 0.125
-+ 787.45n 0.125 787.55n 0.1667 837.45n 0.1667 837.55n 0.2083
-+ 887.45n 0.2083 887.55n 0.25)
-vinn vcm_b inn_src pwl(0 -0.25 337.45n -0.25 337.55n -0.2083
-+ 387.45n -0.2083 387.55n -0.1667 437.45n -0.1667 437.55n -0.125
-+ 487.45n -0.125 487.55n -0.0833 537.45n -0.0833 537.55n -0.0417
-+ 587.45n -0.0417 587.55n 0 637.45n 0 637.55n 0.0417
-+ 687.45n 0.0417 687.55n 0.0833 737.45n 0.0833 737.55n 0.125
-+ 787.45n 0.125 787.55n 0.1667 837.45n 0.1667 837.55n 0.2083
-+ 887.45n 0.2083 887.55n 0.25)
+vinp inp_src vcm_b pwl(0 -0.25 487.45n -0.25 487.55n -0.2083
++ 537.45n -0.2083 537.55n -0.1667 587.45n -0.1667 587.55n -0.125
++ 637.45n -0.125 637.55n -0.0833 687.45n -0.0833 687.55n -0.0417
++ 737.45n -0.0417 737.55n 0 787.45n 0 787.55n 0.0417
++ 837.45n 0.0417 837.55n 0.0833 887.45n 0.0833 887.55n 0.125
++ 937.45n 0.125 937.55n 0.1667 987.45n 0.1667 987.55n 0.2083
++ 1037.45n 0.2083 1037.55n 0.25)
+vinn vcm_b inn_src pwl(0 -0.25 487.45n -0.25 487.55n -0.2083
++ 537.45n -0.2083 537.55n -0.1667 587.45n -0.1667 587.55n -0.125
++ 637.45n -0.125 637.55n -0.0833 687.45n -0.0833 687.55n -0.0417
++ 737.45n -0.0417 737.55n 0 787.45n 0 787.55n 0.0417
++ 837.45n 0.0417 837.55n 0.0833 887.45n 0.0833 887.55n 0.125
++ 937.45n 0.125 937.55n 0.1667 987.45n 0.1667 987.55n 0.2083
++ 1037.45n 0.2083 1037.55n 0.25)
 
 .control
 save topp topn xdut.phi1e xdut.phi2 ready pd inp_src inn_src
 * step capped at 0.2 ns, longer steps across the clock_gen rc gap ended runs on "timestep too small"
-tran 50p 1000n 0 0.2n
+tran 50p 1150n 0 0.2n
 let phi1e = v(xdut.phi1e)
 let phi2 = v(xdut.phi2)
 set wr_singlescale

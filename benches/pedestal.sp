@@ -12,7 +12,7 @@ vinn vcm_b inn_src dc 0
 .control
 save topp topn xdut.phi1e xdut.phi2 ready pd inp_src inn_src
 * step capped at 0.2 ns, longer steps across the clock_gen rc gap ended runs on "timestep too small"
-tran 50p 700n 0 0.2n
+tran 50p 850n 0 0.2n
 let phi1e = v(xdut.phi1e)
 let phi2 = v(xdut.phi2)
 set wr_singlescale

@@ -16,7 +16,7 @@ from collections import defaultdict
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT_SPICE = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref"
              / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice")
-PORTS = ["clk", "pd", "clk_run", "pd_force", "ready"]
+PORTS = ["clk", "pd", "clk_run", "pd_force", "wake_short", "wake_short_b", "wake_tie", "ready"]
 POWER = {"VDD": "vdd", "VSS": "vss"}
 OUTPUT_PINS = {"Y", "X", "Q", "Q_N", "GCLK"}
 WIRE_FF_PER_FANOUT = 1.0

@@ -20,6 +20,7 @@ class Device:
     gate: str
     source: str
     bulk: str
+    cells: tuple = dataclasses.field(default=(), compare=False)   # subcircuits it sits in, outermost first
 
 
 def logical_lines(text):
@@ -72,7 +73,7 @@ def flatten(subcircuits, top):
             return mapping[node]
         return prefix + node
 
-    def walk(lines, prefix, mapping, depth):
+    def walk(lines, prefix, mapping, depth, cells):
         if depth > 20:
             raise NetlistError("subcircuits nest too deep")
         for words in lines:
@@ -87,15 +88,15 @@ def flatten(subcircuits, top):
                 if len(pins) != 4:
                     raise NetlistError(f"{name}: a MOS needs four pins")
                 d, g, s, b = (net(prefix, mapping, pin) for pin in pins)
-                devices.append(Device(name, MOS_MODELS[model], d, g, s, b))
+                devices.append(Device(name, MOS_MODELS[model], d, g, s, b, cells))
             elif model in subcircuits:
                 ports, body = subcircuits[model]
                 if len(ports) != len(pins):
                     raise NetlistError(f"{name}: {len(pins)} pins for {model} of {len(ports)} ports")
                 inner = {port: net(prefix, mapping, pin) for port, pin in zip(ports, pins)}
-                walk(body, name + ".", inner, depth + 1)
+                walk(body, name + ".", inner, depth + 1, (*cells, model))
 
-    walk(top, "", {}, 0)
+    walk(top, "", {}, 0, ())
     return devices
 
 

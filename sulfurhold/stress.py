@@ -1,13 +1,17 @@
-"""Largest terminal voltages of every MOS device over a transient.
+"""Largest terminal voltages of every MOS device over one or more transient runs.
 
 Vgs, Vgd and Vds of every device, and gate to bulk of a device while it is off
 (its gate drive below OFF_DRIVE_V), each as an absolute value at every time point.
+A deck may hold several runs, each written to its own raw file; every device takes
+its worst over all of them. Devices inside the kit's standard cells (subcircuits
+named KIT_PREFIX*) are ranked apart from the hand-written ones.
 """
 
 import argparse
 import dataclasses
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -17,6 +21,7 @@ from sulfurhold.rawfile import read_raw
 from sulfurhold.waveform import RecordError
 
 OFF_DRIVE_V = 0.4
+KIT_PREFIX = "sg13g2_"
 
 
 @dataclasses.dataclass
@@ -25,6 +30,11 @@ class Worst:
     device: str
     quantity: str
     time: float
+    run: str = ""
+
+
+def is_kit(device):
+    return any(cell.startswith(KIT_PREFIX) for cell in device.cells)
 
 
 def node_voltage(table, node, length):
@@ -70,32 +80,90 @@ def worst_of(devices, table):
     return max(every, key=lambda worst: worst.volts), every
 
 
+def worst_of_runs(devices, runs):
+    """Each device's worst over every run, as {run name: table}, in device order."""
+    if not runs:
+        raise RecordError("no run to read")
+    every = None
+    for name, table in runs.items():
+        _, found = worst_of(devices, table)
+        for item in found:
+            item.run = name
+        if every is None:
+            every = found
+        else:
+            every = [later if later.volts > earlier.volts else earlier
+                     for earlier, later in zip(every, found)]
+    return every
+
+
+def split(devices, every):
+    """Worst of the hand-written devices and worst of the kit's, None where a group is empty."""
+    hand = [item for device, item in zip(devices, every) if not is_kit(device)]
+    kit = [item for device, item in zip(devices, every) if is_kit(device)]
+    pick = lambda group: max(group, key=lambda item: item.volts) if group else None
+    return pick(hand), pick(kit)
+
+
+def raw_names(deck):
+    """Raw files that a deck's control block writes, in order."""
+    names = []
+    for line in pathlib.Path(deck).read_text(errors="replace").splitlines():
+        match = re.match(r"\s*write\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            names.append(match.group(1).strip("'\""))
+    return names
+
+
+def describe(item):
+    return (f"{item.device}: {item.quantity} {item.volts:.4f} V at {item.time * 1e9:.3f} ns"
+            f" in {item.run}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="device overstress over a transient")
-    parser.add_argument("--raw", default=None, help="raw file (default $SIGNOFF_DIR/stress.raw)")
+    parser = argparse.ArgumentParser(description="device overstress over transient runs")
+    parser.add_argument("--raw", action="append", default=None,
+                        help="raw file, repeated for several runs (default: those the deck writes)")
     parser.add_argument("--deck", default=None, help="deck whose includes hold the netlist")
-    parser.add_argument("--keep", action="store_true", help="keep the raw file")
+    parser.add_argument("--keep", action="store_true", help="keep the raw files")
     parser.add_argument("--top", type=int, default=10, help="devices listed before the worst")
     args = parser.parse_args(argv)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    raw = pathlib.Path(args.raw) if args.raw else folder / "stress.raw"
     deck = pathlib.Path(args.deck) if args.deck else folder / "run.sp"
     try:
         if not deck.is_file():
             raise NetlistError(f"{deck}: no such deck")
+        if args.raw:
+            paths = [pathlib.Path(raw) for raw in args.raw]
+        else:
+            paths = [deck.parent / name for name in raw_names(deck)]
+            if not paths:
+                raise RecordError(f"{deck} writes no raw file")
         devices = devices_of([*includes_of(deck), deck])
-        worst, every = worst_of(devices, read_raw(raw))
+        runs = {path.name: read_raw(path) for path in paths}
+        every = worst_of_runs(devices, runs)
     except (RecordError, NetlistError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    if not args.keep and args.raw is None:
-        raw.unlink()
+
+    # raw files are large, so those of a signoff run go once read
+    if not args.keep and not args.raw and "SIGNOFF_DIR" in os.environ:
+        for path in paths:
+            path.unlink()
+
+    worst = max(every, key=lambda item: item.volts)
+    hand, kit = split(devices, every)
     ranked = sorted(every, key=lambda item: item.volts, reverse=True)
     for item in ranked[:args.top]:
-        print(f"device {item.device}: {item.quantity} {item.volts:.4f} V at {item.time * 1e9:.3f} ns")
-    print(f"worst device {worst.device}: {worst.quantity} {worst.volts:.4f} V at "
-          f"{worst.time * 1e9:.3f} ns, {len(every)} devices")
+        print(f"device {describe(item)}")
+    print(f"worst device {describe(worst)}, {len(every)} devices, {len(runs)} runs")
     print(f"max_stress_v = {worst.volts:.5g}")
+    for label, name, item in (("hand-written", "hand", hand), ("kit", "kit", kit)):
+        if item is None:
+            print(f"no {label} device")
+            continue
+        print(f"worst {label} device {describe(item)}")
+        print(f"{name}_max_v = {item.volts:.5g}")
     return 0
 
 
