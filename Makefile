@@ -38,7 +38,7 @@ pytest: setup
 signoff: setup
 	$(ACTIVATE) && signoff run $(CONFIG)
 
-BLOCK_BENCHES := ron turnoff top_ron hold_ron cmp_cv clock_phases
+BLOCK_BENCHES := ron turnoff top_ron hold_ron cmp_cv clock_phases wake_ron kit_cells
 CROSSINGS := slow_cold_bcs fast_hot_low
 
 # block runs of the design review, outside signoff's rows

@@ -12,31 +12,40 @@ module th_ctrl (
   logic       pd_n;
   logic [1:0] sync;
   logic       awake;
-  logic [1:0] wake;
+  logic       count_clk;
+  logic [2:0] state;
   logic       run;
   logic       enable;
-  logic [2:0] count;
 
   assign pd_n = ~pd;
 
+  // The flops have no reset. PD clears them on the free-running clock and forces the
+  // outputs through gates, so no RESET_B ever switches inside the kit's flops.
+
   // pd release, sampled on the sampling edge
-  // the d input is pd_n rather than a constant so that no tie cell is mapped
-  always_ff @(negedge clk or posedge pd)
-    if (pd) sync <= '0;
-    else    sync <= {sync[0], pd_n};
+  always_ff @(negedge clk)
+    sync <= {sync[0], pd_n} & {2{pd_n}};
 
   assign awake = sync[1];
 
-  // wake count, one period a state: short, short and tie, all open, run
-  // gray code, so each decoded control changes with a single flop and never glitches
-  always_ff @(negedge clk or posedge pd)
-    if (pd) wake <= '0;
-    else    wake <= {wake[1] | wake[0], awake & ~wake[1]};
+  // One gray count, one period a state, runs the wake and the ready delay: short, short and
+  // tie, all open, then run for three samples before ready. Each decoded output changes with
+  // a single flop, so none can glitch.
+  // PD holds the count's clock high, since every flop clocked in power-down draws about
+  // 0.6 uA at the fast corner and 125 C. The count is cleared by the edges that come after
+  // PD falls and before awake rises, and every output is gated by awake meanwhile.
+  assign count_clk = clk | pd;
 
-  assign wake_short   = awake & ~wake[1];
+  always_ff @(negedge count_clk)
+    state <= {state[2] | (state[1] & ~state[0]),
+              (~state[2] & state[0]) | (state[1] & ~state[0]),
+              ~state[1] | state[2]} & {3{awake}};
+
+  assign wake_short   = awake & ~state[1] & ~state[2] & pd_n;
   assign wake_short_b = ~wake_short;
-  assign wake_tie     = wake[0] & ~wake[1];
-  assign run          = wake[1] & ~wake[0];
+  assign wake_tie     = awake & state[0] & ~state[1] & ~state[2] & pd_n;
+  assign run          = awake & (state[2] | (state[1] & ~state[0]));
+  assign ready        = awake & state[2] & state[0] & ~state[1] & pd_n;
 
   // clock gate
   // run only changes at a falling edge, half a period before the latch closes
@@ -45,12 +54,5 @@ module th_ctrl (
 
   assign clk_run  = clk & enable;
   assign pd_force = ~(pd_n & enable);
-
-  // ready after the third sample
-  always_ff @(negedge clk_run or posedge pd)
-    if (pd) count <= '0;
-    else    count <= {count[1:0], pd_n};
-
-  assign ready = count[2];
 
 endmodule

@@ -14,10 +14,15 @@ set small {-dont_use *_2 -dont_use *_4 -dont_use *_8 -dont_use *_16}
 dfflibmap -liberty $liberty {*}$small
 
 # dfflibmap adds one inverter per flop, so merge them before mapping
+# no four-input gates: their four-high stacks overshoot most on fast edges
 opt_merge
 opt_clean
-abc -liberty $liberty {*}$small
+abc -liberty $liberty {*}$small -dont_use *4_1
 opt_merge
+opt_clean -purge
+
+# flops without reset keep RESET_B on one tie cell
+hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
 
 check -assert

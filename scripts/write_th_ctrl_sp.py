@@ -18,7 +18,7 @@ KIT_SPICE = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
              / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice")
 PORTS = ["clk", "pd", "clk_run", "pd_force", "wake_short", "wake_short_b", "wake_tie", "ready"]
 POWER = {"VDD": "vdd", "VSS": "vss"}
-OUTPUT_PINS = {"Y", "X", "Q", "Q_N", "GCLK"}
+OUTPUT_PINS = {"Y", "X", "Q", "Q_N", "GCLK", "L_HI", "L_LO"}
 WIRE_FF_PER_FANOUT = 1.0
 
 
