@@ -94,6 +94,36 @@ Second set of cases
      - Not built yet. The model must take the top-plate C-V (block run cmp_cv) and the hold switch's residue and feedthrough from block runs at the same corner, and SFDR is compared with noise and jitter off.
      - pending item sulfur_hold_model
 
+Review of the revised plan
+--------------------------
+
+The plan was revised for the wake sequence and the overstress of the logic, and read again against the specification. The findings that this part of the design answers are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - With 1.32 V held across a capacitor after a long PD, ties to VCM on both plates closed together split the plates about VCM in the ratio of the tie resistances, so matched ties put the top plate at -0.06 V (1.38 V from gate to drain on the reset pair).
+     - blocks stress
+     - A switch across each capacitor (wake_switch) joins its plates for two CLK periods. The bottom plates are tied to VCM only in the second period, and the closed short takes the top plates along.
+     - stress bench, runs from plates preset at VDD and VSS in both orders at every corner; block run wake_ron
+   * - 12
+     - A pd_force that follows PD lets clock_gen's idle state, hold, run for the 62.5 to 87.5 ns of the synchroniser, pulling the bottom plates to VCM while the top plates float (1.56 V on the reset pair).
+     - blocks stress
+     - th_ctrl holds pd_force through a wake count of three CLK periods with every phase low and releases it on a CLK falling edge, one period after the wake switches open.
+     - block run clock_phases (wake_short_ns, wake_tie_ns, wake_open_ns, release_ns, first_phase_hold); stress bench wake runs; the logic bench is not built yet
+   * - 13
+     - With the row over every device held above 1.35 V by the kit's flops, overstress of the hand-written cells moves no figure that gates anything.
+     - risks stress
+     - The stress script prints stress.hand_max_v and stress.kit_max_v apart, each with its worst device, quantity and instant. The goal that bounds stress.hand_max_v at 1.35 V is not in the configuration yet.
+     - tests/test_stress.py (both groups picked in both orders); goals check once the goal is added
+
 Changes after the review
 ------------------------
 

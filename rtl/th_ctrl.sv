@@ -19,8 +19,8 @@ module th_ctrl (
 
   assign pd_n = ~pd;
 
-  // The flops have no reset. PD clears them on the free-running clock and forces the
-  // outputs through gates, so no RESET_B ever switches inside the kit's flops.
+  // The flops have no reset, so no RESET_B ever switches inside the kit's flops. PD forces
+  // every output through gates at once, and clock edges clear the flops.
 
   // pd release, sampled on the sampling edge
   always_ff @(negedge clk)

@@ -14,9 +14,10 @@ set small {-dont_use *_2 -dont_use *_4 -dont_use *_8 -dont_use *_16}
 dfflibmap -liberty $liberty {*}$small
 
 # dfflibmap adds one inverter per flop, so merge them before mapping
-# no four-input gates: their four-high stacks overshoot most on fast edges
 opt_merge
 opt_clean
+
+# no four-input gates, whose four-high stacks overshoot most on fast edges
 abc -liberty $liberty {*}$small -dont_use *4_1
 opt_merge
 opt_clean -purge

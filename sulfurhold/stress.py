@@ -99,10 +99,11 @@ def worst_of_runs(devices, runs):
 
 def split(devices, every):
     """Worst of the hand-written devices and worst of the kit's, None where a group is empty."""
-    hand = [item for device, item in zip(devices, every) if not is_kit(device)]
-    kit = [item for device, item in zip(devices, every) if is_kit(device)]
-    pick = lambda group: max(group, key=lambda item: item.volts) if group else None
-    return pick(hand), pick(kit)
+    def worst(kit):
+        group = [item for device, item in zip(devices, every) if is_kit(device) == kit]
+        return max(group, key=lambda item: item.volts) if group else None
+
+    return worst(False), worst(True)
 
 
 def raw_names(deck):

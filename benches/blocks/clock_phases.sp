@@ -36,8 +36,12 @@ xc_tie tie_gate 0 cap_cmim w=8u l=8u
 
 * the standard-cell latches find no operating point at ss and -40 C without a shunt to ground
 .options method=gear reltol=1e-4 rshunt=1e12
+
+* th_ctrl's flops have no reset, so its state has no unique operating point, and at ss and
+* -40 C neither the dc nor the transient operating point converged. The run starts from zero
+* with PD high instead, and the flops settle on the clock edges before PD falls.
 .save v(clk) v(pd) v(pd_force) v(wake_short) v(wake_short_b) v(wake_tie) v(phi1e) v(phi1) v(phi2) v(phi2b) v(ready) i(vsupply_ctrl) i(vsupply_gen)
-.tran 10p 1110n 0 50p
+.tran 10p 1110n 0 50p uic
 
 * edges of the tenth period, after ready
 .meas tran t_clk_fall when v(clk)={vdd/2} fall=1 td=620n

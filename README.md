@@ -1,6 +1,6 @@
 # SULFUR-HOLD
 
-SULFUR-HOLD is a differential bottom-plate track-and-hold for the input of a 12-bit, 20 MS/s SAR ADC, built in IHP SG13G2 with sg13_lv devices at 1.2 V. Each input drives the bottom plate of a 2 pF cap_cmim sampling capacitor through a constant-VGS bootstrapped NMOS switch. The top plates are held at VCM by a pair of switches on one boosted gate, which open first on an early phase (phi1e), so the sampling instant is set at a fixed voltage and its charge injection does not depend on the signal. The bootstrapped switches then open, a transmission gate shorts the bottom plates and ties them to VCM, and the held differential appears on the top plates, which feed the input pair of the SAR comparator. A non-overlapping clock generator makes the phases from the bench clock, and a small control block gates that clock with PD.
+SULFUR-HOLD is a differential bottom-plate track-and-hold for the input of a 12-bit, 20 MS/s SAR ADC, built in IHP SG13G2 with sg13_lv devices at 1.2 V. Each input drives the bottom plate of a 2 pF cap_cmim sampling capacitor through a constant-VGS bootstrapped NMOS switch. The top plates are held at VCM by a pair of switches on one boosted gate, which open first on an early phase (phi1e), so the sampling instant is set at a fixed voltage and its charge injection does not depend on the signal. The bootstrapped switches then open, a transmission gate shorts the bottom plates and ties them to VCM, and the held differential appears on the top plates, which feed the input pair of the SAR comparator. A non-overlapping clock generator makes the phases from the bench clock, and a small control block gates that clock with PD. After a power-down, a switch across each capacitor brings both of its plates to VCM before the first hold phase.
 
 Full scale is 1.2 Vpp differential at 0.6 V common mode, each input driven through 50 ohm. One LSB is 293 uV, so half an LSB is 146 uV.
 
@@ -17,6 +17,7 @@ Full scale is 1.2 Vpp differential at 0.6 V common mode, each input driven throu
 
   CLK ---> th_ctrl --clk_run--> clock_gen --> phi1e, phi1, phi2, phi2b
   PD  ---> th_ctrl --pd_force-> clock_gen
+           th_ctrl --wake_short, wake_short_b, wake_tie--> wake_switch (BP to TOPP, BN to TOPN, BP and BN to VCM)
            th_ctrl --ready----> READY
 ```
 
@@ -31,6 +32,27 @@ Full scale is 1.2 Vpp differential at 0.6 V common mode, each input driven throu
 | PD | in | static power-down, active high, asynchronous |
 | TOPP, TOPN | analog out | top plates, holding minus the sampled differential times Cs/(Cs+Cp) about VCM |
 | READY | out | high from the third held sample after PD falls |
+
+## Wake
+
+In a long power-down both plates of each sampling capacitor float, and leakage can leave each anywhere between VSS and VDD. A hold phase alone would pull the bottom plates to VCM while the top plates float, and a top plate that starts low would be pushed below ground. After PD falls, th_ctrl therefore runs a wake phase of three CLK periods while pd_force holds every phase low:
+
+| CLK periods after the synchroniser releases | wake_short | wake_tie | pd_force |
+|---|---|---|---|
+| first | high | low | high |
+| second | high | high | high |
+| third | low | low | high |
+| after | low | low | low from the falling edge of CLK that ends the third |
+
+wake_short closes a switch across each capacitor (BP to TOPP, BN to TOPN), much stronger than the tie, so the plates of each capacitor meet inside the rails. wake_tie then ties the bottom plates to VCM, and the closed short takes the top plates along, so no tie loads a top plate. The first phase after wake is a hold phase, and READY rises at the third sampling edge after pd_force falls, 363 ns after PD falls with the 212.5 ns PD release of the benches. PD high forces pd_force, the wake controls and READY low at once through gates. The wake switch's gates follow through their 2 ns filters.
+
+th_ctrl's flops have no reset, so no RESET_B switches inside the kit's flops. The synchroniser is cleared by CLK in power-down. PD holds the clock of the wake and ready count high, and the count is cleared by the edges that come after PD falls and before the synchroniser releases. A PD pulse that ends before the next falling edge of CLK clears nothing and is followed by no wake.
+
+| device (cells/wake_switch.sp) | size | figure (block run wake_ron) |
+|---|---|---|
+| short, nmos and pmos on each side | 3 um / 0.26 um each, two fingers, top plate on the shared drain | 10.2 kohm at worst (cold, mid-rail), 1.6 kohm at fast, so 22 ns into 2.2 pF over two periods |
+| tie, one nmos on each bottom plate | 0.5 um / 0.5 um | 13.8 kohm at tt, 99 kohm at cold, against about 0.1 pF of plate parasitics |
+| gate filters | rhigh 0.5 um x 8 um into a 97 fF cap_cmim | 2 ns ramps |
 
 ## Results
 
@@ -54,6 +76,19 @@ Every figure below comes from the schematic (no layout is drawn yet) and from on
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | 0 failures, 0 unknowns, no negative slack, 0 violations | not built yet | | open |
 
 The run ended in SIGNOFF OPEN, with stress and the rows of the parts not yet built on the pending list. The held gain is close to Cs/(Cs+Cp), where Cp is the load of the comparator pair and the wires on each top plate.
+
+The wake phase and th_ctrl without reset came after that run. `signoff sim signoff/sulfur_hold.toml BENCH` on the schematic now gives the figures below (stress with `--at vdd=1.32`, pd_current at fast with `--at temp=125`). The stress bench reads three runs: the existing record, and a wake from bottom plates at VDD with top plates at VSS and the opposite, each written to its own raw file. It prints the worst of the hand-written devices (stress.hand_max_v) and of the kit's standard cells (stress.kit_max_v) apart.
+
+| figure | tt | slow | cold | fast |
+|---|---|---|---|---|
+| stress.max_stress_v | 1.597 V | 1.566 V | 1.670 V | 1.609 V |
+| stress.kit_max_v, every worst in th_ctrl's sg13g2_nand2_1 (x14.xn0, drain to source) | 1.597 V | 1.566 V | 1.670 V | 1.609 V |
+| stress.hand_max_v, every worst in clock_gen (xn_hold_1, drain to source) | 1.514 V | 1.493 V | 1.543 V | 1.526 V |
+| wake.settle_error_uv | 0.42 uV | 0.027 uV | 0.55 uV | 0.47 uV |
+| function.held_gain | 0.9833 | 0.9846 | 0.9847 | 0.9817 |
+| pd.supply_ua (fast, 125 C) | | | | 3.21 uA |
+
+The wake switch stays within 1.35 V at every corner (1.345 V at slow, where leakage at 125 C lifts a top plate preset at VDD before the wake), and so do the comparator pair (1.3465 V) and the top switch's main devices. Among the hand-written cells, clock_gen and the turn-off paths of top_switch and bootstrap_switch (1.41 to 1.44 V in top_switch's discharge device) keep stress.hand_max_v above 1.35 V.
 
 ## Block runs
 
@@ -82,12 +117,27 @@ At the crossings, every block run met its budget except the bootstrap Ron spread
 
 One sfdr run at tt (3.8 us of the whole macro, 64 held samples) took 286 CPU seconds, 4.8 minutes, on one core (`make sfdr_cpu`, 2026-12-25).
 
+The wake switch and the kit's cells have block runs of their own, run with `signoff sim benches/blocks/blocks.toml BENCH --corner X` on this design. kit_cells holds sg13g2_dfrbpq_1 and sg13g2_dlhq_1 alone with RESET_B high, clean 100 ps edges on CLK and D through 50 ohm, and unloaded sg13g2_nand2_1 and sg13g2_and2_1. Its supply is fixed at the stress row's 1.32 V whatever the corner's vdd, and the corner sets process, passives and temperature. The last column is tt at -40 C (`--at temp=-40`).
+
+| block run | budget | tt | slow | cold | fast | tt at -40 C |
+|---|---|---|---|---|---|---|
+| wake short, largest from 0.1 V to 0.1 V below VDD (wake_ron) | | 2.72 kohm | 4.43 kohm | 10.2 kohm | 1.63 kohm | |
+| wake tie at VCM (wake_ron) | | 13.8 kohm | 44.1 kohm | 99.3 kohm | 5.79 kohm | |
+| wake switch top-plate change from 0.3 to 0.9 V, a side (wake_ron) | | 0.033 fF | 0.051 fF | 0.042 fF | 0.024 fF | |
+| wake phase, short on to pd_force falling (clock_phases) | 3 periods | 150.2 ns | 150.3 ns | 150.3 ns | 150.1 ns | |
+| dfrbpq_1, largest vds in its stacks (kit_cells) | 1.35 V | 1.550 V | 1.524 V | 1.585 V | 1.565 V | 1.569 V |
+| dlhq_1, largest vds in its stacks (kit_cells) | 1.35 V | 1.545 V | 1.525 V | 1.627 V | 1.552 V | 1.586 V |
+| nand2_1 output peak (kit_cells) | 1.35 V | 1.357 V | 1.364 V | 1.398 V | 1.350 V | 1.378 V |
+| and2_1 output peak (kit_cells) | 1.35 V | 1.386 V | 1.384 V | 1.434 V | 1.379 V | 1.401 V |
+
+clock_phases starts from zero (uic) with PD high, because th_ctrl's flops without reset give no unique operating point, and at ss and -40 C none converged.
+
 ## Files
 
 | path | contents |
 |---|---|
 | cells/ | one subcircuit a block, hand-written SPICE, with the reason for each size beside the device; cells/th_ctrl.sp is generated |
-| rtl/th_ctrl.sv | PD synchroniser, glitch-free clock gate and ready counter |
+| rtl/th_ctrl.sv | PD synchroniser, wake and ready count, glitch-free clock gate |
 | scripts/ | Yosys synthesis of th_ctrl onto the kit's standard cells, and the writer of cells/th_ctrl.sp |
 | benches/ | ngspice decks of the signoff rows, and benches/blocks/ for the block runs |
 | sulfurhold/ | measurement scripts (held samples, FFT and SFDR, overstress) and the sizing-table sweep |
