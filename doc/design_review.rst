@@ -109,15 +109,15 @@ The plan was revised after the first step for the wake sequence, the overstress 
      - Fix
      - Covered by
    * - 11
-     - Wake with 1.32 V held across a capacitor (top plate at VSS, bottom at VDD). Ties to VCM on both plates, closed together, split the plates about VCM in the ratio of their resistances, which puts the top plate at -0.06 V and 1.38 V on the reset pair.
+     - With 1.32 V held across a capacitor after a long PD, ties to VCM on both plates closed together split the plates about VCM in the ratio of the tie resistances, so matched ties put the top plate at -0.06 V (1.38 V from gate to drain on the reset pair).
      - blocks stress
-     - The plates of each capacitor first meet through a switch across the capacitor (wake_switch), and only then are tied to VCM.
-     - stress bench, wake runs from plates preset at VSS and VDD in both orders, at every corner
+     - A switch across each capacitor (wake_switch) joins its plates for two CLK periods. The bottom plates are tied to VCM only in the second period, and the closed short takes the top plates along.
+     - stress bench, runs from plates preset at VDD and VSS in both orders at every corner; block run wake_ron
    * - 12
-     - A pd_force that follows PD lets clock_gen's idle state, hold, run while clk_run is still gated, so the bottom plates are pulled to VCM with the top plates floating.
+     - A pd_force that follows PD lets clock_gen's idle state, hold, run for the 62.5 to 87.5 ns of the synchroniser, pulling the bottom plates to VCM while the top plates float (1.56 V on the reset pair).
      - blocks stress
-     - th_ctrl runs a wake phase of a fixed count of CLK periods with every phase forced low and releases pd_force synchronously at its end.
-     - stress bench wake runs; wake bench; clock_phases block run (first phase after wake is a hold phase of a whole period)
+     - th_ctrl holds pd_force through a wake count of three CLK periods with every phase low and releases it on a CLK falling edge, one period after the wake switches open.
+     - block run clock_phases (wake_short_ns, wake_tie_ns, wake_open_ns, release_ns, first_phase_hold); stress bench wake runs; the logic bench is not built yet
    * - 13
      - With the stress row over every device unmet in the kit's flops, overstress of the hand-written cells moves no figure that gates anything.
      - risks stress
@@ -169,7 +169,7 @@ Cases from the review of the first step
    * - 5
      - The bootstrap Ron spread reached 15.13 % at ss, 1.08 V, -40 C with bcs passives.
      - risks sfdr
-     - Measured again on the extracted core (core_ron). A boost capacitor of 34.5 um a side and a discharge path that shuts before the pass device opens bring it to 14.6 %.
+     - Measured again on the extracted core (core_ron). With a boost capacitor of 33.5 um a side and a discharge stage of 1 um it reads 14.7 %, and 13.6 % at the cold corner.
      - ``make crossings`` (core_ron at slow_cold_bcs)
 
 Changes after the review

@@ -16,8 +16,14 @@ dfflibmap -liberty $liberty {*}$small
 # dfflibmap adds one inverter per flop, so merge them before mapping
 opt_merge
 opt_clean
-abc -liberty $liberty {*}$small
+
+# no four-input gates, whose four-high stacks overshoot most on fast edges
+abc -liberty $liberty {*}$small -dont_use *4_1
 opt_merge
+opt_clean -purge
+
+# flops without reset keep RESET_B on one tie cell
+hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
 
 check -assert
