@@ -44,7 +44,7 @@ Review of the plan
      - Thirteen 3.35 us transistor records at 10 CPU minutes each come to 22 to 34 minutes of CI before layout checks.
      - CI time
      - Each sfdr record budgeted near 5 CPU minutes, only the read nodes saved.
-     - make sfdr_cpu (one tt sfdr run, 4.8 CPU minutes on the schematic) and the CI wall time, both in the README
+     - make sfdr_cpu (one tt sfdr run, 4.8 CPU minutes on the schematic at the first step, not rerun on the extracted core) and the CI wall time in the README
    * - 7
      - At 1.32 V with the input at 0.9 V, the discharge cascode sees 1.6 to 1.9 V when phi1 falls, before the gate moves.
      - blocks stress

@@ -56,81 +56,90 @@ th_ctrl's flops have no reset, so no RESET_B switches inside the kit's flops. Th
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and from one run of `signoff run signoff/sulfur_hold.toml` (`make signoff`) on 2026-12-24, the third of that day. The CI run on a clean clone of the committed configuration gave the same figures. A row that spans corners gives its range and the corner of its worst figure.
+Every figure below comes from one run of `make signoff` on 2026-12-25: `signoff run signoff/th_core.toml` (the drawn core alone), then `signoff run signoff/sulfur_hold.toml` (the whole macro). In both, th_core is its extracted layout (capacitance only) and every other block is schematic with estimated wire loads. A row that spans corners gives its range and the corner of its worst figure.
 
-| row | limit | figure | worst at | status |
-|---|---|---|---|---|
-| function_typical, held gain (held over minus input differential) | 0.9 to 1.0 at tt | 0.9855 | tt | met |
-| function, held gain | 0.9 to 1.0 | 0.9841 to 0.9868 | fast | met |
-| sfdr, 1.1 Vpp at 31/64 of fs, 64 held samples | 70 dBc or more | 93.6 dBc (HD3 -99.5 dBc, HD2 -101.4 dBc) | cold | met on the schematic, extraction not run |
-| sfdr_mismatch, 8 fixed-seed samples at tt | 70 dBc or more | 98.7 to 103.4 dBc | tt, sample 3 | met on the schematic |
-| noise, across both sampling capacitors at 125 C, .noise estimate | 85 uV rms or less | 71.1 to 78.3 uV rms | fast | met, an estimate |
-| step, full-scale differential step | 146 uV or less | 4.8 to 8.5 uV | tt | met on the schematic, extraction not run |
-| wake, third sample after PD falls | 146 uV or less | 0.20 to 0.50 uV | fast | met on the schematic, extraction not run |
-| stress, Vgs, Vgd, Vds and off gate to bulk at 1.32 V | 1.35 V or less | 1.70 to 1.80 V | cold | not met, see signoff/pending |
-| power at 20 MS/s | 150 uW or less at tt | 42.4 uW | tt | met |
-| pd_current, fast at 125 C | 5 uA or less | 3.03 uA | fast, 125 C | met |
-| pedestal, mean and three sigma of 8 samples | reported only | -172.6 uV (samples from -55.0 to 120.6 uV) | tt | reported |
-| sfdr_stretch | 76 dBc or more at tt | 100.0 dBc | tt | met on the schematic |
-| model_agreement, model_sndr_stretch | 3 dB or less, 72 dB or more | no model yet | | open |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | 0 failures, 0 unknowns, no negative slack, 0 violations | not built yet | | open |
+| row | limit | figure | worst at | source | status |
+|---|---|---|---|---|---|
+| core_function, held gain, th_core configuration | 0.9 to 1.0 | 0.9750 to 0.9825 | fast | extracted core | met |
+| function_typical, held gain (held over minus input differential) | 0.9 to 1.0 at tt | 0.9806 | tt | extracted core | met |
+| function, held gain | 0.9 to 1.0 | 0.9750 to 0.9825 | fast | extracted core | met |
+| sfdr, 1.1 Vpp at 31/64 of fs, 64 held samples | 70 dBc or more | 91.9 to 104.5 dBc (HD3 -91.9 dBc at fast) | fast | extracted core | met |
+| sfdr_mismatch, 8 fixed-seed samples at tt | 70 dBc or more | 95.2 to 104.1 dBc | sample 1 | extracted core | met |
+| noise, across both sampling capacitors at 125 C | 85 uV rms or less | 71.0 to 78.2 uV rms | fast | .noise estimate, extracted core | met |
+| step, full-scale differential step | 146 uV or less | 12.3 to 18.3 uV | tt | extracted core | met |
+| wake, third sample after PD falls | 146 uV or less | 0.19 to 1.50 uV | tt | extracted core | met |
+| stress, Vgs, Vgd, Vds and off gate to bulk at 1.32 V | 1.35 V or less | 1.598 to 1.670 V | cold | extracted core and transistors | not met, see signoff/pending |
+| power at 20 MS/s | 150 uW or less at tt | 102.9 uW | tt | extracted core and transistors | met |
+| pd_current, fast at 125 C | 5 uA or less | 3.37 uA | fast, 125 C | transistors | met |
+| pedestal, untrimmed, 8 fixed-seed samples at tt | reported only | mean plus three sigma 435.4 uV (mean 11.1 uV, sigma 141.4 uV) | tt | extracted core | reported |
+| sfdr_stretch | 76 dBc or more at tt | 104.5 dBc | tt | extracted core | met |
+| model_agreement, model_sndr_stretch | 3 dB or less, 72 dB or more | no model yet | | | open |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | 0 failures, 0 unknowns, no negative slack, 0 violations | not built yet | | | open |
 
-The run ended in SIGNOFF OPEN, with stress and the rows of the parts not yet built on the pending list. The held gain is close to Cs/(Cs+Cp), where Cp is the load of the comparator pair and the wires on each top plate.
+signoff prints the pedestal row as mean minus and mean plus three sigma (-413.2 and 435.4 uV). The specification reports mean plus three sigma. The hold common mode of the top plates (function.hold_cm_v) is 0.587 V at tt, 0.577 V at slow, 0.587 V at cold and 0.580 V at fast, and READY rises 363 ns after PD falls at every corner.
 
-The wake phase and th_ctrl without reset came after that run. `signoff sim signoff/sulfur_hold.toml BENCH` on the schematic now gives the figures below (stress with `--at vdd=1.32`, pd_current at fast with `--at temp=125`). The stress bench reads three runs: the existing record, and a wake from bottom plates at VDD with top plates at VSS and the opposite, each written to its own raw file. It prints the worst of the hand-written devices (stress.hand_max_v) and of the kit's standard cells (stress.kit_max_v) apart.
+The stress bench reads three runs: the main record, and a wake from bottom plates at VDD with top plates at VSS and the opposite, each written to its own raw file. It prints the worst of the hand-written devices and of the kit's standard cells apart.
 
 | figure | tt | slow | cold | fast |
 |---|---|---|---|---|
-| stress.max_stress_v | 1.597 V | 1.566 V | 1.670 V | 1.609 V |
-| stress.kit_max_v, every worst in th_ctrl's sg13g2_nand2_1 (x14.xn0, drain to source) | 1.597 V | 1.566 V | 1.670 V | 1.609 V |
-| stress.hand_max_v, every worst in clock_gen (xn_hold_1, drain to source) | 1.514 V | 1.493 V | 1.543 V | 1.526 V |
-| wake.settle_error_uv | 0.42 uV | 0.027 uV | 0.55 uV | 0.47 uV |
-| function.held_gain | 0.9833 | 0.9846 | 0.9847 | 0.9817 |
-| pd.supply_ua (fast, 125 C) | | | | 3.21 uA |
+| stress.kit_max_v | 1.598 V | 1.649 V | 1.670 V | 1.608 V |
+| worst kit device | th_ctrl sg13g2_nand2_1, drain to source | th_ctrl sg13g2_nor3_1, drain to source | th_ctrl sg13g2_nand2_1 | th_ctrl sg13g2_nand2_1 |
+| stress.hand_max_v | 1.398 V | 1.401 V | 1.397 V | 1.398 V |
 
-The wake switch stays within 1.35 V at every corner (1.345 V at slow, where leakage at 125 C lifts a top plate preset at VDD before the wake), and so do the comparator pair (1.3465 V) and the top switch's main devices. Among the hand-written cells, clock_gen and the turn-off paths of top_switch and bootstrap_switch (1.41 to 1.44 V in top_switch's discharge device) keep stress.hand_max_v above 1.35 V.
+At every corner the worst hand-written device is the hold switch's VCM tie of BN (gate to drain), 100 ns into the run that presets the bottom plates at VDD. There the input falls by full scale in power-down and pushes the floating bottom plate 80 mV above VDD through the open bootstrap switch. The configuration bounds stress.hand_max_v at 1.35 V as a goal. signoff's goals check reads only row and cell figures, so `make budgets` applies the bound to the four stress runs instead, and the miss stands on the pending list (stress_hand_max). On the schematic, every hand-written device was within 1.345 to 1.351 V at the four corners in reruns of the stress deck, before the core was extracted.
+
+The run of sulfur_hold ended in SIGNOFF FAIL on two items. The goals check cannot read stress.hand_max_v (a 'tool:' row), and the planted comparator fault was not caught: tied out of reset, the comparator input stage has no DC path, since the latch is represented by its input capacitance, so supply power stays at 102.9 uW. Both are now on the pending list, so the same run ends in SIGNOFF OPEN. The run of th_core ended in SIGNOFF OPEN with the two matching goals open for the same reason, and `make match` measured 0 % between BP and BN (45.18 fF each) and 0.051 % between TOPP and TOPN (5.67 fF).
+
+## Drawn core
+
+th_core is drawn by layout/th_core.py from the four switch schematics, with the kit's PCells placed in rows and wired in routing channels above them. The two halves are mirrored about the axis, the top switch's two devices share one interdigitated PCell on the axis, and the hold switch's short sits on the axis between the bottom-plate wiring. A substrate-tie ring and row ties keep every part of every N+ area within 20 um of a tie.
+
+| figure | value | run |
+|---|---|---|
+| size | 452.0 um x 76.7 um, 34684 um2 | th_core configuration (th_core.area_um2) |
+| DRC | 0 errors in the kit's KLayout deck | th_core configuration |
+| LVS | match | th_core configuration |
+| wiring capacitance | 1270 fF | th_core configuration (th_core.wiring_fF) |
+| BP against BN, TOPP against TOPN | 0 % (45.18 fF), 0.051 % (5.67 fF) | `make match` |
+| LU.b and wide-metal spacing of the project's own | 0 violations | `make rules` |
+| planted layout fault (every tie of the right half left out) | caught by the kit's DRC and by layout/rules.py | th_core configuration, faults |
+
+![th_core layout](doc/th_core_layout.png)
 
 ## Block runs
 
-The block runs behind the design review are outside signoff's rows. `make blocks` runs each at the four corners, `make crossings` at the crossings of the specification's ranges (ss at -40 C with best-case passives, and ff at 125 C and 1.08 V), and `make sfdr_cpu` times one sfdr run at tt. Figures are from the schematic, from `make blocks` (2026-12-24) and `make crossings` (2026-12-25), run with the simulator options of the signoff configuration.
+The block runs behind the design review are outside signoff's rows. `make blocks` runs each at the four corners and `make crossings` at the crossings of the specification's ranges (ss at -40 C with best-case passives, and ff at 125 C and 1.08 V), with the simulator options of the signoff configuration. core_ron drives the extracted th_core (benches/blocks/core.toml), and every other block run is schematic. The figures are from `make blocks` and `make crossings` of 2026-12-25.
 
 | block run | budget | tt | slow | cold | fast |
 |---|---|---|---|---|---|
-| bootstrap_switch Ron, largest from 0.3 to 0.9 V (ron) | 40 ohm or less | 22.0 ohm | 34.1 ohm | 30.2 ohm | 16.9 ohm |
-| bootstrap_switch Ron spread about its mean (ron) | 15 % or less | 8.9 % | 10.0 % | 14.0 % | 7.4 % |
-| bootstrap_switch boost efficiency (ron) | 0.90 to 0.94 | 0.921 | 0.929 | 0.931 | 0.909 |
-| cascode Vds during turn-off, input at 0.9 V (turnoff) | 1.35 V or less | 0.81 V | 0.79 V | 0.80 V | 0.79 V |
-| gate to input or output during a 0.6 V input step in track (turnoff) | 1.35 V or less | 1.19 V | 1.12 V | 1.11 V | 1.26 V |
-| top_switch Ron at 0.6 V (top_ron) | 150 ohm or less at cold | 57.4 ohm | 89.4 ohm | 93.5 ohm | 42.8 ohm |
-| top_switch boost above VCM (top_ron) | about 0.7 VDD | 0.87 V | 0.81 V | 0.81 V | 0.92 V |
+| bootstrap Ron, largest from 0.3 to 0.9 V (core_ron, extracted) | 40 ohm or less | 21.6 ohm | 33.5 ohm | 29.5 ohm | 16.6 ohm |
+| bootstrap Ron spread about its mean (core_ron, extracted) | 15 % or less | 8.7 % | 9.9 % | 13.7 % | 7.2 % |
+| bootstrap boost efficiency at 0.6 V (core_ron, extracted) | 0.90 to 0.94 | 0.929 | 0.936 | 0.938 | 0.919 |
+| bootstrap boost efficiency at 0.6 V (ron, schematic) | | 0.937 | 0.944 | 0.945 | 0.927 |
+| cascode Vds during turn-off, input at 0.9 V (turnoff) | 1.35 V or less | 0.83 V | 0.81 V | 0.82 V | 0.81 V |
+| gate to input or output during a 0.6 V input step in track (turnoff) | 1.35 V or less | 1.21 V | 1.14 V | 1.13 V | 1.29 V |
+| top_switch Ron at 0.6 V (top_ron) | 150 ohm or less at cold | 40.8 ohm | 62.8 ohm | 59.8 ohm | 31.2 ohm |
+| top_switch boost above VCM (top_ron) | about 0.7 VDD | 0.99 V | 0.91 V | 0.90 V | 1.07 V |
 | hold_switch short, largest from 0.3 to 0.9 V (hold_ron) | 20 kohm or less at cold | 2.77 kohm | 4.79 kohm | 7.89 kohm | 1.63 kohm |
 | cmp_input gate capacitance change from 0.3 to 0.9 V in reset (cmp_cv) | 1 fF or less | 0.54 fF | 0.41 fF | 0.54 fF | 0.65 fF |
-| phi1e fall after CLK falls (clock_phases) | 0.2 to 1.0 ns | 0.36 ns | 0.55 ns | 0.55 ns | 0.24 ns |
-| phi1 fall after phi1e (clock_phases) | 0.3 to 1.5 ns | 0.67 ns | 1.18 ns | 1.19 ns | 0.40 ns |
-| phi2 rise after phi1 falls (clock_phases) | 2.0 to 4.0 ns | 2.72 ns | 3.58 ns | 3.86 ns | 2.10 ns |
-| phi2 fall ahead of phi1e and phi1 rise (clock_phases) | 0.3 ns or more | 0.78 ns | 1.36 ns | 1.38 ns | 0.47 ns |
-| track window (clock_phases) | 23 ns or more | 24.27 ns | 23.72 ns | 23.70 ns | 24.57 ns |
+| phi1e fall after CLK falls (clock_phases) | 0.2 to 1.0 ns | 0.57 ns | 0.94 ns | 0.94 ns | 0.37 ns |
+| phi1 fall after phi1e (clock_phases) | 0.3 to 1.5 ns | 0.68 ns | 1.21 ns | 1.21 ns | 0.41 ns |
+| phi2 rise after phi1 falls (clock_phases) | 2.0 to 4.0 ns | 2.76 ns | 3.63 ns | 3.97 ns | 2.12 ns |
+| phi2 fall ahead of phi1e and phi1 rise (clock_phases) | 0.3 ns or more | 0.98 ns | 1.71 ns | 1.74 ns | 0.59 ns |
+| track window (clock_phases) | 23 ns or more | 24.13 ns | 23.48 ns | 23.46 ns | 24.48 ns |
+| wake short, largest over the rail-to-rail range (wake_ron) | | 2.72 kohm | 4.43 kohm | 10.2 kohm | 1.63 kohm |
+| wake tie at VCM (wake_ron) | | 13.8 kohm | 44.1 kohm | 99.3 kohm | 5.79 kohm |
+| wake switch top-plate change from 0.3 to 0.9 V, a side (wake_ron) | | 0.033 fF | 0.051 fF | 0.042 fF | 0.024 fF |
+| dfrbpq_1, largest Vds in its stacks (kit_cells) | 1.35 V | 1.550 V | 1.524 V | 1.585 V | 1.565 V |
+| dlhq_1, largest Vds in its stacks (kit_cells) | 1.35 V | 1.545 V | 1.525 V | 1.627 V | 1.552 V |
+| nand2_1 output peak (kit_cells) | 1.35 V | 1.357 V | 1.364 V | 1.398 V | 1.350 V |
+| and2_1 output peak (kit_cells) | 1.35 V | 1.386 V | 1.384 V | 1.434 V | 1.379 V |
 
-The corners are those of the signoff configuration: tt at 1.2 V and 27 C, slow (ss, 1.08 V, 125 C), cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C), with worst-case passives at slow and cold and best-case at fast. The function bench prints the hold common mode of the top plates at every corner (function.hold_cm_v): 0.588 V at tt, 0.591 V at slow and cold, 0.586 V at fast in the same signoff run.
+The efficiency budget is held on the drawn core, which is what every whole-macro bench simulates. The schematic reads 0.004 to 0.008 higher, without the wiring of the boosted nodes, and passes 0.94 at slow and cold. At the start of track the discharge path of the bootstrap switch stays on for a moment while the pass device charges the gate, and the charge it takes is part of the efficiency, so the boost capacitor (33.5 um a side) and the discharge stage are sized together on the extracted core.
 
-At the crossings, every block run met its budget except the bootstrap Ron spread at ss, 1.08 V and -40 C with best-case passives, which reached 15.13 % (Ron from 23.9 to 32.0 ohm, boost efficiency 0.917). It is listed in signoff/pending. At that crossing the top switch measured 121.9 ohm and the hold short 7.89 kohm. At ff, 1.08 V and 125 C the largest Ron was 29.5 ohm with a spread of 8.2 % and an efficiency of 0.907, the top switch measured 77.8 ohm and the phi2 gap 2.34 ns. Every phase window of clock_phases was met at both crossings.
+kit_cells holds sg13g2_dfrbpq_1 and sg13g2_dlhq_1 alone with RESET_B high, clean 100 ps edges on CLK and D through 50 ohm, and unloaded sg13g2_nand2_1 and sg13g2_and2_1. Its supply is fixed at the stress row's 1.32 V whatever the corner's vdd, and the corner sets process, passives and temperature. clock_phases starts from zero (uic) with PD high, because th_ctrl's flops without reset give no unique operating point.
 
-One sfdr run at tt (3.8 us of the whole macro, 64 held samples) took 286 CPU seconds, 4.8 minutes, on one core (`make sfdr_cpu`, 2026-12-25).
-
-The wake switch and the kit's cells have block runs of their own, run with `signoff sim benches/blocks/blocks.toml BENCH --corner X` on this design. kit_cells holds sg13g2_dfrbpq_1 and sg13g2_dlhq_1 alone with RESET_B high, clean 100 ps edges on CLK and D through 50 ohm, and unloaded sg13g2_nand2_1 and sg13g2_and2_1. Its supply is fixed at the stress row's 1.32 V whatever the corner's vdd, and the corner sets process, passives and temperature. The last column is tt at -40 C (`--at temp=-40`).
-
-| block run | budget | tt | slow | cold | fast | tt at -40 C |
-|---|---|---|---|---|---|---|
-| wake short, largest from 0.1 V to 0.1 V below VDD (wake_ron) | | 2.72 kohm | 4.43 kohm | 10.2 kohm | 1.63 kohm | |
-| wake tie at VCM (wake_ron) | | 13.8 kohm | 44.1 kohm | 99.3 kohm | 5.79 kohm | |
-| wake switch top-plate change from 0.3 to 0.9 V, a side (wake_ron) | | 0.033 fF | 0.051 fF | 0.042 fF | 0.024 fF | |
-| wake phase, short on to pd_force falling (clock_phases) | 3 periods | 150.2 ns | 150.3 ns | 150.3 ns | 150.1 ns | |
-| dfrbpq_1, largest vds in its stacks (kit_cells) | 1.35 V | 1.550 V | 1.524 V | 1.585 V | 1.565 V | 1.569 V |
-| dlhq_1, largest vds in its stacks (kit_cells) | 1.35 V | 1.545 V | 1.525 V | 1.627 V | 1.552 V | 1.586 V |
-| nand2_1 output peak (kit_cells) | 1.35 V | 1.357 V | 1.364 V | 1.398 V | 1.350 V | 1.378 V |
-| and2_1 output peak (kit_cells) | 1.35 V | 1.386 V | 1.384 V | 1.434 V | 1.379 V | 1.401 V |
-
-clock_phases starts from zero (uic) with PD high, because th_ctrl's flops without reset give no unique operating point, and at ss and -40 C none converged.
+At both crossings every block run met its budget. At ss, 1.08 V and -40 C with best-case passives the extracted bootstrap Ron spread is 14.7 % with an efficiency of 0.925 (it was 15.13 % on the first schematic, before the core was drawn), the top switch measures 68.0 ohm and the hold short 7.89 kohm. At ff, 1.08 V and 125 C the extracted spread is 8.1 % with an efficiency of 0.913, the top switch measures 55.1 ohm and the phi2 gap 2.36 ns. Every phase window of clock_phases was met at both crossings.
 
 ## Layout rules and matching of the project's own
 
@@ -173,8 +182,8 @@ The project needs `signoff`, the sign-off command installed on the machine, with
 On a fresh machine:
 
 ```
-make          # main job: builds the logic netlist, runs the block runs and the whole signoff
-make test     # the tests that CI runs: netlist check, pytest, then signoff run, whole
+make          # main job: logic netlist, drawn core, block runs, both signoff runs and the stress budget
+make test     # what CI runs: netlist check, pytest, layout rules, matching, both signoff runs, whole, and the stress budget
 ```
 
 The drawn core is built from the four switch schematics, so a size change redraws it:
