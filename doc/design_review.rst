@@ -126,8 +126,8 @@ The plan was revised after the first step for the wake sequence, the overstress 
    * - 14
      - Once th_core is drawn, a planted fault that patches only a drawn block's schematic leaves the extracted netlist, and so every figure, unchanged.
      - blocks faults
-     - The second circuit fault sits in a block that stays schematic: the comparator input stage left out of reset in sulfur_hold.sp, caught by the power row. The layout fault patches the drawing and rebuilds it.
-     - faults check of both configurations
+     - The second circuit fault sits in a block that stays schematic: the comparator input stage left out of reset in sulfur_hold.sp. The layout fault patches the drawing and rebuilds it. The comparator fault is not caught, since cmp_input has no DC load out of reset and power stays at 102.9 uW (design failures). It stays in as a listed miss.
+     - faults check of both configurations; pending row sulfur_hold:faults:cmp_out_of_reset
    * - 15
      - The kit's LU.b reports an N+ shape only when no part of it lies within 20 um of a tie, and the matching of BP and BN was only printed.
      - risks faults
@@ -154,8 +154,8 @@ Cases from the review of the first step
    * - 2
      - clock_gen's three-high stacks reached 1.51 V and inverter outputs overshot to 1.38 to 1.41 V on fast edges.
      - blocks stress
-     - Stacks ordered by falling edge, edge loads on the fast nodes of clock_gen and of the switches' turn-off logic, weak force pull-ups (design failures, clock_gen).
-     - stress.hand_max_v at every corner, bounded by ``make test``
+     - Stacks ordered by falling edge, edge loads on the fast nodes of clock_gen and of the switches' turn-off logic, weak force pull-ups (design failures, clock_gen). The schematic reached 1.345 to 1.351 V. With th_core extracted, channel coupling and an input step in power-down leave 1.397 to 1.401 V, which stays open.
+     - stress.hand_max_v at every corner, bounded by ``make budgets``; pending row stress_hand_max
    * - 3
      - The kit's sequential cells reach 1.57 V inside their clocked stacks by themselves.
      - stress row unmet

@@ -150,10 +150,20 @@ Long stubs on the boosted nodes
    The routing channel sat above the tallest device of the row (Xground, one 8 um finger), so the stubs of the boost and gate nodes climbed 5 to 9 um, and extraction gave 20.7 fF on the bootstrap boost node and 12.5 fF on its gate. These nets now run on tracks of their own over their devices, at the middle height of their terminals, which gave 12.4 fF and 6.3 fF. Stubs that became shorter than 0.76 um broke M2.d and are lengthened to it.
 
 Boost efficiency of the extracted core at the fast corner
-   A deck that drives the extracted th_core as the ron block run drives one switch gave a boost efficiency at 0.6 V input of 0.909 at tt, 0.917 at slow, 0.922 at cold and 0.899 at fast, against 0.927, 0.935, 0.937 and 0.915 for the schematic. Merging the eight extracted fingers of Xmain back into one device with ng=8 gave 0.923 at tt, so the drop comes mostly from the extracted main switch being simulated finger by finger, and the wiring of the boosted nodes adds about 0.003. The boost capacitor went from 32.5 to 34.5 um a side, and the discharge path is now shut before the pass device opens (next entry). That deck is now the core_ron block run.
+   A deck that drives the extracted th_core as the ron block run drives one switch gave a boost efficiency at 0.6 V input of 0.909 at tt, 0.917 at slow, 0.922 at cold and 0.899 at fast, against 0.927, 0.935, 0.937 and 0.915 for the schematic. That deck is now the core_ron block run, and the budget is held on it. The cause turned out to be the discharge path (next entries), not the wiring of the boosted nodes (6.3 fF on the gate and 13.4 fF on the boost node).
 
 Discharge path still on at the start of track
-   A 10 fF edge load on the drain node of each switch, added against overshoot, slowed its fall at the start of track while the pass device was already on, so part of the boost charge went to ground through the cascoded discharge path. The schematic ron run at fast fell from 0.915 to 0.908. Xdrain_n went from 0.3 to 1 um, which gave 0.927 on the schematic.
+   A 10 fF edge load on the drain node of each switch, added against overshoot, slowed its fall at the start of track while the pass device was already on, so part of the boost charge went to ground through the cascoded discharge path. The schematic ron run at fast fell from 0.915 to 0.908, and with the later 20 fF load and a 0.5 um Xdrain_n the extracted core gave 0.896 at fast. Xdrain_n is now 1 um, and the boost capacitor 33.5 um a side, which gives 0.919 to 0.938 on the extracted core at the four corners and 0.913 to 0.925 at the crossings (core_ron).
+
+Boost efficiency without the overlap
+   A drain stage of nor(late_b, phi) shuts the discharge path with phi, before the pass device closes, and removed the overlap. With the 34.5 um capacitor the extracted efficiency rose to 0.949 to 0.957, past the 0.94 that the stress relations allow. A 28.7 um capacitor brought slow back to 0.940, but then the (1 - efficiency) slope of the gate drive against the input left the Ron spread at 14.7 % at cold and 15.7 to 16.8 % at the ss, -40 C, bcs crossing, since a constant charge taken by the overlap lowers the gate drive without adding slope. The bootstrap switch keeps the inverter drain stage with the overlap, sized with the capacitor. The top switch, whose boost has no efficiency budget, keeps the nor.
 
 Top plates sampled late on the extracted core
    The first runs with th_core extracted gave an SFDR of 65.7 dBc at tt (HD3 -65.7 dBc) and a step error of 153.5 uV at fast, against 102.9 dBc and 9.1 uV for the same cells as schematic. After its ground step the top switch's shared gate still sits about 0.35 V above VCM, so the switch stays weakly on until the gate is discharged. It used the same three-stage late chain as the bootstrap switch, which with the edge loads and the extracted wiring brought the gate down 2.0 to 2.5 ns after phi1e, after phi1 had fallen and the bootstrap turn-off had moved the bottom plates. The top switch now starts its discharge one stage after the ground step (late = nor(phi, delay1)), and the extracted step error became 6.0 uV at fast and 13.2 uV at tt, with an SFDR of 100.7 dBc at tt (`signoff sim`, 2026-12-25).
+
+Hand-written devices over 1.35 V on the extracted core
+   The stress deck with th_core extracted (fast, 1.32 V) found 1.459 V from gate to drain on the bootstrap switch's drain stage at the start of track, against 1.351 V for the same cells as schematic. late_b ran beside the pass gate and the bottom plate for about 200 um in the routing channel, with 16.4 fF to each, and the bottom plate rising to the input kicked it 100 mV above VDD. The channel tracks went from 0.6 to 1.2 um pitch, which cut both couplings to 6.3 fF and the stress to 1.385 V. The signoff run then gave stress.hand_max_v 1.397 to 1.401 V at the four corners, now in the hold switch's VCM tie of BN, when the input falls by full scale in power-down with the bottom plates preset at VDD and pushes the floating bottom plate 80 mV above VDD through the open bootstrap switch. Not fixed. The item stands on the pending list as stress_hand_max.
+
+Comparator fault not caught by the power row
+   The planted fault ties the comparator input stage's clock to VDD, out of reset. The plan expected its tail current in the power row, but cmp_input holds no DC load: the reset devices are off, and the latch is represented by its input capacitance. The pair pulls its drains down and then carries no current, so supply power stayed at 102.9 uW, as in the clean run (faults check of the signoff run of 2026-12-25). The fault stays in as a listed miss on the pending list.
+
