@@ -195,7 +195,7 @@ make layout_drc   # the kit's KLayout deck on one thread, density left out
 
 The GDS is never committed. DRC, LVS and extraction of it are judged by `signoff run signoff/th_core.toml`.
 
-`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints signoff/pending. On a clean clone with an empty HOME it took 1280 s of wall time on 8 cores on 2026-12-25, against an aim of 30 minutes, and ended with SIGNOFF OPEN for th_core and for sulfur_hold, `make budgets` reporting stress_hand_max open, and exit 0. The th_core run took about 3 minutes of it, and the sfdr records of the macro, with the core extracted, about 9 CPU minutes each.
+`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints signoff/pending. On a clean clone with an empty HOME it took 1280 s of wall time on 8 cores on 2026-12-25, against an aim of 30 minutes, and ended with SIGNOFF OPEN for th_core and for sulfur_hold, `make budgets` reporting stress_hand_max open, and exit 0. The th_core run took about 3 minutes of it. Each sfdr record of the macro, with the core extracted, runs on one core, and the one at tt took 7.1 minutes (the file times of its run folder).
 
 ## Open items
 
