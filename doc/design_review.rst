@@ -126,8 +126,8 @@ The plan was revised after the first step for the wake sequence, the overstress 
    * - 14
      - Once th_core is drawn, a planted fault that patches only a drawn block's schematic leaves the extracted netlist, and so every figure, unchanged.
      - blocks faults
-     - The second circuit fault sits in a block that stays schematic: the comparator input stage left out of reset in sulfur_hold.sp. The layout fault patches the drawing and rebuilds it. The comparator fault is not caught, since cmp_input has no DC load out of reset and power stays at 102.9 uW (design failures). It stays in as a listed miss.
-     - faults check of both configurations; pending row sulfur_hold:faults:cmp_out_of_reset
+     - The second circuit fault sits in a block that stays schematic: the comparator input stage left out of reset in sulfur_hold.sp. The layout fault patches the drawing and rebuilds it. cmp_input first had no DC load out of reset, so the fault drew no current (design failures). The stage now holds its preamplifier's diode loads, which carry nothing in reset, and the faulty copy draws 354.6 uW against 102.9 uW at tt (`signoff sim` power on a patched copy, 2026-12-25).
+     - faults check of both configurations
    * - 15
      - The kit's LU.b reports an N+ shape only when no part of it lies within 20 um of a tie, and the matching of BP and BN was only printed.
      - risks faults

@@ -165,5 +165,5 @@ Hand-written devices over 1.35 V on the extracted core
    The stress deck with th_core extracted (fast, 1.32 V) found 1.459 V from gate to drain on the bootstrap switch's drain stage at the start of track, against 1.351 V for the same cells as schematic. late_b ran beside the pass gate and the bottom plate for about 200 um in the routing channel, with 16.4 fF to each, and the bottom plate rising to the input kicked it 100 mV above VDD. The channel tracks went from 0.6 to 1.2 um pitch, which cut both couplings to 6.3 fF and the stress to 1.385 V. The signoff run then gave stress.hand_max_v 1.397 to 1.401 V at the four corners, now in the hold switch's VCM tie of BN, when the input falls by full scale in power-down with the bottom plates preset at VDD and pushes the floating bottom plate 80 mV above VDD through the open bootstrap switch. Not fixed. The item stands on the pending list as stress_hand_max.
 
 Comparator fault not caught by the power row
-   The planted fault ties the comparator input stage's clock to VDD, out of reset. The plan expected its tail current in the power row, but cmp_input holds no DC load: the reset devices are off, and the latch is represented by its input capacitance. The pair pulls its drains down and then carries no current, so supply power stayed at 102.9 uW, as in the clean run (faults check of the signoff run of 2026-12-25). The fault stays in as a listed miss on the pending list.
+   The planted fault ties the comparator input stage's clock to VDD, out of reset. The plan expected its tail current in the power row, but cmp_input holds no DC load: the reset devices are off, and the latch is represented by its input capacitance. The pair pulls its drains down and then carries no current, so supply power stayed at 102.9 uW, as in the clean run (faults check of the signoff run of 2026-12-25). The input stage now has the diode-connected PMOS loads of a static preamplifier ahead of the latch. In reset the drains sit at VDD and the loads carry no current, so the clean macro still draws 102.92 uW and the pair's gate capacitance still moves 0.54 fF over 0.3 to 0.9 V (cmp_cv at tt). Out of reset the tail draws about 210 uA, and the faulty copy reads 354.6 uW at tt (`signoff sim` power, 2026-12-25).
 
