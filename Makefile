@@ -9,7 +9,7 @@ CONFIG := signoff/sulfur_hold.toml
 CORE_CONFIG := signoff/th_core.toml
 CORNERS := tt slow cold fast
 
-.PHONY: all setup build netlist tables test pytest signoff blocks crossings sfdr_cpu layout layout_png layout_drc rules match budgets clean
+.PHONY: all setup build netlist tables test pytest signoff blocks crossings sfdr_cpu layout layout_png layout_drc rules match budgets plots clean
 
 all: build blocks signoff budgets
 
@@ -103,6 +103,10 @@ match: layout
 budgets: setup
 	$(PYTHON) -m sulfurhold.bound build/signoff/sulfur_hold/spec/stress/*/post.log --expect 4 \
 	  --max hand_max_v=1.35 --pending signoff/pending --key stress_hand_max
+
+# datasheet curves from the last signoff run, the block runs and the model sweep
+plots: setup layout_png
+	$(PYTHON) scripts/plots.py
 
 # the project's own LU.b and wide-metal spacing on the built core
 rules: layout

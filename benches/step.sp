@@ -14,13 +14,15 @@ vinp inp_src vcm_b pwl(0 -0.3 650n -0.3 650.1n 0.3)
 vinn vcm_b inn_src pwl(0 -0.3 650n -0.3 650.1n 0.3)
 
 .control
-save topp topn xdut.phi1e xdut.phi2 ready pd inp_src inn_src
+save topp topn xdut.phi1e xdut.phi2 xdut.bp xdut.bn ready pd inp_src inn_src
 * step capped at 0.2 ns, longer steps across the clock_gen rc gap ended runs on "timestep too small"
 tran 50p 955n 0 0.2n
 let phi1e = v(xdut.phi1e)
 let phi2 = v(xdut.phi2)
+let bp = v(xdut.bp)
+let bn = v(xdut.bn)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt topp topn phi1e phi2 ready pd inp_src inn_src
+wrdata wave.txt topp topn phi1e phi2 bp bn ready pd inp_src inn_src
 .endc
 .end

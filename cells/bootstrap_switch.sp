@@ -17,7 +17,7 @@ Xlink in link_gate bottom vss sg13_lv_nmos w=6u l=0.13u ng=1 ; 210 ohm at vgs 1.
 Xlink_feed boost pass_gate link_gate boost sg13_lv_pmos w=1u l=0.13u ng=1 ; kept weak so the link release wins the short overlap
 Xlink_cascode link_gate vdd link_release vss sg13_lv_nmos w=3u l=0.13u ng=1 ; keeps the release devices under vdd
 Xlink_release link_release phase_b bottom vss sg13_lv_nmos w=3u l=0.13u ng=1 ; low rail on the bottom plate, never on vss
-Xlink_hold vdd phase_b link_release vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; parks the cascode source at vdd in track
+Xlink_hold vdd phase_b link_release vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; parks the cascode source at vdd in track, 1 um against the kick of the bottom node at the start of track
 
 * pass device
 Xpass boost pass_gate gate boost sg13_lv_pmos w=12u l=0.13u ng=2 ; 280 ohm at vgs 1.0, ron_pmos_slow

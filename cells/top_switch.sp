@@ -20,7 +20,7 @@ Xlink vcm link_gate bottom vss sg13_lv_nmos w=4u l=0.13u ng=1 ; vcm is quiet, 55
 Xlink_feed boost pass_gate link_gate boost sg13_lv_pmos w=1u l=0.13u ng=1 ; kept weak so the link release wins the short overlap
 Xlink_cascode link_gate vdd link_release vss sg13_lv_nmos w=2u l=0.13u ng=1 ; keeps the release devices under vdd
 Xlink_release link_release phase_b bottom vss sg13_lv_nmos w=2u l=0.13u ng=1 ; low rail on the bottom plate, never on vss
-Xlink_hold vdd phase_b link_release vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; parks the cascode source at vdd in track
+Xlink_hold vdd phase_b link_release vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; parks the cascode source at vdd in track, 1 um against the kick of the bottom node at the start of track
 
 * pass device
 Xpass boost pass_gate gate boost sg13_lv_pmos w=8u l=0.13u ng=2 ; 650 ohm at vgs 0.8 cold, 60 ps into the gate, ron_pmos_cold

@@ -33,6 +33,8 @@ LABEL_METAL3 = (30, 25)
 TRACK_PITCH = 1.2
 TRACK_WIDTH = 0.3
 TRACK_GAP = 0.6
+STRAP_DROP = 0.5
+STRAP_WIDTH = 0.3
 STUB_WIDTH = 0.2
 STUB_LENGTH = 0.76
 VIA = 0.19
@@ -194,8 +196,11 @@ def via_pad(x, y, lower, via, upper, lower_half=0.145, upper_half=0.145):
             (upper, x - upper_half, y - upper_half, x + upper_half, y + upper_half)]
 
 
-def mos_item(cell, nets):
-    """A transistor with a via on top of each source and drain strip and its gate contacted beside it."""
+def mos_item(cell, nets, strapped=False):
+    """A transistor with a via on top of each source and drain strip and its gate contacted beside it.
+
+    Strapped, the drain strips are joined by Metal1 below the device and the source strips by Metal2
+    across their vias, each with one stub, so the two nets share no comb of stubs."""
     (active,) = [box for box in boxes(cell, ACTIV) if box[2] - box[0] > 0.31 or box[3] - box[1] > 0.31]
     strips = [box for box in boxes(cell, METAL1) if abs(box[3] - box[1] - (active[3] - active[1])) < 1e-3]
     fingers = boxes(cell, GATPOLY)
@@ -203,8 +208,21 @@ def mos_item(cell, nets):
     drain, gate, source, bulk = nets
     shapes, terminals = [], []
     via_y = max(height - 0.155, 0.155)
-    for index, strip in enumerate(strips):
-        x = (strip[0] + strip[2]) / 2
+    centres = [(strip[0] + strip[2]) / 2 for strip in strips]
+    if strapped:
+        if len(strips) < 3 or len(strips) % 2 == 0:
+            raise SystemExit(f"{cell.name}: a strapped device needs drain strips at both ends")
+        for strip in strips[::2]:
+            shapes.append((METAL1, strip[0], -STRAP_DROP, strip[2], active[1]))
+        shapes.append((METAL1, strips[0][0], -STRAP_DROP - STRAP_WIDTH, strips[-1][2], -STRAP_DROP))
+        shapes += via_pad(centres[0], via_y, METAL1, VIA1, METAL2, lower_half=0.155)
+        terminals.append((drain, centres[0], via_y))
+        for x in centres[1::2]:
+            shapes += via_pad(x, via_y, METAL1, VIA1, METAL2, lower_half=0.155)
+        shapes.append((METAL2, centres[1] - 0.145, via_y - 0.145, centres[-2] + 0.145, via_y + 0.145))
+        middle = len(centres) // 2
+        terminals.append((source, centres[middle if middle % 2 else middle + 1], via_y))
+    for index, x in enumerate(centres if not strapped else []):
         shapes += via_pad(x, via_y, METAL1, VIA1, METAL2, lower_half=0.155)
         terminals.append((drain if index % 2 == 0 else source, x, via_y))
     pad_x, pad_y = active[2] + 0.35, height + 0.3
@@ -402,8 +420,11 @@ def assign_tracks(terminals, anchors, base, top_nets=(), low_nets=(), obstacles=
     count = max(packed.values(), default=-1) + 1
     for index, net in enumerate(top_nets):
         packed[net] = count + index
+    # a free track either side of each quiet track
+    quiet = {packed[net] for net in QUIET if net in packed}
     for net, index in packed.items():
-        tracks[net] = (base + index * TRACK_PITCH, *found[net])
+        position = index + sum((index >= other) + (index > other) for other in quiet)
+        tracks[net] = (base + position * TRACK_PITCH, *found[net])
     if mirror:
         for net, (y, x0, x1) in list(tracks.items()):
             if mirror(net) != net:
@@ -454,7 +475,7 @@ class Floorplan:
         model, nets, params = self.blocks[block][name]
         if model == "cap_cmim":
             return cap_item(self.cells[cap_variant(params).name], nets)
-        return mos_item(self.cells[mos_variant(model, params).name], nets)
+        return mos_item(self.cells[mos_variant(model, params).name], nets, strapped=name in STRAPPED)
 
     def tap(self, pcell, net):
         return tap_item(self.cells[tap_variant(pcell, 1, 1).name], pcell[:4], net)
@@ -462,6 +483,14 @@ class Floorplan:
 
 # the two top-plate switches drawn as one interdigitated device
 INTERDIGITATED = ("Xmain_p", "Xmain_n")
+
+# input and bottom plate of the main switch, kept apart so that an input step reaches a floating plate only weakly
+STRAPPED = ("Xmain",)
+
+# nodes that their channel neighbours kicked past a rail (late_b between the pass gate and the boost
+# capacitor's bottom, phase_b between the ground and delay2 nodes, the top switch's pass gate between
+# its phase_b and late_b)
+QUIET = ("xbsp/late_b", "xbsp/phase_b", "xtop/pass_gate")
 
 # boosted nodes, routed low over their own devices to keep their stubs short
 BOOSTED = {block: (f"{block}/boost", f"{block}/gate") for block in ("xbsp", "xtop")}

@@ -119,6 +119,19 @@ def step_figures(record):
             "held_v": settled.held}
 
 
+def settling_trace(table, record, points=40):
+    """Bottom-plate differential after the step against its long-track value, log-spaced in time."""
+    time, bp, bn = require(table, "time", "bp", "bn")
+    found = record.after_ready()
+    stepped = next(later for earlier, later in zip(found, found[1:]) if abs(later.vin - earlier.vin) > 0.6)
+    previous = found[found.index(stepped) - 1]
+    start = crossings(time, table["inp_src"] - table["inn_src"], 0.0, +1 if stepped.vin > 0 else -1)
+    start = start[start > previous.read_at][0]
+    final = value_at(time, bp - bn, found[-1].sampled_at)
+    offsets = np.geomspace(10e-12, stepped.sampled_at - start, points)
+    return [(offset, value_at(time, bp - bn, start + offset) - final) for offset in offsets]
+
+
 def wake_figures(record, third=3, steady=8):
     found = need(record.samples, steady, "wake")
     return {"settle_error_uv": abs(found[third - 1].held - found[steady - 1].held) * 1e6,
@@ -173,6 +186,14 @@ def main(argv=None):
         return 2
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # curves for the datasheet, read back from the run's log
+    if args.bench == "sfdr":
+        for sample in record.after_ready(skip=1)[:64]:
+            print(f"held sample {sample.index}: {sample.held:.9f} V")
+    if args.bench == "step" and "bp" in table:
+        for offset, error in settling_trace(table, record):
+            print(f"settling {offset * 1e9:.4f} ns: {error * 1e6:.3f} uV")
     return 0
 
 

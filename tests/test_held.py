@@ -157,3 +157,30 @@ def test_cli_refuses_bad_tables(name):
 def test_missing_table_is_refused(tmp_path):
     with pytest.raises(RecordError):
         read_table(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("tau", [0.5e-9, 1.0e-9])
+def test_settling_trace_follows_known_exponential(tau):
+    def step(t):
+        return 0.6 * float(np.clip((t - 500e-9) / 50e-12, -1, 1))
+
+    table = macro_table(step, stop=850e-9)
+    time = table["time"]
+    after = np.clip(time - 500e-9, 0, None)
+    differential = np.where(time < 500e-9, -0.6, 0.6 - 1.2 * np.exp(-after / tau))
+    table["bp"], table["bn"] = 0.6 + differential / 2, 0.6 - differential / 2
+    trace = held.settling_trace(table, held.samples(table, VDD))
+    offsets = np.array([offset for offset, _ in trace])
+    errors = np.array([error for _, error in trace])
+    assert np.all(np.diff(offsets) > 0)
+    expected = -1.2 * np.exp(-offsets / tau)
+    assert np.allclose(errors, expected, rtol=0.02, atol=1e-6)
+
+
+def test_settling_trace_needs_the_bottom_plates():
+    def step(t):
+        return -0.6 if t < 500e-9 else 0.6
+
+    table = macro_table(step, stop=850e-9)
+    with pytest.raises(RecordError, match="bp, bn"):
+        held.settling_trace(table, held.samples(table, VDD))
