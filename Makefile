@@ -9,7 +9,7 @@ CONFIG := signoff/sulfur_hold.toml
 CORE_CONFIG := signoff/th_core.toml
 CORNERS := tt slow cold fast
 
-.PHONY: all setup build netlist tables test pytest signoff blocks crossings sfdr_cpu layout layout_png layout_drc rules match budgets clean
+.PHONY: all setup build netlist logic tables test pytest signoff blocks crossings sfdr_cpu layout layout_png layout_drc rules match budgets clean
 
 all: build blocks signoff budgets
 
@@ -27,6 +27,10 @@ build: setup netlist
 netlist: setup
 	yosys -q -c scripts/synth_th_ctrl.tcl
 	$(PYTHON) scripts/write_th_ctrl_sp.py
+
+# self-checking bench and reset test of th_ctrl, as signoff's logic bench runs them
+logic: setup
+	$(PYTHON) -m sulfurhold.logic
 
 tables: setup
 	$(PYTHON) -m sulfurhold.tables --out tables
