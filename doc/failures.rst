@@ -110,6 +110,9 @@ Operating point of the flops without reset (cold)
 The kit's cells beyond the stress row
    Every attempt leaves the kit's cells at 1.55 to 1.61 V. The flops and latches overshoot inside by themselves (block run kit_cells), and without the reset edge the inner stack nodes of two- and three-input gates reach the same figures on clock edges. The stress row stays unmet and pending with these figures.
 
+PD pulse in hold advanced the count
+   The logic bench found 190 failures at seed 1 (95 on the RTL, 95 on the gate netlist). The wake and ready count was clocked by clk | pd, so a PD pulse that lay inside a hold phase gave the count a falling edge of its own when PD fell. During the wake or the ready count the count then skipped a state, so the wake was cut short, pd_force fell a period early (at the last wake state, asynchronously with PD) and READY rose a sample early. PD now reaches the count's clock gate through a latch that is shut while CLK is low, and the bench reads 0 failures in 417540 checks (`make logic`, 2026-12-25).
+
 Whole macro
 -----------
 
@@ -162,7 +165,13 @@ Top plates sampled late on the extracted core
    The first runs with th_core extracted gave an SFDR of 65.7 dBc at tt (HD3 -65.7 dBc) and a step error of 153.5 uV at fast, against 102.9 dBc and 9.1 uV for the same cells as schematic. After its ground step the top switch's shared gate still sits about 0.35 V above VCM, so the switch stays weakly on until the gate is discharged. It used the same three-stage late chain as the bootstrap switch, which with the edge loads and the extracted wiring brought the gate down 2.0 to 2.5 ns after phi1e, after phi1 had fallen and the bootstrap turn-off had moved the bottom plates. The top switch now starts its discharge one stage after the ground step (late = nor(phi, delay1)), and the extracted step error became 6.0 uV at fast and 13.2 uV at tt, with an SFDR of 100.7 dBc at tt (`signoff sim`, 2026-12-25).
 
 Hand-written devices over 1.35 V on the extracted core
-   The stress deck with th_core extracted (fast, 1.32 V) found 1.459 V from gate to drain on the bootstrap switch's drain stage at the start of track, against 1.351 V for the same cells as schematic. late_b ran beside the pass gate and the bottom plate for about 200 um in the routing channel, with 16.4 fF to each, and the bottom plate rising to the input kicked it 100 mV above VDD. The channel tracks went from 0.6 to 1.2 um pitch, which cut both couplings to 6.3 fF and the stress to 1.385 V. The signoff run then gave stress.hand_max_v 1.397 to 1.401 V at the four corners, now in the hold switch's VCM tie of BN, when the input falls by full scale in power-down with the bottom plates preset at VDD and pushes the floating bottom plate 80 mV above VDD through the open bootstrap switch. Not fixed. The item stands on the pending list as stress_hand_max.
+   The stress deck with th_core extracted (fast, 1.32 V) found 1.459 V from gate to drain on the bootstrap switch's drain stage at the start of track, against 1.351 V for the same cells as schematic. late_b ran beside the pass gate and the bottom plate for about 200 um in the routing channel, with 16.4 fF to each, and the bottom plate rising to the input kicked it 100 mV above VDD. The channel tracks went from 0.6 to 1.2 um pitch, which cut both couplings to 6.3 fF and the stress to 1.385 V. The signoff run then gave stress.hand_max_v 1.397 to 1.401 V at the four corners, now in the hold switch's VCM tie of BN, when the input falls by full scale in power-down with the bottom plates preset at VDD and pushes the floating bottom plate 80 mV above VDD through the open bootstrap switch. Three more attempts followed, each checked on reruns of the stress deck at slow and fast (1.32 V) with the core extracted again.
+
+   The floating capacitor moved with the input. In power-down both plates of a capacitor float together, and the input step reached them through 17.1 fF between INN and BN, mostly the comb of Metal2 stubs that led each finger of the main device up to its own track, against about 140 fF of the pair to ground. The main device's input fingers are now joined by Metal1 below it and its bottom-plate fingers by Metal2 across their vias, each with one stub (STRAPPED in layout/th_core.py), which left 5.0 fF and a kick of about 20 mV. late_b and phase_b of the bootstrap switch were given a free track either side (QUIET). stress.hand_max_v went to 1.381 V at slow and 1.383 V at fast, now in normal operation.
+
+   At fast the top switch's pass gate rose 67 mV above VDD at the start of track, between its phase_b (7.0 fF) and late_b (10.3 fF) tracks. With free tracks either side of it, 1.376 V at slow and 1.371 V at fast remained, in the bootstrap switch's link hold device, whose node link_release is kicked 66 mV above VDD by the boost capacitor's bottom as it rises to the input.
+
+   Xlink_hold went from 0.5 um to 1 um in both switches, which holds link_release closer to VDD and gave 1.366 V at slow and 1.367 V at fast (the link release device's gate to drain, and a top-switch device at fast). The schematic of the same cells reads 1.345 to 1.351 V, so the remaining 15 mV come from the coupling of the extracted wiring onto nodes that are held only by small devices. The item stands on the pending list as stress_hand_max.
 
 Comparator fault not caught by the power row
    The planted fault ties the comparator input stage's clock to VDD, out of reset. The plan expected its tail current in the power row, but cmp_input holds no DC load: the reset devices are off, and the latch is represented by its input capacitance. The pair pulls its drains down and then carries no current, so supply power stayed at 102.9 uW, as in the clean run (faults check of the signoff run of 2026-12-25). The input stage now has the diode-connected PMOS loads of a static preamplifier ahead of the latch. In reset the drains sit at VDD and the loads carry no current, so the clean macro still draws 102.92 uW and the pair's gate capacitance still moves 0.54 fF over 0.3 to 0.9 V (cmp_cv at tt). Out of reset the tail draws about 210 uA, and the faulty copy reads 354.6 uW at tt (`signoff sim` power, 2026-12-25).

@@ -13,6 +13,7 @@ module th_ctrl (
   logic [1:0] sync;
   logic       awake;
   logic       count_clk;
+  logic       pd_gate;
   logic [2:0] state;
   logic       run;
   logic       enable;
@@ -34,7 +35,12 @@ module th_ctrl (
   // PD holds the count's clock high, since every flop clocked in power-down draws about
   // 0.6 uA at the fast corner and 125 C. The count is cleared by the edges that come after
   // PD falls and before awake rises, and every output is gated by awake meanwhile.
-  assign count_clk = clk | pd;
+  // PD reaches the gate through a latch that is shut while CLK is low, so a PD pulse inside
+  // a hold phase gives the count no edge of its own.
+  always_latch
+    if (clk) pd_gate = pd;
+
+  assign count_clk = clk | pd_gate;
 
   always_ff @(negedge count_clk)
     state <= {state[2] | (state[1] & ~state[0]),
