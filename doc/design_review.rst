@@ -117,7 +117,7 @@ The plan was revised after the first step for the wake sequence, the overstress 
      - A pd_force that follows PD lets clock_gen's idle state, hold, run for the 62.5 to 87.5 ns of the synchroniser, pulling the bottom plates to VCM while the top plates float (1.56 V on the reset pair).
      - blocks stress
      - th_ctrl holds pd_force through a wake count of three CLK periods with every phase low and releases it on a CLK falling edge, one period after the wake switches open.
-     - block run clock_phases (wake_short_ns, wake_tie_ns, wake_open_ns, release_ns, first_phase_hold); stress bench wake runs; the logic bench is not built yet
+     - block run clock_phases (wake_short_ns, wake_tie_ns, wake_open_ns, release_ns, first_phase_hold); stress bench wake runs; logic bench (rows logic_bench and logic_reset), which compares pd_force and the wake controls with a reference model after every CLK and PD edge in 179 directed cases and 400 random PD episodes, on the RTL and the gate netlist; planted fault sync_one_stage
    * - 13
      - With the stress row over every device unmet in the kit's flops, overstress of the hand-written cells moves no figure that gates anything.
      - risks stress
@@ -154,7 +154,7 @@ Cases from the review of the first step
    * - 2
      - clock_gen's three-high stacks reached 1.51 V and inverter outputs overshot to 1.38 to 1.41 V on fast edges.
      - blocks stress
-     - Stacks ordered by falling edge, edge loads on the fast nodes of clock_gen and of the switches' turn-off logic, weak force pull-ups (design failures, clock_gen). The schematic reached 1.345 to 1.351 V. With th_core extracted, channel coupling and an input step in power-down leave 1.397 to 1.401 V, which stays open.
+     - Stacks ordered by falling edge, edge loads on the fast nodes of clock_gen and of the switches' turn-off logic, weak force pull-ups (design failures, clock_gen). The schematic reached 1.345 to 1.351 V. With th_core extracted, channel coupling and an input step in power-down first left 1.397 to 1.401 V. Four recorded attempts on the drawing and the link hold device brought that to 1.366 V at slow, which stays open.
      - stress.hand_max_v at every corner, bounded by ``make budgets``; pending row stress_hand_max
    * - 3
      - The kit's sequential cells reach 1.57 V inside their clocked stacks by themselves.
