@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 export TMPDIR := /tmp
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -9,7 +10,7 @@ CONFIG := signoff/sulfur_hold.toml
 CORE_CONFIG := signoff/th_core.toml
 CORNERS := tt slow cold fast
 
-.PHONY: all setup build netlist tables test pytest signoff blocks crossings sfdr_cpu layout layout_png layout_drc rules match budgets clean
+.PHONY: all setup build netlist flow tables test pytest signoff blocks crossings sfdr_cpu layout layout_png layout_drc rules match budgets clean
 
 all: build blocks signoff budgets
 
@@ -20,13 +21,17 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# logic netlist from the rtl, checked against the committed copy
+# logic netlist from the routed flow run, checked against the committed copy;
+# the flow gives the same netlist on every run and thread count
 build: setup netlist
 	git diff --exit-code -- cells/th_ctrl.sp
 
 netlist: setup
-	yosys -q -c scripts/synth_th_ctrl.tcl
-	$(PYTHON) scripts/write_th_ctrl_sp.py
+	scripts/flow_th_ctrl.sh --write
+
+# slack and violations of th_ctrl through the stock OpenROAD flow
+flow: setup
+	scripts/flow_th_ctrl.sh
 
 tables: setup
 	$(PYTHON) -m sulfurhold.tables --out tables

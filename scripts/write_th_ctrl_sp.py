@@ -1,118 +1,165 @@
 #!/usr/bin/env python3
-"""Map rtl/th_ctrl.sv with Yosys and write cells/th_ctrl.sp from the gate netlist.
+"""Write cells/th_ctrl.sp from the routed netlist and extracted wiring of the th_ctrl flow run.
 
-Usage: python3 scripts/write_th_ctrl_sp.py [--netlist build/th_ctrl/th_ctrl.v] [--out cells/th_ctrl.sp]
-Without --netlist, Yosys runs scripts/synth_th_ctrl.tcl first.
+Usage: python3 scripts/write_th_ctrl_sp.py [--work build/flow] [--out cells/th_ctrl.sp]
 """
 
 import argparse
 import os
 import pathlib
 import re
-import subprocess
 import sys
-from collections import defaultdict
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT_SPICE = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref"
              / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice")
+RESULTS = pathlib.Path("results") / "ihp-sg13g2" / "th_ctrl" / "base"
 PORTS = ["clk", "pd", "clk_run", "pd_force", "wake_short", "wake_short_b", "wake_tie", "ready"]
 POWER = {"VDD": "vdd", "VSS": "vss"}
 OUTPUT_PINS = {"Y", "X", "Q", "Q_N", "GCLK", "L_HI", "L_LO"}
-WIRE_FF_PER_FANOUT = 1.0
+
+# the flow leaves these out of its netlist; none holds a device
+PHYSICAL_ONLY = re.compile(r"sg13g2_fill_\d+$")
 
 
-def run_yosys(netlist):
-    env = dict(os.environ, TMPDIR="/tmp", TH_CTRL_NETLIST=str(netlist))
-    command = ["yosys", "-q", "-c", "scripts/synth_th_ctrl.tcl"]
-    result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, check=False)
-    if result.returncode != 0:
-        sys.stderr.write(result.stdout + result.stderr)
-        raise SystemExit("yosys failed")
+def fail(message):
+    sys.exit(f"write_th_ctrl_sp: {message}")
 
 
-def kit_pin_orders(path):
-    orders = {}
+def kit_cells(path):
+    cells = {}
+    name = None
     for line in path.read_text().splitlines():
         fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt":
-            orders[fields[1]] = fields[2:]
-    return orders
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            name = fields[1]
+            cells[name] = {"pins": fields[2:], "devices": 0}
+        elif keyword == ".ends":
+            name = None
+        elif name and fields[0][:1].upper() in "XMDRC":
+            cells[name]["devices"] += 1
+    return cells
 
 
-def net_name(text):
-    text = text.strip()
-    if re.fullmatch(r"\d+'[bh][0-9a-fA-F]+", text):
-        raise SystemExit(f"constant {text} in the netlist; the logic must not need tie cells")
-    name = re.sub(r"[\[\]]", "_", text).strip("_\\ ")
-    return f"net{name}" if name[:1].isdigit() else name
+def spice_name(verilog_name):
+    name = verilog_name.lstrip("\\").strip()
+    name = re.sub(r"[^A-Za-z0-9_]", "_", name.replace("[", "_").replace("]", ""))
+    return f"n{name}" if name[:1].isdigit() else name
 
 
 def read_netlist(path):
-    text = re.sub(r"/\*.*?\*/", "", path.read_text(), flags=re.S)
-    aliases = {}
-    for left, right in re.findall(r"assign\s+(\S+)\s*=\s*(\S+)\s*;", text):
-        aliases[net_name(left)] = net_name(right)
+    text = re.sub(r"/\*.*?\*/|//[^\n]*", "", path.read_text(), flags=re.S)
+    if re.search(r"^\s*assign\b", text, re.M):
+        fail(f"{path} holds assign statements, which the writer does not map")
+    body = text[text.index(";") + 1:text.rindex("endmodule")]
     instances = []
-    pattern = re.compile(r"(sg13g2_\w+)\s+(\S+)\s*\((.*?)\);", re.S)
-    for cell, name, body in pattern.findall(text):
-        pins = {pin: net_name(net) for pin, net in re.findall(r"\.(\w+)\(([^()]*)\)", body)}
+    for statement in body.split(";"):
+        statement = statement.strip()
+        if not statement or re.match(r"(input|output|inout|wire)\b", statement):
+            continue
+        found = re.match(r"(\w+)\s+(\\\S+|\w+)\s*\((.*)\)\s*$", statement, re.S)
+        if not found:
+            fail(f"unparsed statement in {path}: {statement[:80]}")
+        cell, name, connections = found.groups()
+        pins = {}
+        for pin, net in re.findall(r"\.(\w+)\s*\(\s*(\\\S+\s|[^()\s]*)\s*\)", connections):
+            if not net.strip():
+                continue
+            if re.fullmatch(r"\d+'[bh][0-9a-fA-F]+", net.strip()):
+                fail(f"constant {net} on {name}.{pin}; the flow must tie it with a cell")
+            pins[pin] = net.strip()
         instances.append((cell, name, pins))
     if not instances:
-        raise SystemExit(f"no standard cells found in {path}")
-    return instances, aliases
+        fail(f"no cells in {path}")
+    return instances
 
 
-def resolve(net, aliases):
-    # a port that yosys aliased to an internal net keeps the port name
-    for port in PORTS:
-        if aliases.get(port) == net or net == port:
-            return port
-    return aliases.get(net, net)
+def read_spef(path):
+    text = path.read_text()
+    units = re.search(r"^\*C_UNIT\s+(\S+)\s+(\w+)", text, re.M)
+    if not units:
+        fail(f"{path} gives no capacitance unit")
+    scale = float(units.group(1)) * {"PF": 1e3, "FF": 1.0}[units.group(2).upper()]
+    names = dict(re.findall(r"^(\*\d+)\s+(\S+)$", text, re.M))
+    loads = {}
+    for key, total in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, re.M):
+        net = names.get(key, key).replace("\\", "")
+        loads[net] = float(total) * scale
+    if not loads:
+        fail(f"no nets in {path}")
+    return loads
 
 
-def write_subckt(instances, aliases, orders, netlist_name):
-    fanout = defaultdict(int)
-    lines = [f"* generated by scripts/write_th_ctrl_sp.py from {netlist_name} (yosys, scripts/synth_th_ctrl.tcl); do not edit",
+def write_subckt(instances, loads, cells, sources):
+    lines = [f"* generated by scripts/write_th_ctrl_sp.py from {sources}; do not edit",
              "", ".subckt th_ctrl " + " ".join(PORTS) + " vdd vss", ""]
-    for index, (cell, _name, pins) in enumerate(instances):
-        if cell not in orders:
-            raise SystemExit(f"{cell} is not in {KIT_SPICE}")
+    nets = set()
+    for cell, name, pins in instances:
+        if cell not in cells:
+            fail(f"{cell} is not in {KIT_SPICE}")
+        if PHYSICAL_ONLY.match(cell) or cells[cell]["devices"] == 0:
+            continue
         nodes = []
-        for pin in orders[cell]:
+        for pin in cells[cell]["pins"]:
             if pin in POWER:
                 nodes.append(POWER[pin])
             elif pin in pins:
-                net = resolve(pins[pin], aliases)
+                net = spice_name(pins[pin])
+                nets.add(pins[pin].lstrip("\\"))
                 nodes.append(net)
-                if pin not in OUTPUT_PINS:
-                    fanout[net] += 1
+            elif pin in OUTPUT_PINS:
+                nodes.append(f"open_{spice_name(name)}_{pin.lower()}")
             else:
-                raise SystemExit(f"pin {pin} of {cell} is unconnected")
-        lines.append(f"x{index} " + " ".join(nodes) + f" {cell}")
-    lines += ["", "* estimated wire load, 1 fF per fanout"]
-    for index, (net, count) in enumerate(sorted(fanout.items())):
-        lines.append(f"cw{index} {net} vss {WIRE_FF_PER_FANOUT * count:g}f")
+                fail(f"input {pin} of {name} ({cell}) is unconnected")
+        lines.append(f"x{spice_name(name)} " + " ".join(nodes) + f" {cell}")
+
+    renamed = {}
+    for net in nets | set(loads):
+        renamed.setdefault(spice_name(net), set()).add(net)
+    clashes = sorted(" and ".join(sorted(group)) for group in renamed.values() if len(group) > 1)
+    if clashes:
+        fail("nets that share a SPICE name: " + ", ".join(clashes))
+
+    missing = sorted(set(PORTS) - nets)
+    if missing:
+        fail("ports without a cell: " + ", ".join(missing))
+    unknown = sorted(set(loads) - nets)
+    if unknown:
+        fail("extracted nets that no cell touches: " + ", ".join(unknown))
+
+    lines += ["", "* wire load of each routed net, extracted by OpenRCX"]
+    for net in sorted(loads):
+        if loads[net] > 0:
+            lines.append(f"cw_{spice_name(net)} {spice_name(net)} vss {loads[net]:.4g}f")
     lines += ["", ".ends th_ctrl", ""]
     return "\n".join(lines)
 
 
+def relative(path):
+    path = path.resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--netlist", type=pathlib.Path)
+    parser.add_argument("--work", type=pathlib.Path, default=ROOT / "build" / "flow")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "cells" / "th_ctrl.sp")
     args = parser.parse_args()
 
-    netlist = args.netlist
-    if netlist is None:
-        netlist = ROOT / "build" / "th_ctrl" / "th_ctrl.v"
-        run_yosys(netlist)
+    netlist = args.work / RESULTS / "6_final.v"
+    spef = args.work / RESULTS / "6_final.spef"
+    for path in (netlist, spef, KIT_SPICE):
+        if not path.is_file():
+            fail(f"missing {path}")
 
-    instances, aliases = read_netlist(netlist)
-    orders = kit_pin_orders(KIT_SPICE)
-    name = netlist.resolve().relative_to(ROOT) if netlist.resolve().is_relative_to(ROOT) else netlist.name
-    args.out.write_text(write_subckt(instances, aliases, orders, name))
-    print(f"{args.out}: {len(instances)} cells")
+    instances = read_netlist(netlist)
+    cells = kit_cells(KIT_SPICE)
+    sources = "the routed netlist 6_final.v and extraction 6_final.spef of scripts/flow_th_ctrl.sh"
+    args.out.write_text(write_subckt(instances, read_spef(spef), cells, sources))
+    print(f"{relative(args.out)}: {len(instances)} cells, {len(read_spef(spef))} extracted nets")
 
 
 if __name__ == "__main__":
