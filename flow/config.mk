@@ -5,8 +5,11 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/th_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/th_ctrl.sdc
 
-# smallest cells only, and no four-input gates
+# smallest cells, and flops without the unused Q_N. No three- or four-input gates, since the
+# inner nodes of their stacks overshoot most at 1.32 V (a nand3b_1 reached 1.75 V in the stress
+# bench at tt, against 1.57 V for the two-input mapping).
 export DONT_USE_CELLS += *_2 *_4 *_8 *_16 sg13g2_and4_1 sg13g2_nand4_1 sg13g2_nor4_1 sg13g2_or4_1 \
+  sg13g2_and3_1 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nor3_1 sg13g2_or3_1 \
   sg13g2_a221oi_1 sg13g2_a22oi_1 sg13g2_mux4_1 sg13g2_dfrbp_1
 export ABC_AREA = 1
 

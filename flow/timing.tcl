@@ -9,7 +9,7 @@ array set liberty [list \
 
 read_liberty $liberty($corner)
 read_db $results/6_final.odb
-read_sdc $results/6_final.sdc
+read_sdc $::env(FLOW_SDC)
 read_spef $results/6_final.spef
 set_propagated_clock [all_clocks]
 

@@ -45,7 +45,7 @@ orfs drc > drc.log 2>&1 || fail "ORFS drc failed, see $work/drc.log"
 # sign-off timing, one corner a session
 results=$work/results/ihp-sg13g2/th_ctrl/base
 for corner in slow fast; do
-  FLOW_CORNER=$corner FLOW_RESULTS=$results \
+  FLOW_CORNER=$corner FLOW_RESULTS=$results FLOW_SDC=$root/flow/th_ctrl.sdc \
     openroad -no_init -exit -threads 1 "$root/flow/timing.tcl" > "timing_$corner.log" 2>&1 \
     || fail "timing at $corner failed, see $work/timing_$corner.log"
 done
