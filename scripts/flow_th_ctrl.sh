@@ -1,11 +1,11 @@
 #!/usr/bin/env bash
-# th_ctrl through the kit's stock OpenROAD flow, then its figures on stdout.
-# --write replaces cells/th_ctrl.sp with the routed netlist; without it a differing copy fails.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
 threads=${FLOW_THREADS:-2}
+
+# --write takes the routed netlist into cells/th_ctrl.sp, where a run without it compares
 write=0
 case "${1:-}" in
   --write) write=1 ;;
