@@ -9,7 +9,7 @@ CONFIG := signoff/sulfur_hold.toml
 CORE_CONFIG := signoff/th_core.toml
 CORNERS := tt slow cold fast
 
-.PHONY: all setup build netlist tables test pytest signoff blocks crossings sfdr_cpu layout layout_png layout_drc rules match budgets clean
+.PHONY: all setup build netlist tables test pytest signoff blocks crossings sfdr_cpu model sweep layout layout_png layout_drc rules match budgets clean
 
 all: build blocks signoff budgets
 
@@ -72,6 +72,21 @@ sfdr_cpu: setup
 	$(ACTIVATE) && TIMEFORMAT='sfdr tt: cpu_s=%U wall_s=%R' && \
 	  { time signoff sim $(CONFIG) sfdr --corner tt --samples 0 -j 1 ; } > build/blocks/sfdr_cpu.tt.txt 2>&1 && \
 	  cat build/blocks/sfdr_cpu.tt.txt
+
+# the model bench alone at tt, with its cpu time
+model: setup layout
+	mkdir -p build/blocks
+	$(ACTIVATE) && TIMEFORMAT='model tt: cpu_s=%U wall_s=%R' && \
+	  { time signoff sim $(CONFIG) model --corner tt -j 1 ; } > build/blocks/model_cpu.tt.txt 2>&1 ; \
+	  status=$$? ; cat build/blocks/model_cpu.tt.txt ; exit $$status
+
+# model SNDR and SFDR against input frequency, from the parameters of one model bench run
+# at tt (the signoff run's by default); failed points are written to the table too
+SWEEP_PARAMETERS ?= build/signoff/sulfur_hold/spec/model/tt/parameters.txt
+
+sweep: setup
+	$(PYTHON) -m sulfurhold.sweep $(SWEEP_PARAMETERS) --table build/sweep/sweep_tt.csv \
+	  --summary doc/sweep_tt.csv --command "make sweep SWEEP_PARAMETERS=$(SWEEP_PARAMETERS)"
 
 # drawn core: pcells from the kit, placed and wired by gdstk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

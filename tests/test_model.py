@@ -1,0 +1,140 @@
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from sulfurhold import model, spectrum
+
+CASES = pathlib.Path(__file__).parent / "cases"
+ROOT = pathlib.Path(__file__).parent.parent
+FS = 1 / model.PERIOD
+
+
+@pytest.fixture(scope="module")
+def flat():
+    return model.load(CASES / "model_flat.txt")
+
+
+def kt_c_uv(network):
+    return math.sqrt(2 * model.BOLTZMANN * (network.temp_c + 273.15) / network.sampling_f) * 1e6
+
+
+def test_kt_c_recovered_over_long_record(flat):
+    generator = np.random.default_rng(3)
+    noise = model.kt_c_noise(200_000, flat, generator)
+    assert np.std(noise) * 1e6 == pytest.approx(kt_c_uv(flat), rel=0.01)
+
+
+def test_kt_c_in_held_samples(flat):
+    assert model.noise_uv(flat, size=4096) == pytest.approx(kt_c_uv(flat), rel=0.03)
+
+
+def test_half_sampling_capacitor_adds_3_db_of_noise(flat):
+    half = flat.scaled(sampling_f=0.5)
+    ratio_db = 20 * math.log10(model.noise_uv(half, size=1024) / model.noise_uv(flat, size=1024))
+    assert ratio_db == pytest.approx(3.01, abs=0.05)
+
+
+def jitter_limit_db(frequency, rms_s):
+    return -20 * math.log10(2 * math.pi * frequency * rms_s)
+
+
+def test_jitter_limited_snr_of_clean_tone(flat):
+    cycles, size, rms_s = 1983, 4096, 1e-12
+    tone = model.Tone(1.0, cycles / size * FS)
+    nominal = model.sampling_instants(size, flat)
+    generator = np.random.default_rng(5)
+    record = tone.value(nominal + model.aperture_jitter(size, rms_s, generator))
+    result = spectrum.analyze(record, cycles, size)
+    assert result.sndr_db == pytest.approx(jitter_limit_db(tone.frequency, rms_s), abs=0.5)
+
+
+def test_jitter_limited_snr_through_network(flat):
+    cycles, size, rms_s = 1983, 4096, 1e-12
+    tone = model.Tone(0.55, cycles / size * FS)
+    record = model.held_samples(flat, tone, size, jitter_s=rms_s, seed=5)
+    result = spectrum.analyze(record, cycles, size)
+    assert result.sndr_db == pytest.approx(jitter_limit_db(tone.frequency, rms_s), abs=0.5)
+
+
+def cubic_hd3_dbc(network, square):
+    resistance = lambda x: 60 + 30 * x + square * x ** 2 + 200 * x ** 3
+    cycles, size, amplitude = 31, 64, 0.55
+    tone = model.Tone(amplitude, cycles / size * FS)
+    instants = model.sampling_instants(size, network)
+    positive, _ = model.track_mode_rc(lambda t: tone.value(t) / 2, instants, network, resistance)
+    negative, _ = model.track_mode_rc(lambda t: -tone.value(t) / 2, instants, network, resistance)
+    return spectrum.analyze(positive - negative, cycles, size).harmonic_dbc[3]
+
+
+def closed_form_hd3_dbc(network, square, amplitude=0.55, frequency=31 / 64 * FS):
+    """First order in omega R C: the square term of Ron gives omega (Cs + Cb) R2 A^2 / 4, A a side."""
+    side = amplitude / 2
+    capacitance = network.sampling_f + network.bottom_f
+    return 20 * math.log10(2 * math.pi * frequency * capacitance * square * side ** 2 / 4)
+
+
+def test_cubic_ron_gives_closed_form_hd3(flat):
+    assert cubic_hd3_dbc(flat, 400) == pytest.approx(closed_form_hd3_dbc(flat, 400), abs=0.5)
+
+
+def test_twice_the_square_term_is_caught(flat):
+    doubled = cubic_hd3_dbc(flat, 800)
+    assert doubled == pytest.approx(closed_form_hd3_dbc(flat, 800), abs=0.5)
+    assert abs(doubled - closed_form_hd3_dbc(flat, 400)) > 5
+
+
+def test_linear_network_has_no_distortion(flat):
+    result = model.sfdr_record(flat)
+    assert result.sfdr_dbc > 150
+    assert 2 * result.amplitude == pytest.approx(1.1 * model.held_gain(flat), rel=2e-3)
+
+
+def test_held_gain_from_plate_load(flat):
+    assert model.held_gain(flat) == pytest.approx(2000 / 2036, rel=1e-6)
+    assert model.held_gain(flat.scaled(plate_f=2)) == pytest.approx(2000 / 2072, rel=1e-6)
+
+
+def test_held_top_plate_conserves_charge(flat):
+    vc = np.array([-0.3, 0.0, 0.25])
+    top = model.held_top_plate(vc, np.zeros(3), np.zeros(3), flat)
+    assert top == pytest.approx(-vc * 2000 / 2036, abs=1e-9)
+
+
+def test_pedestal_adds(flat):
+    tone = model.Tone(0.0, 1e6)
+    assert model.held_samples(flat, tone, 4) == pytest.approx(np.zeros(4), abs=1e-12)
+    shifted = model.Network.from_parameters({**model.read_parameters(CASES / "model_flat.txt"),
+                                             "pedestal_uv": 150.0})
+    assert model.held_samples(shifted, tone, 4) == pytest.approx(np.full(4, 150e-6), abs=1e-12)
+
+
+def test_switch_resistance_interpolates_gate_drive(flat):
+    values = model.read_parameters(CASES / "model_flat.txt")
+    for index in range(1, 10):
+        values[f"main_low_ohm_{index}"] = 25.0
+    network = model.Network.from_parameters(values)
+    share = (1.11 / 1.2 - 0.89) / (0.96 - 0.89)
+    expected = 1 / (1 / 25 + share * (1 / 20 - 1 / 25))
+    assert model.switch_resistance(np.array([-0.2, 0.0, 0.2]), network) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("model_missing.txt", "sampling_ff"),
+    ("model_garbled.txt", "sampling_ff is not a number"),
+    ("model_short_series.txt", "plate_ff_13 missing"),
+    ("model_not_a_line.txt", "not a 'name = value' line"),
+    ("model_negative.txt", "sampling_ff must be positive"),
+    ("no_such_parameters.txt", "no such parameter file"),
+])
+def test_bad_parameter_files_refused(name, message):
+    with pytest.raises(model.ParameterError, match=message):
+        model.load(CASES / name)
+    run = subprocess.run([sys.executable, "-m", "sulfurhold.model", str(CASES / name)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 2
+    assert message in run.stderr
+    assert " = " not in run.stdout
