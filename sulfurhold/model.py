@@ -354,11 +354,33 @@ def figures(network):
     }
 
 
+def linearized(network, mechanism):
+    """The network with every distortion mechanism but one made linear."""
+    flat_plate = np.array([np.polyval(network.plate_f, 0.0)])
+    flat_conductance = np.array([1 / switch_resistance(0.0, network)])
+    keep = {
+        "switch": dict(plate_f=flat_plate, feed_real=network.feed_real[-1:], feed_imag=network.feed_imag[-1:]),
+        "plates": dict(conductance_low=flat_conductance, conductance_high=flat_conductance,
+                       feed_real=network.feed_real[-1:], feed_imag=network.feed_imag[-1:]),
+        "feedthrough": dict(plate_f=flat_plate, conductance_low=flat_conductance,
+                            conductance_high=flat_conductance),
+    }
+    return dataclasses.replace(network, **keep[mechanism])
+
+
+def mechanism_figures(network):
+    """HD3 of the 64-sample sfdr record with one mechanism at a time."""
+    return {f"hd3_{name}_dbc": sfdr_record(linearized(network, name)).harmonic_dbc[3]
+            for name in ("switch", "plates", "feedthrough")}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the sampling-network model")
     parser.add_argument("parameters", help="parameter file written by the model bench")
     parser.add_argument("--scale", action="append", default=[], metavar="NAME=FACTOR",
                         help="multiply a parameter, such as sampling_f=0.5")
+    parser.add_argument("--mechanisms", action="store_true",
+                        help="also the HD3 of each distortion mechanism alone")
     args = parser.parse_args(argv)
     try:
         network = load(args.parameters)
@@ -370,6 +392,8 @@ def main(argv=None):
             factors[name] = float(factor)
         network = network.scaled(**factors)
         result = figures(network)
+        if args.mechanisms:
+            result.update(mechanism_figures(network))
     except (ParameterError, spectrum.SpectrumError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -67,6 +67,12 @@ def finish(process, handle, log):
     return text
 
 
+def stop(process, handle, log):
+    process.kill()
+    process.wait()
+    handle.close()
+
+
 def block_figures(text, source):
     found = [FIGURE.match(line.strip()) for line in text.splitlines()]
     found = [match.groups() for match in found if match]
@@ -89,8 +95,10 @@ def main():
             for source in BLOCK_DECKS:
                 text = finish(*start(write_deck(source, folder, header, netlist)))
                 lines += [f"{name} = {value}" for name, value in block_figures(text, source)]
-        finally:
-            finish(*sfdr)
+        except BenchError:
+            stop(*sfdr)
+            raise
+        finish(*sfdr)
 
         parameters = folder / "parameters.txt"
         parameters.write_text("\n".join(lines) + "\n")
