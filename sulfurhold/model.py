@@ -345,6 +345,7 @@ def figures(network):
         "model_sfdr_dbc": sfdr.sfdr_dbc,
         "model_hd2_dbc": sfdr.harmonic_dbc[2],
         "model_hd3_dbc": sfdr.harmonic_dbc[3],
+        "model_amplitude_vpp": 2 * sfdr.amplitude,
         "sndr_jitter_db": sndr.sndr_db,
         "noise_uv": noise_uv(network),
         "held_gain": held_gain(network),

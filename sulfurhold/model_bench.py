@@ -116,6 +116,7 @@ def main():
         "transistor_sfdr_dbc": transistors["sfdr_dbc"],
         "transistor_hd3_dbc": transistors["hd3_dbc"],
         "transistor_sndr_db": transistors["sndr_db"],
+        "transistor_amplitude_vpp": transistors["amplitude_vpp"],
         **figures,
     }
     for name, value in results.items():
