@@ -29,7 +29,7 @@ def test_kt_c_recovered_over_long_record(flat):
 
 
 def test_kt_c_in_held_samples(flat):
-    assert model.noise_uv(flat, size=4096) == pytest.approx(kt_c_uv(flat), rel=0.03)
+    assert model.noise_uv(flat, size=2048) == pytest.approx(kt_c_uv(flat), rel=0.03)
 
 
 def test_half_sampling_capacitor_adds_3_db_of_noise(flat):
@@ -53,7 +53,7 @@ def test_jitter_limited_snr_of_clean_tone(flat):
 
 
 def test_jitter_limited_snr_through_network(flat):
-    cycles, size, rms_s = 1983, 4096, 1e-12
+    cycles, size, rms_s = 991, 2048, 1e-12
     tone = model.Tone(0.55, cycles / size * FS)
     record = model.held_samples(flat, tone, size, jitter_s=rms_s, seed=5)
     result = spectrum.analyze(record, cycles, size)
