@@ -24,12 +24,12 @@ SERIES = {
     "ron_ohm": 9, "vin_v": 9, "gate_v": 9,
     "main_level_v": 9, "main_low_ohm": 9, "main_high_ohm": 9,
     "plate_level_v": 13, "plate_ff": 13, "feed_real": 13, "feed_imag": 13,
+    "transfer_input_v": 5, "transfer_p_v": 5, "transfer_n_v": 5,
 }
 SCALARS = [
     "vdd", "vcm", "temp_c", "top_ron_ohm", "drive_low", "drive_high",
-    "sampling_ff", "bottom_ff", "frequency_hz", "short_ohm",
+    "sampling_ff", "sampling_top_ff", "bottom_ff", "frequency_hz", "short_ohm",
     "sample_delay_ns", "phi1_delay_ns", "hold_start_ns", "read_delay_ns", "track_start_ns",
-    "pedestal_uv", "pedestal_common_mv",
 ]
 
 
@@ -88,7 +88,7 @@ class Network:
     conductance_high: np.ndarray    # and at drive_high * vdd
     drive_low: float
     drive_high: float
-    plate_f: np.ndarray         # top-plate load in hold against y, F
+    plate_f: np.ndarray         # top-plate load in hold against y, F, sampling_caps' own included
     feed_real: np.ndarray       # held differential over input differential in hold, against x
     feed_imag: np.ndarray
     feed_frequency: float
@@ -96,8 +96,8 @@ class Network:
     phi1_delay: float           # phi1e falling to phi1 falling
     read_delay: float           # phi1e falling to the held value being read
     track_window: float
-    pedestal: float             # differential, V
-    pedestal_common: float      # top plates' common-mode step, V
+    injected_p: np.ndarray      # charge the top switch leaves on TOPP against vc, C
+    injected_n: np.ndarray
     check_ron: np.ndarray = None    # bootstrap switch in place, for the printed check
     check_vin: np.ndarray = None
 
@@ -119,9 +119,15 @@ class Network:
         gate_drive = np.polyfit(x, data["gate_v"] - data["vin_v"], 2)
         main_x = data["main_level_v"] - vcm
         plate_y = data["plate_level_v"] - vcm
+        plate_f = np.polyfit(plate_y, data["plate_ff"] * 1e-15, FIT_ORDER)
+        plate_f[-1] += values["sampling_top_ff"] * 1e-15
+        sampling_f = values["sampling_ff"] * 1e-15
+        sampled = data["transfer_input_v"] / 2
+        injected_p = injected_charge(sampled, data["transfer_p_v"] - vcm, sampling_f, plate_f)
+        injected_n = injected_charge(-sampled, data["transfer_n_v"] - vcm, sampling_f, plate_f)
         return cls(
             vdd=vdd, vcm=vcm, temp_c=values["temp_c"],
-            sampling_f=values["sampling_ff"] * 1e-15,
+            sampling_f=sampling_f,
             bottom_f=values["bottom_ff"] * 1e-15,
             top_ohm=values["top_ron_ohm"],
             short_ohm=values["short_ohm"],
@@ -130,7 +136,7 @@ class Network:
             conductance_high=np.polyfit(main_x, 1 / data["main_high_ohm"], FIT_ORDER),
             drive_low=values["drive_low"] * vdd,
             drive_high=values["drive_high"] * vdd,
-            plate_f=np.polyfit(plate_y, data["plate_ff"] * 1e-15, FIT_ORDER),
+            plate_f=plate_f,
             feed_real=np.polyfit(plate_y, data["feed_real"], 2),
             feed_imag=np.polyfit(plate_y, data["feed_imag"], 2),
             feed_frequency=values["frequency_hz"],
@@ -138,8 +144,8 @@ class Network:
             phi1_delay=values["phi1_delay_ns"] * 1e-9,
             read_delay=values["read_delay_ns"] * 1e-9,
             track_window=PERIOD - values["track_start_ns"] * 1e-9,
-            pedestal=values["pedestal_uv"] * 1e-6,
-            pedestal_common=values["pedestal_common_mv"] * 1e-3,
+            injected_p=injected_p,
+            injected_n=injected_n,
             check_ron=data["ron_ohm"],
             check_vin=data["vin_v"],
         )
@@ -232,6 +238,23 @@ def track_mode_rc(source, sampled_at, network, resistance=None, step=TRACK_STEP)
     return vc, cs * slope(time, vc)
 
 
+# pedestal
+
+def injected_charge(sampled, held, sampling_f, plate_f):
+    """Charge the top switch leaves on a top plate, against the sampled voltage, from dc holds.
+
+    With a dc input no current flows at the sampling instant, so the top plate starts at VCM and
+    Qinj = -Cs (vc + yt) - Qp(yt). It holds whatever the plate load's small-signal run misses too.
+    """
+    charge = -sampling_f * (sampled + held) - np.polyval(np.polyint(plate_f), held)
+    return np.polyfit(sampled, charge, 3)
+
+
+def pedestal_uv(network):
+    """Differential held value of a zero input."""
+    return float(held_samples(network, Tone(0.0, 1 / PERIOD / 4), 1)[0] * 1e6)
+
+
 # top plates in hold
 
 def top_plate_charge(y, network):
@@ -239,13 +262,12 @@ def top_plate_charge(y, network):
     return np.polyval(np.polyint(network.plate_f), y)
 
 
-def held_top_plate(vc, top_at_sampling, bottom_in_hold, network, iterations=12):
+def held_top_plate(vc, top_at_sampling, bottom_in_hold, injected, network, iterations=12):
     """Top plate in hold, from the charge frozen when the top switch opened.
 
     Cs (yt - yb) + Qp(yt) = Qp(yt0) - Cs vc - Qinj, solved for yt by Newton steps.
     """
     cs = network.sampling_f
-    injected = network.pedestal_common * (cs + np.polyval(network.plate_f, 0.0))
     frozen = top_plate_charge(top_at_sampling, network) - cs * vc - injected
     top = bottom_in_hold - vc * cs / (cs + np.polyval(network.plate_f, 0.0))
     for _ in range(iterations):
@@ -307,9 +329,11 @@ def held_samples(network, source, count, noise=False, jitter_s=0.0, seed=1, star
     read_at = nominal + network.read_delay
     opened = nominal + network.phi1_delay
     residue = hold_residue(source.value(opened), network)
-    top_p = held_top_plate(vc_p, network.top_ohm * current_p, residue / 2, network)
-    top_n = held_top_plate(vc_n, network.top_ohm * current_n, -residue / 2, network)
-    return top_p - top_n + network.pedestal + hold_feedthrough(source, read_at, network)
+    injected_p = np.polyval(network.injected_p, vc_p)
+    injected_n = np.polyval(network.injected_n, vc_n)
+    top_p = held_top_plate(vc_p, network.top_ohm * current_p, residue / 2, injected_p, network)
+    top_n = held_top_plate(vc_n, network.top_ohm * current_n, -residue / 2, injected_n, network)
+    return top_p - top_n + hold_feedthrough(source, read_at, network)
 
 
 def held_gain(network):
@@ -349,6 +373,7 @@ def figures(network):
         "sndr_jitter_db": sndr.sndr_db,
         "noise_uv": noise_uv(network),
         "held_gain": held_gain(network),
+        "pedestal_uv": pedestal_uv(network),
         "boost_efficiency": boost_efficiency(network),
         "boost_share": boost_share(network),
         "ron_check_pct": resistance_check_pct(network),
@@ -359,20 +384,21 @@ def linearized(network, mechanism):
     """The network with every distortion mechanism but one made linear."""
     flat_plate = np.array([np.polyval(network.plate_f, 0.0)])
     flat_conductance = np.array([1 / switch_resistance(0.0, network)])
-    keep = {
-        "switch": dict(plate_f=flat_plate, feed_real=network.feed_real[-1:], feed_imag=network.feed_imag[-1:]),
-        "plates": dict(conductance_low=flat_conductance, conductance_high=flat_conductance,
-                       feed_real=network.feed_real[-1:], feed_imag=network.feed_imag[-1:]),
-        "feedthrough": dict(plate_f=flat_plate, conductance_low=flat_conductance,
-                            conductance_high=flat_conductance),
+    flat = {
+        "switch": dict(conductance_low=flat_conductance, conductance_high=flat_conductance),
+        "plates": dict(plate_f=flat_plate),
+        "feedthrough": dict(feed_real=network.feed_real[-1:], feed_imag=network.feed_imag[-1:]),
+        "injection": dict(injected_p=network.injected_p[-2:], injected_n=network.injected_n[-2:]),
     }
-    return dataclasses.replace(network, **keep[mechanism])
+    kept = {name: value for other, changes in flat.items() if other != mechanism
+            for name, value in changes.items()}
+    return dataclasses.replace(network, **kept)
 
 
 def mechanism_figures(network):
     """HD3 of the 64-sample sfdr record with one mechanism at a time."""
     return {f"hd3_{name}_dbc": sfdr_record(linearized(network, name)).harmonic_dbc[3]
-            for name in ("switch", "plates", "feedthrough")}
+            for name in ("switch", "plates", "feedthrough", "injection")}
 
 
 def main(argv=None):

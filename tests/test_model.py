@@ -100,16 +100,36 @@ def test_held_gain_from_plate_load(flat):
 
 def test_held_top_plate_conserves_charge(flat):
     vc = np.array([-0.3, 0.0, 0.25])
-    top = model.held_top_plate(vc, np.zeros(3), np.zeros(3), flat)
+    top = model.held_top_plate(vc, np.zeros(3), np.zeros(3), np.zeros(3), flat)
     assert top == pytest.approx(-vc * 2000 / 2036, abs=1e-9)
 
 
-def test_pedestal_adds(flat):
-    tone = model.Tone(0.0, 1e6)
-    assert model.held_samples(flat, tone, 4) == pytest.approx(np.zeros(4), abs=1e-12)
-    shifted = model.Network.from_parameters({**model.read_parameters(CASES / "model_flat.txt"),
-                                             "pedestal_uv": 150.0})
-    assert model.held_samples(shifted, tone, 4) == pytest.approx(np.full(4, 150e-6), abs=1e-12)
+def test_linear_network_injects_nothing(flat):
+    assert flat.injected_p == pytest.approx(np.zeros(4), abs=1e-20)
+    assert model.pedestal_uv(flat) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_pedestal_from_dc_holds(flat):
+    values = model.read_parameters(CASES / "model_flat.txt")
+    for index in range(1, 6):
+        values[f"transfer_p_v_{index}"] += 75e-6
+        values[f"transfer_n_v_{index}"] -= 75e-6
+    shifted = model.Network.from_parameters(values)
+    assert model.pedestal_uv(shifted) == pytest.approx(150.0, abs=0.01)
+    assert model.sfdr_record(shifted).sfdr_dbc > 150
+
+
+def test_injected_cubic_gives_hd3(flat):
+    """A cubic in the dc holds of each side shows as HD3 of a quarter of it at full swing."""
+    values = model.read_parameters(CASES / "model_flat.txt")
+    cubic = 20e-6 / 0.275 ** 3
+    for index in range(1, 6):
+        side = values[f"transfer_input_v_{index}"] / 2
+        values[f"transfer_p_v_{index}"] += cubic * side ** 3
+        values[f"transfer_n_v_{index}"] -= cubic * side ** 3
+    network = model.Network.from_parameters(values)
+    expected = 20 * math.log10(2 * 20e-6 / 4 / (0.55 * model.held_gain(network)))
+    assert model.sfdr_record(network).harmonic_dbc[3] == pytest.approx(expected, abs=0.5)
 
 
 def test_switch_resistance_interpolates_gate_drive(flat):

@@ -1,4 +1,4 @@
-model pedestal: phase timing of clock_gen and the held value of a zero differential input
+model pedestal: phase timing of clock_gen, and the held top plates against a dc differential input
 
 .option num_threads=1
 
@@ -12,9 +12,11 @@ rclock clock_src clk_run 50
 vforce pd_force 0 0
 xclock clk_run pd_force phi1e phi1 phi2 phi2b vdd 0 clock_gen
 
-* sampling network, inputs at vcm through 50 ohm
-rinp vcm_src inp 50
-rinn vcm_src inn 50
+* sampling network, inputs about vcm through 50 ohm
+vinp inp_src vcm_src dc 0
+vinn vcm_src inn_src dc 0
+rinp inp_src inp 50
+rinn inn_src inn 50
 xcore inp inn vcm phi1e phi1 phi2 phi2b bp bn topp topn vdd 0 th_core
 xcaps bp bn topp topn 0 sample_caps
 xcmp topp topn 0 vdd 0 cmp_input
@@ -30,34 +32,51 @@ cw_bn bn 0 5f
 cw_topp topp 0 4f
 cw_topn topn 0 4f
 
+* The injected charge is read to a fraction of a microvolt, so the truncation error is held
+* seven times tighter than the default (trtol=1); the sfdr record at the default scattered its
+* sampling edges by 0.3 ps.
+.options trtol=1
+
 .control
 save clk_run phi1e phi1 phi2 topp topn
-tran 50p 175n 0 0.2n
+* the count is a shell variable, since each tran opens a plot that hides vectors of the last
+set index = 1
+foreach half 0 0.2 -0.2 0.275 -0.275
+  alter vinp dc = $half
+  alter vinn dc = $half
+  tran 50p 105n 0 0.2n
 
-* third period, boost capacitors charged
-meas tran clock_fall when v(clk_run)=0.6 fall=1 td=120n
-meas tran phi1e_fall when v(phi1e)=0.6 fall=1 td=120n
-meas tran phi1_fall when v(phi1)=0.6 fall=1 td=120n
-meas tran phi2_rise when v(phi2)=0.6 rise=1 td=120n
-meas tran phi2_fall when v(phi2)=0.6 fall=1 td=120n
-meas tran phi1e_rise when v(phi1e)=0.6 rise=1 td=130n
-let read_at = phi2_fall - 0.2n
-meas tran held_p find v(topp) at=read_at
-meas tran held_n find v(topn) at=read_at
-let sample_delay = (phi1e_fall - clock_fall) * 1e9
-let phi1_delay = (phi1_fall - phi1e_fall) * 1e9
-let hold_start = (phi2_rise - phi1e_fall) * 1e9
-let read_delay = (read_at - phi1e_fall) * 1e9
-let track_start = (phi1e_rise - phi1e_fall) * 1e9
-let pedestal = (held_p - held_n) * 1e6
-let pedestal_common = ((held_p + held_n) / 2 - 0.6) * 1e3
-echo "sample_delay_ns = $&sample_delay"
-echo "phi1_delay_ns = $&phi1_delay"
-echo "hold_start_ns = $&hold_start"
-echo "read_delay_ns = $&read_delay"
-echo "track_start_ns = $&track_start"
-echo "pedestal_uv = $&pedestal"
-echo "pedestal_common_mv = $&pedestal_common"
+  * second period, the boost capacitors charged by the first
+  meas tran phi2_fall when v(phi2)=0.6 fall=1 td=70n
+  let read_at = phi2_fall - 0.2n
+  meas tran held_p find v(topp) at=read_at
+  meas tran held_n find v(topn) at=read_at
+  let transfer_input_v_$index = 2 * $half
+  let transfer_p_v_$index = held_p
+  let transfer_n_v_$index = held_n
+  print transfer_input_v_$index
+  print transfer_p_v_$index
+  print transfer_n_v_$index
+  let next = $index + 1
+  set index = "$&next"
+end
+
+* timing of the last run
+meas tran clock_fall when v(clk_run)=0.6 fall=1 td=70n
+meas tran phi1e_fall when v(phi1e)=0.6 fall=1 td=70n
+meas tran phi1_fall when v(phi1)=0.6 fall=1 td=70n
+meas tran phi2_rise when v(phi2)=0.6 rise=1 td=70n
+meas tran phi1e_rise when v(phi1e)=0.6 rise=1 td=80n
+let sample_delay_ns = (phi1e_fall - clock_fall) * 1e9
+let phi1_delay_ns = (phi1_fall - phi1e_fall) * 1e9
+let hold_start_ns = (phi2_rise - phi1e_fall) * 1e9
+let read_delay_ns = (read_at - phi1e_fall) * 1e9
+let track_start_ns = (phi1e_rise - phi1e_fall) * 1e9
+print sample_delay_ns
+print phi1_delay_ns
+print hold_start_ns
+print read_delay_ns
+print track_start_ns
 .endc
 
 .end

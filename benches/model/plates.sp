@@ -86,8 +86,10 @@ alter vfeedp dc = common
 alter vfeedn dc = common
 ac lin 1 $&frequency $&frequency
 let sampling = imag(i(vcs_bottom)) / omega * 1e15
+let sampling_top = imag(-i(vcs_top)) / omega * 1e15 - sampling
 let bottom = imag(-i(vbottomp)) / omega * 1e15
 echo "sampling_ff = $&sampling"
+echo "sampling_top_ff = $&sampling_top"
 echo "bottom_ff = $&bottom"
 echo "frequency_hz = $&frequency"
 

@@ -6,14 +6,16 @@ HERE = pathlib.Path(__file__).parent
 SWITCH_LEVELS = [0.3, 0.375, 0.45, 0.525, 0.6, 0.675, 0.75, 0.825, 0.9]
 PLATE_LEVELS = [0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9]
 
-# a linear network: flat 20 ohm switch, flat 36 fF top-plate load, 2 pF, no feedthrough or pedestal
+# a linear network: flat 20 ohm switch, flat 36 fF top-plate load, 2 pF, no feedthrough or injection
 SCALARS = {
     "vdd": 1.2, "vcm": 0.6, "temp_c": 27,
     "top_ron_ohm": 40, "drive_low": 0.89, "drive_high": 0.96,
-    "sampling_ff": 2000, "bottom_ff": 100, "frequency_hz": 9.6875e6, "short_ohm": 2000,
+    "sampling_ff": 2000, "sampling_top_ff": 0, "bottom_ff": 100, "frequency_hz": 9.6875e6, "short_ohm": 2000,
     "sample_delay_ns": 0.45, "phi1_delay_ns": 0.8, "hold_start_ns": 3.5,
-    "read_delay_ns": 24.6, "track_start_ns": 25.8, "pedestal_uv": 0, "pedestal_common_mv": 0,
+    "read_delay_ns": 24.6, "track_start_ns": 25.8,
 }
+TRANSFER_INPUTS = [0, 0.4, -0.4, 0.55, -0.55]
+GAIN = 2000 / 2036
 
 
 def flat_lines():
@@ -25,6 +27,10 @@ def flat_lines():
     for index, level in enumerate(PLATE_LEVELS, start=1):
         lines += [f"plate_level_v_{index} = {level}", f"plate_ff_{index} = 36",
                   f"feed_real_{index} = 0", f"feed_imag_{index} = 0"]
+    for index, differential in enumerate(TRANSFER_INPUTS, start=1):
+        lines += [f"transfer_input_v_{index} = {differential}",
+                  f"transfer_p_v_{index} = {0.6 - differential / 2 * GAIN:.12g}",
+                  f"transfer_n_v_{index} = {0.6 + differential / 2 * GAIN:.12g}"]
     return lines
 
 
