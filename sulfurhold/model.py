@@ -94,6 +94,7 @@ class Network:
     feed_frequency: float
     sample_delay: float         # CLK falling to phi1e falling
     phi1_delay: float           # phi1e falling to phi1 falling
+    hold_start: float           # phi1e falling to phi2 rising
     read_delay: float           # phi1e falling to the held value being read
     track_window: float
     injected_p: np.ndarray      # charge the top switch leaves on TOPP against vc, C
@@ -142,6 +143,7 @@ class Network:
             feed_frequency=values["frequency_hz"],
             sample_delay=values["sample_delay_ns"] * 1e-9,
             phi1_delay=values["phi1_delay_ns"] * 1e-9,
+            hold_start=values["hold_start_ns"] * 1e-9,
             read_delay=values["read_delay_ns"] * 1e-9,
             track_window=PERIOD - values["track_start_ns"] * 1e-9,
             injected_p=injected_p,
@@ -283,7 +285,7 @@ def hold_residue(bottom_difference, network):
     cs, cp = network.sampling_f, np.polyval(network.plate_f, 0.0)
     plate = network.bottom_f + cs * cp / (cs + cp)
     settle = network.short_ohm * plate / 2
-    return bottom_difference * np.exp(-(network.read_delay - network.phi1_delay) / settle)
+    return bottom_difference * np.exp(-(network.read_delay - network.hold_start) / settle)
 
 
 def hold_feedthrough(source, read_at, network):

@@ -106,7 +106,7 @@ def main():
 
         record = held.samples(read_table(folder / "wave.txt"), vdd)
         transistors = held.sfdr_figures(record)
-        figures = model.figures(network)
+        figures = {**model.figures(network), **model.mechanism_figures(network)}
     except (BenchError, RecordError, spectrum.SpectrumError, model.ParameterError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -158,3 +158,12 @@ def test_bad_parameter_files_refused(name, message):
     assert run.returncode == 2
     assert message in run.stderr
     assert " = " not in run.stdout
+
+
+def test_hold_residue_decays_with_short(flat):
+    plate = 100e-15 + 2000e-15 * 36e-15 / 2036e-15
+    hold = (24.6 - 3.5) * 1e-9
+    slow = flat.scaled(short_ohm=1000)
+    expected = math.exp(-hold / (2e6 * plate / 2))
+    assert model.hold_residue(0.5, slow) == pytest.approx(0.5 * expected, rel=1e-9)
+    assert model.hold_residue(0.5, flat) < 1e-30
