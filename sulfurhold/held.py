@@ -126,7 +126,7 @@ def settling_trace(table, record, points=40):
     stepped = next(later for earlier, later in zip(found, found[1:]) if abs(later.vin - earlier.vin) > 0.6)
     previous = found[found.index(stepped) - 1]
     start = crossings(time, table["inp_src"] - table["inn_src"], 0.0, +1 if stepped.vin > 0 else -1)
-    start = start[start > previous.read_at][0]
+    start = start[start > previous.sampled_at][0]
     final = value_at(time, bp - bn, found[-1].sampled_at)
     offsets = np.geomspace(10e-12, stepped.sampled_at - start, points)
     return [(offset, value_at(time, bp - bn, start + offset) - final) for offset in offsets]
