@@ -44,7 +44,7 @@ Review of the plan
      - Thirteen 3.35 us transistor records at 10 CPU minutes each come to 22 to 34 minutes of CI before layout checks.
      - CI time
      - Each sfdr record budgeted near 5 CPU minutes, only the read nodes saved.
-     - make sfdr_cpu (one tt sfdr run, 4.8 CPU minutes on the schematic at the first step, not rerun on the extracted core) and the CI wall time in the README
+     - make sfdr_cpu (one tt sfdr run: 4.8 CPU minutes on the schematic at the first step, 15.1 CPU minutes with the core extracted and th_ctrl routed, 2026-12-25) and the CI wall time in the README, which misses the 30 minute aim
    * - 7
      - At 1.32 V with the input at 0.9 V, the discharge cascode sees 1.6 to 1.9 V when phi1 falls, before the gate moves.
      - blocks stress
@@ -169,7 +169,7 @@ Cases from the review of the first step
    * - 5
      - The bootstrap Ron spread reached 15.13 % at ss, 1.08 V, -40 C with bcs passives.
      - risks sfdr
-     - Measured again on the extracted core (core_ron). With a boost capacitor of 33.5 um a side and a discharge stage of 1 um it reads 14.7 %, and 13.6 % at the cold corner.
+     - Measured again on the extracted core (core_ron). With a boost capacitor of 33.5 um a side and a discharge stage of 1 um it reads 14.8 % (`make crossings` after the strapped main device and the 1 um link hold, 2026-12-25), and 13.7 % at the cold corner.
      - ``make crossings`` (core_ron at slow_cold_bcs)
 
 Changes after the review

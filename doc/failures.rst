@@ -113,6 +113,12 @@ The kit's cells beyond the stress row
 PD pulse in hold advanced the count
    The logic bench found 190 failures at seed 1 (95 on the RTL, 95 on the gate netlist). The wake and ready count was clocked by clk | pd, so a PD pulse that lay inside a hold phase gave the count a falling edge of its own when PD fell. During the wake or the ready count the count then skipped a state, so the wake was cut short, pd_force fell a period early (at the last wake state, asynchronously with PD) and READY rose a sample early. PD now reaches the count's clock gate through a latch that is shut while CLK is low, and the bench reads 0 failures in 417540 checks (`make logic`, 2026-12-25).
 
+Three-input gates in the routed netlist
+   The first routed netlist of th_ctrl used three-input gates, and the stress deck at tt and 1.32 V read 1.7465 V inside a sg13g2_nand3b_1 (1.64 V in a sg13g2_nand3_1), against 1.5976 V for the earlier Yosys mapping. The flow now leaves out three- and four-input gates (flow/config.mk), which gave 1.5685 V.
+
+Clock tree in power-down
+   The stock flow's clock tree of sg13g2_buf_1 cells, with the port and placement buffers, raised the power-down current to 5.12 uA at the fast corner and 125 C, over the 5 uA row, since every buffer on CLK keeps switching in power-down and the others leak. At 20 MHz and a few cells the block needs no tree, so the flow skips it for clk and buffers no port. pd_current read 3.32 uA with that netlist and 3.96 uA with the latch of the count's clock gate added (signoff run of 2026-12-25).
+
 Whole macro
 -----------
 
@@ -175,4 +181,13 @@ Hand-written devices over 1.35 V on the extracted core
 
 Comparator fault not caught by the power row
    The planted fault ties the comparator input stage's clock to VDD, out of reset. The plan expected its tail current in the power row, but cmp_input holds no DC load: the reset devices are off, and the latch is represented by its input capacitance. The pair pulls its drains down and then carries no current, so supply power stayed at 102.9 uW, as in the clean run (faults check of the signoff run of 2026-12-25). The input stage now has the diode-connected PMOS loads of a static preamplifier ahead of the latch. In reset the drains sit at VDD and the loads carry no current, so the clean macro still draws 102.92 uW and the pair's gate capacitance still moves 0.54 fF over 0.3 to 0.9 V (cmp_cv at tt). Out of reset the tail draws about 210 uA, and the faulty copy reads 354.6 uW at tt (`signoff sim` power, 2026-12-25).
+
+Model
+-----
+
+First model 5.7 dB from the transistors
+   The first model bench at tt gave 5.72 dB between the model and the transistor SFDR. Two causes were found. The model had no static third-order term, although DC holds of the sampling network show an HD3 of -104.9 dBc against -111.7 dBc for the top-plate load alone, so the model now takes the charge that the top switch leaves against the sampled voltage from those DC holds. The transistor record itself has a floor near -100 dBc, because the sampling edges scatter by about 0.3 ps from one time step to the next at ngspice's default trtol, and a rerun at trtol = 1 showed an HD3 of -103.9 dBc. With the first fix the model bench read 0.42 dB (model 104.90 dBc, transistors 104.47 dBc, on the drawn core before its strapped main device and the routed th_ctrl).
+
+Agreement lost to the record's floor
+   The signoff run of 2026-12-25, with the strapped core and the routed th_ctrl, read 6.15 dB: the model gave 106.3 dBc and the transistor record 100.2 dBc, whose HD3 scatters between -99.6 and -107.2 dBc over the eight mismatch samples of the sfdr_mismatch row. The model bench now runs its transistor record at trtol = 1, which takes about twice the CPU time of the sfdr row's record.
 

@@ -100,11 +100,14 @@ def plot_sweep(run, sweep, out):
     if not rows:
         raise MissingRun(f"{sweep}: empty sweep")
     try:
-        frequency = np.array([float(row["fin_mhz"]) for row in rows])
-        sndr = np.array([float(row["sndr_db"]) for row in rows])
-        sfdr = np.array([float(row["sfdr_dbc"]) for row in rows])
+        computed = [row for row in rows if row["status"] == "computed"]
+        frequency = np.array([float(row["frequency_mhz"]) for row in computed])
+        sndr = np.array([float(row["sndr_db"]) for row in computed])
+        sfdr = np.array([float(row["sfdr_dbc"]) for row in computed])
     except (KeyError, ValueError) as error:
         raise MissingRun(f"{sweep}: {error}") from None
+    if len(computed) < 2:
+        raise MissingRun(f"{sweep}: fewer than two computed points")
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(frequency, sfdr, "-", label="SFDR, model")
     axis.plot(frequency, sndr, "--", label="SNDR, model, 200 fs jitter")

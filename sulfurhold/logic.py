@@ -89,7 +89,7 @@ def synthesise(out):
 
 def simulate(out, name, sources, plusargs):
     image = out / f"{name}.vvp"
-    run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], out / f"{name}.compile.log")
+    run(["iverilog", "-g2012", "-I", str(ROOT / "tests" / "logic"), "-o", str(image), *map(str, sources)], out / f"{name}.compile.log")
     return run(["vvp", "-n", str(image), *plusargs], out / f"{name}.log",
                timeout=SIMULATION_SECONDS)
 

@@ -18,6 +18,11 @@ from sulfurhold.waveform import RecordError, read_table
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCK_DECKS = ["benches/model/switch.sp", "benches/model/plates.sp", "benches/model/pedestal.sp"]
 SFDR_DECK = "benches/sfdr.sp"
+
+# At the default trtol the sampling edges scatter by about 0.3 ps from step to step, which puts a
+# floor near -100 dBc under the record. The model is compared with a record whose floor is
+# near -120 dBc, at about twice the CPU time.
+SFDR_OPTIONS = "trtol=1"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 FAILURE = re.compile(r"^(error|fatal)|simulation interrupted|aborted|timestep too small", re.IGNORECASE)
 
@@ -34,7 +39,7 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def write_deck(source, folder, header, netlist):
+def write_deck(source, folder, header, netlist, options=None):
     """The deck behind the header and netlist, its own includes made absolute."""
     lines = (ROOT / source).read_text().splitlines()
     body = []
@@ -44,7 +49,8 @@ def write_deck(source, folder, header, netlist):
             line = f".include {ROOT / words[1]}"
         body.append(line)
     deck = folder / pathlib.Path(source).name
-    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n")
+    extra = [f".options {options}"] if options else []
+    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", *extra, *body]) + "\n")
     return deck
 
 
@@ -89,7 +95,7 @@ def main():
         vdd = float(env["SIGNOFF_VDD"])
 
         # the long record runs beside the block runs, two simulations at most
-        sfdr = start(write_deck(SFDR_DECK, folder, header, netlist))
+        sfdr = start(write_deck(SFDR_DECK, folder, header, netlist, options=SFDR_OPTIONS))
         lines = [f"vdd = {vdd}", f"vcm = {env['SIGNOFF_VCM']}", f"temp_c = {env['SIGNOFF_TEMP']}"]
         try:
             for source in BLOCK_DECKS:

@@ -52,16 +52,7 @@ module th_ctrl_reset_tb;
   realtime ready_time [INSTANCES];
   int listed = 0;
 
-  function automatic string output_name(int index);
-    case (index)
-      0: return "clk_run";
-      1: return "pd_force";
-      2: return "wake_short";
-      3: return "wake_short_b";
-      4: return "wake_tie";
-      default: return "ready";
-    endcase
-  endfunction
+  `include "th_ctrl_outputs.svh"
 
   task automatic count_unknowns(int slot, string when);
     logic value;

@@ -43,16 +43,7 @@ module th_ctrl_tb;
     .wake_short_b(second_out[3]), .wake_tie(second_out[4]), .ready(second_out[5])
   );
 
-  function automatic string output_name(int index);
-    case (index)
-      0: return "clk_run";
-      1: return "pd_force";
-      2: return "wake_short";
-      3: return "wake_short_b";
-      4: return "wake_tie";
-      default: return "ready";
-    endcase
-  endfunction
+  `include "th_ctrl_outputs.svh"
 
   always #(HALF) clk = ~clk;
 

@@ -56,51 +56,67 @@ th_ctrl's flops have no reset, so no RESET_B switches inside the kit's flops. Th
 
 ## Results
 
-Every figure below comes from one run of `make signoff` on 2026-12-25: `signoff run signoff/th_core.toml` (the drawn core alone), then `signoff run signoff/sulfur_hold.toml` (the whole macro). In both, th_core is its extracted layout (capacitance only) and every other block is schematic with estimated wire loads. A row that spans corners gives its range and the corner of its worst figure.
+Every figure below comes from one run of `make signoff` on 2026-12-25: `signoff run signoff/th_core.toml` (the drawn core alone), then `signoff run signoff/sulfur_hold.toml` (the whole macro), except where a row names another run. In both, th_core is its extracted layout (capacitance only), th_ctrl is its routed netlist with the wire loads of the flow's extraction, and every other block is schematic with estimated wire loads. signoff labels the macro's rows "on the schematic", because sulfur_hold is a configuration of kind models. A row that spans corners gives its range and the corner of its worst figure. The datasheet (doc/datasheet.md) holds the same figures with the curves.
 
 | row | limit | figure | worst at | source | status |
 |---|---|---|---|---|---|
-| core_function, held gain, th_core configuration | 0.9 to 1.0 | 0.9750 to 0.9825 | fast | extracted core | met |
-| function_typical, held gain (held over minus input differential) | 0.9 to 1.0 at tt | 0.9806 | tt | extracted core | met |
-| function, held gain | 0.9 to 1.0 | 0.9750 to 0.9825 | fast | extracted core | met |
-| sfdr, 1.1 Vpp at 31/64 of fs, 64 held samples | 70 dBc or more | 91.9 to 104.5 dBc (HD3 -91.9 dBc at fast) | fast | extracted core | met |
-| sfdr_mismatch, 8 fixed-seed samples at tt | 70 dBc or more | 95.2 to 104.1 dBc | sample 1 | extracted core | met |
+| core_function, held gain, th_core configuration | 0.9 to 1.0 | 0.9775 to 0.9825 | fast | extracted core | met |
+| function_typical, held gain (held over minus input differential) | 0.9 to 1.0 at tt | 0.9807 | tt | extracted core | met |
+| function, held gain | 0.9 to 1.0 | 0.9775 to 0.9825 | fast | extracted core | met |
+| sfdr, 1.1 Vpp at 31/64 of fs, 64 held samples | 70 dBc or more | 91.0 to 102.4 dBc (HD3 -91.0 dBc at fast) | fast | extracted core | met |
+| sfdr_mismatch, 8 fixed-seed samples at tt | 70 dBc or more | 98.2 to 103.6 dBc | sample 8 | extracted core | met |
 | noise, across both sampling capacitors at 125 C | 85 uV rms or less | 71.0 to 78.2 uV rms | fast | .noise estimate, extracted core | met |
-| step, full-scale differential step | 146 uV or less | 12.3 to 18.3 uV | tt | extracted core | met |
-| wake, third sample after PD falls | 146 uV or less | 0.19 to 1.50 uV | tt | extracted core | met |
-| stress, Vgs, Vgd, Vds and off gate to bulk at 1.32 V | 1.35 V or less | 1.598 to 1.670 V | cold | extracted core and transistors | not met, see signoff/pending |
-| power at 20 MS/s | 150 uW or less at tt | 102.9 uW | tt | extracted core and transistors | met |
-| pd_current, fast at 125 C | 5 uA or less | 3.37 uA | fast, 125 C | transistors | met |
-| pedestal, untrimmed, 8 fixed-seed samples at tt | reported only | mean plus three sigma 435.4 uV (mean 11.1 uV, sigma 141.4 uV) | tt | extracted core | reported |
-| sfdr_stretch | 76 dBc or more at tt | 104.5 dBc | tt | extracted core | met |
-| model_agreement, model_sndr_stretch | 3 dB or less, 72 dB or more | no model yet | | | open |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | 0 failures, 0 unknowns, no negative slack, 0 violations | not built yet | | | open |
+| step, full-scale differential step | 146 uV or less | 2.8 to 19.8 uV | tt | extracted core | met |
+| wake, third sample after PD falls | 146 uV or less | 0.35 to 4.74 uV | fast | extracted core | met |
+| stress, Vgs, Vgd, Vds and off gate to bulk at 1.32 V | 1.35 V or less | 1.560 to 1.654 V | cold | extracted core and transistors | not met, see signoff/pending |
+| power at 20 MS/s | 150 uW or less at tt | 105.0 uW | tt | extracted core and transistors | met |
+| pd_current, fast at 125 C | 5 uA or less | 3.96 uA | fast, 125 C | transistors, routed th_ctrl | met |
+| model_agreement, model SFDR against the transistors on the same record | 3 dB or less at tt | MODEL_ROW |
+| logic_bench, failures of the self-checking bench | 0 | 0 in 417540 checks | | Icarus, RTL and gate netlist | met |
+| logic_reset, unknown outputs after the reset window | 0 | 0 | | Icarus, RTL and gate netlist | met |
+| flow_setup, worst setup slack at slow and fast with a 5 % derate | 0 ns or more | 4.49 ns | slow | routed th_ctrl | met |
+| flow_hold, worst hold slack at slow and fast with a 5 % derate | 0 ns or more | 0.113 ns | fast | routed th_ctrl | met |
+| flow_violations, router, antenna, electrical and KLayout violations | 0 | 0 | | routed th_ctrl | met |
+| pedestal, untrimmed, 8 fixed-seed samples at tt | reported only | mean plus three sigma 318.5 uV (mean 12.2 uV, sigma 102.1 uV) | tt | extracted core | reported |
+| sfdr_stretch | 76 dBc or more at tt | 100.2 dBc | tt | extracted core | met |
+| model_sndr_stretch, model SNDR with 200 fs rms jitter | 72 dB or more at tt | 75.7 dB (4096 points, 1983 cycles) | tt | model | met |
 
-signoff prints the pedestal row as mean minus and mean plus three sigma (-413.2 and 435.4 uV). The specification reports mean plus three sigma. The hold common mode of the top plates (function.hold_cm_v) is 0.587 V at tt, 0.577 V at slow, 0.587 V at cold and 0.580 V at fast, and READY rises 363 ns after PD falls at every corner.
+signoff prints the pedestal row as mean minus and mean plus three sigma (-294.1 and 318.5 uV). The specification reports mean plus three sigma. The hold common mode of the top plates (function.hold_cm_v) is 0.581 V at tt, 0.588 V at slow, 0.588 V at cold and 0.577 V at fast, and READY rises 363 ns after PD falls at every corner.
+
+SFDR near 100 dBc is close to the numerical floor of the transient run. At ngspice's default trtol the sampling edges scatter by about 0.3 ps from one edge to the next, which leaves an SNDR of 92 to 98 dB, so the HD3 of the tt record moves by several dB from one mismatch sample to the next. The fast corner (HD3 -91.0 dBc) stands above that floor. The model bench therefore runs its own transistor record at trtol = 1.
 
 The stress bench reads three runs: the main record, and a wake from bottom plates at VDD with top plates at VSS and the opposite, each written to its own raw file. It prints the worst of the hand-written devices and of the kit's standard cells apart.
 
 | figure | tt | slow | cold | fast |
 |---|---|---|---|---|
-| stress.kit_max_v | 1.598 V | 1.649 V | 1.670 V | 1.608 V |
-| worst kit device | th_ctrl sg13g2_nand2_1, drain to source | th_ctrl sg13g2_nor3_1, drain to source | th_ctrl sg13g2_nand2_1 | th_ctrl sg13g2_nand2_1 |
-| stress.hand_max_v | 1.398 V | 1.401 V | 1.397 V | 1.398 V |
+| stress.kit_max_v | 1.592 V | 1.560 V | 1.654 V | 1.600 V |
+| worst kit device | th_ctrl sg13g2_nand2_1 (x_40_), drain to source | the same | the same | the same |
+| stress.hand_max_v | 1.368 V | 1.366 V | 1.366 V | 1.367 V |
 
-At every corner the worst hand-written device is the hold switch's VCM tie of BN (gate to drain), 100 ns into the run that presets the bottom plates at VDD. There the input falls by full scale in power-down and pushes the floating bottom plate 80 mV above VDD through the open bootstrap switch. The configuration bounds stress.hand_max_v at 1.35 V as a goal. signoff's goals check reads only row and cell figures, so `make budgets` applies the bound to the four stress runs instead, and the miss stands on the pending list (stress_hand_max). On the schematic, every hand-written device was within 1.345 to 1.351 V at the four corners in reruns of the stress deck, before the core was extracted.
+The worst hand-written devices hold logic nodes of the switches that the extracted wiring kicks past a rail at the start of track: link_release of the bootstrap switch and the pass gate of the top switch. An input step in power-down no longer lifts a floating capacitor past VDD, since the main device is strapped (design failures, th_core layout). The configuration bounds stress.hand_max_v at 1.35 V as a goal. signoff's goals check reads only row and cell figures, so `make budgets` applies the bound to the four stress runs instead, and the miss stands on the pending list (stress_hand_max) with its four attempts. The same cells as schematic were within 1.345 to 1.351 V.
 
-In that run the sulfur_hold configuration ended in SIGNOFF FAIL on two items: the goals check cannot read stress.hand_max_v (now a 'tool:' row), and the planted comparator fault was not caught. Tied out of reset, the comparator input stage has no DC path, since the latch is represented by its input capacitance, so supply power stays at 102.9 uW. Both were then put on the pending list, and the CI run on a clean clone (see Running) gave the same figures and SIGNOFF OPEN for both configurations. The th_core configuration ended in SIGNOFF OPEN with the two matching goals open for the same reason as stress.hand_max_v, and `make match` measured 0 % between BP and BN (45.18 fF each) and 0.051 % between TOPP and TOPN (5.67 fF).
+Planted faults, each a patch applied to a copy by signoff's faults check, whose first lines say that it is a deliberate test bug:
+
+| fault | slip | caught by | figure with the fault |
+|---|---|---|---|
+| cmp_out_of_reset | the comparator input stage's clock tied to VDD in sulfur_hold.sp | power | 354.6 uW at tt (`signoff sim` power on a patched copy) |
+| sample_caps_half | both sampling capacitors at half their area | noise | 104.6 uV at tt (`signoff sim` noise on a patched copy), model noise 63.6 to 89.9 uV |
+| sync_one_stage | one stage of th_ctrl's PD synchroniser left out | logic_bench | 15272 failures (`make logic` on a patched copy) |
+| ties_one_half | every substrate tie of one half of th_core left out, ring included | the kit's DRC (LU.b) and layout/rules.py | th_core configuration |
+
+All four were caught in the faults checks of the run above (sulfur_hold 3 of 3, th_core 2 of 2, the layout fault counted once for the kit's DRC and once for layout/rules.py). The th_core configuration ended in SIGNOFF OPEN with the two matching goals open (see Drawn core), and the sulfur_hold configuration in SIGNOFF OPEN with the stress row and the stress.hand_max_v goal open.
 
 ## Drawn core
 
-th_core is drawn by layout/th_core.py from the four switch schematics, with the kit's PCells placed in rows and wired in routing channels above them. The two halves are mirrored about the axis, the top switch's two devices share one interdigitated PCell on the axis, and the hold switch's short sits on the axis between the bottom-plate wiring. A substrate-tie ring and row ties keep every part of every N+ area within 20 um of a tie.
+th_core is drawn by layout/th_core.py from the four switch schematics, with the kit's PCells placed in rows and wired in routing channels above them. The two halves are mirrored about the axis, the top switch's two devices share one interdigitated PCell on the axis, and the hold switch's short sits on the axis between the bottom-plate wiring. A substrate-tie ring and row ties keep every part of every N+ area within 20 um of a tie. The main device of each bootstrap switch has its input fingers joined by Metal1 below it and its bottom-plate fingers by Metal2 across their vias, each net with one lead to its track, so an input step reaches a floating plate only weakly. A few logic nodes that their neighbours kicked past a rail (late_b and phase_b of the bootstrap switch, the top switch's pass gate) have a free track on either side.
 
 | figure | value | run |
 |---|---|---|
-| size | 452.0 um x 76.7 um, 34684 um2 | th_core configuration (th_core.area_um2) |
+| size | 452.0 um x 84.0 um, 37980 um2 | th_core configuration (th_core.area_um2) |
 | DRC | 0 errors in the kit's KLayout deck | th_core configuration |
 | LVS | match | th_core configuration |
-| wiring capacitance | 1270 fF | th_core configuration (th_core.wiring_fF) |
-| BP against BN, TOPP against TOPN | 0 % (45.18 fF), 0.051 % (5.67 fF) | `make match` |
+| wiring capacitance | 1316 fF | th_core configuration (th_core.wiring_fF) |
+| BP against BN, TOPP against TOPN | 0 % (34.40 fF), 0.051 % (5.67 fF) | `make match` |
 | LU.b and wide-metal spacing of the project's own | 0 violations | `make rules` |
 | planted layout fault (every tie of the right half left out) | caught by the kit's DRC and by layout/rules.py | th_core configuration, faults |
 
@@ -112,13 +128,13 @@ The block runs behind the design review are outside signoff's rows. `make blocks
 
 | block run | budget | tt | slow | cold | fast |
 |---|---|---|---|---|---|
-| bootstrap Ron, largest from 0.3 to 0.9 V (core_ron, extracted) | 40 ohm or less | 21.6 ohm | 33.5 ohm | 29.5 ohm | 16.6 ohm |
-| bootstrap Ron spread about its mean (core_ron, extracted) | 15 % or less | 8.7 % | 9.9 % | 13.7 % | 7.2 % |
-| bootstrap boost efficiency at 0.6 V (core_ron, extracted) | 0.90 to 0.94 | 0.929 | 0.936 | 0.938 | 0.919 |
-| bootstrap boost efficiency at 0.6 V (ron, schematic) | | 0.937 | 0.944 | 0.945 | 0.927 |
+| bootstrap Ron, largest from 0.3 to 0.9 V (core_ron, extracted) | 40 ohm or less | 21.8 ohm | 33.8 ohm | 29.6 ohm | 16.8 ohm |
+| bootstrap Ron spread about its mean (core_ron, extracted) | 15 % or less | 8.8 % | 10.0 % | 13.7 % | 7.3 % |
+| bootstrap boost efficiency at 0.6 V (core_ron, extracted) | 0.90 to 0.94 | 0.925 | 0.933 | 0.937 | 0.913 |
+| bootstrap boost efficiency at 0.6 V (ron, schematic) | | 0.936 | 0.943 | 0.945 | 0.925 |
 | cascode Vds during turn-off, input at 0.9 V (turnoff) | 1.35 V or less | 0.83 V | 0.81 V | 0.82 V | 0.81 V |
 | gate to input or output during a 0.6 V input step in track (turnoff) | 1.35 V or less | 1.21 V | 1.14 V | 1.13 V | 1.29 V |
-| top_switch Ron at 0.6 V (top_ron) | 150 ohm or less at cold | 40.8 ohm | 62.8 ohm | 59.8 ohm | 31.2 ohm |
+| top_switch Ron at 0.6 V (top_ron) | 150 ohm or less at cold | 40.9 ohm | 62.8 ohm | 59.8 ohm | 31.2 ohm |
 | top_switch boost above VCM (top_ron) | about 0.7 VDD | 0.99 V | 0.91 V | 0.90 V | 1.07 V |
 | hold_switch short, largest from 0.3 to 0.9 V (hold_ron) | 20 kohm or less at cold | 2.77 kohm | 4.79 kohm | 7.89 kohm | 1.63 kohm |
 | cmp_input gate capacitance change from 0.3 to 0.9 V in reset (cmp_cv) | 1 fF or less | 0.54 fF | 0.41 fF | 0.54 fF | 0.65 fF |
@@ -135,11 +151,27 @@ The block runs behind the design review are outside signoff's rows. `make blocks
 | nand2_1 output peak (kit_cells) | 1.35 V | 1.357 V | 1.364 V | 1.398 V | 1.350 V |
 | and2_1 output peak (kit_cells) | 1.35 V | 1.386 V | 1.384 V | 1.434 V | 1.379 V |
 
-The efficiency budget is held on the drawn core, which is what every whole-macro bench simulates. The schematic reads 0.004 to 0.008 higher, without the wiring of the boosted nodes, and passes 0.94 at slow and cold. At the start of track the discharge path of the bootstrap switch stays on for a moment while the pass device charges the gate, and the charge it takes is part of the efficiency, so the boost capacitor (33.5 um a side) and the discharge stage are sized together on the extracted core.
+The efficiency budget is held on the drawn core, which is what every whole-macro bench simulates. The schematic reads 0.008 to 0.012 higher, without the wiring of the boosted nodes, and passes 0.94 at slow and cold. At the start of track the discharge path of the bootstrap switch stays on for a moment while the pass device charges the gate, and the charge it takes is part of the efficiency, so the boost capacitor (33.5 um a side) and the discharge stage are sized together on the extracted core.
 
 kit_cells holds sg13g2_dfrbpq_1 and sg13g2_dlhq_1 alone with RESET_B high, clean 100 ps edges on CLK and D through 50 ohm, and unloaded sg13g2_nand2_1 and sg13g2_and2_1. Its supply is fixed at the stress row's 1.32 V whatever the corner's vdd, and the corner sets process, passives and temperature. clock_phases starts from zero (uic) with PD high, because th_ctrl's flops without reset give no unique operating point.
 
-At both crossings every block run met its budget. At ss, 1.08 V and -40 C with best-case passives the extracted bootstrap Ron spread is 14.7 % with an efficiency of 0.925 (it was 15.13 % on the first schematic, before the core was drawn), the top switch measures 68.0 ohm and the hold short 7.89 kohm. At ff, 1.08 V and 125 C the extracted spread is 8.1 % with an efficiency of 0.913, the top switch measures 55.1 ohm and the phi2 gap 2.36 ns. Every phase window of clock_phases was met at both crossings.
+At both crossings every block run met its budget. At ss, 1.08 V and -40 C with best-case passives the extracted bootstrap Ron spread is 14.8 % with an efficiency of 0.924 (it was 15.13 % on the first schematic, before the core was drawn), the top switch measures 68.0 ohm and the hold short 7.89 kohm. At ff, 1.08 V and 125 C the extracted spread is 8.3 % with an efficiency of 0.904, the top switch measures 55.1 ohm and the phi2 gap 2.36 ns. Every phase window of clock_phases was met at both crossings.
+
+## Model
+
+sulfurhold/model.py computes the held samples from the equations of the sampling network, one function a mechanism: the boosted gate drive against the input (boost loss through the efficiency), Ron(Vin) of the main device with its body effect, the track-mode RC of the source, Ron and the top switch into Cs and the bottom-plate parasitic, the charge redistribution on the nonlinear top-plate load (cmp_input and the switch junctions), the charge left by the top switch against the sampled voltage, the hold short's residue and the feedthrough of the open switches, kT/C noise (2kT/Cs) and aperture jitter from a fixed seed. Its parameters come from block runs at the same corner, written as `name = value` lines to a parameter file, and a missing, garbled or incomplete file is refused.
+
+The model bench (`model`, a command bench of the macro configuration) writes its block decks (benches/model/) behind signoff's header and netlist, so th_core is its extraction, and runs the sfdr record on the transistors beside them. It then compares the model with that record on the same 64 samples at 31/64 of fs, noise and jitter off (model.sfdr_error_db), and computes a 4096-point record with 200 fs rms of jitter and kT/C noise, the track-and-hold alone with no quantization (model.sndr_jitter_db). The transistor record of the model bench runs at trtol = 1, whose floor lies near -120 dBc, because at the default the HD3 of the tt record at about -100 dBc is set by the scatter of the sampling edges.
+
+MODEL_TABLE
+
+`make sweep` runs SNDR and SFDR against input frequency on the model at tt from the parameters of the model bench's run, outside CI, and writes doc/sweep_tt.csv, whose first line names its command. `make model` runs the model bench alone at tt with its CPU time.
+
+## Logic and flow
+
+th_ctrl (rtl/th_ctrl.sv) is checked by a self-checking testbench in Icarus (tests/logic/th_ctrl_tb.sv) against a reference model written apart from the RTL (tests/logic/th_ctrl_model.sv). It runs 179 directed cases and 400 random PD episodes at seed 1 (PD rising and falling at eight places in the CLK period and on both edges, pulses from five periods down to 0.5 ns, PD again during the wake or ready count, a PD of 200 periods) and compares every output 10 ps after every CLK and PD edge. It counts a clk_run pulse shorter than half a period. The reset test (tests/logic/th_ctrl_reset_tb.sv) starts eight instances with unknown flops, asserts PD at different CLK phases, and counts every unknown or floating output from one CLK period after PD rises. Both run on the RTL and on a Yosys mapping of it onto the kit's cells with the kit's Verilog models (sulfurhold/logic.py, `make logic`, and the command bench `logic`).
+
+scripts/flow_th_ctrl.sh runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) on th_ctrl in build/flow with the settings in flow/: slow and fast corners, a 5 % derate (set_timing_derate), a 140 um die with a 100 um core for the power ring, OR_SEED 42, the smallest cells and two-input gates only, and no clock tree, since a tree of buffers raised the power-down current to 5.12 uA. It then times the routed block at each corner in its own OpenROAD session and prints setup and hold slack and the violations of the router, antenna, electrical and KLayout checks. The platform's KLayout deck also reports 14 density and coverage violations on the 140 um die (density_drc). They are printed apart and left to the chip-level fill, as for th_core, whose DRC leaves density to the chip level too. cells/th_ctrl.sp is written from the routed netlist (6_final.v) and the flow's extraction (6_final.spef), with every cell that holds devices and a lumped capacitor a net. Three flow runs at one and two threads gave the same netlist, so `make build` rewrites cells/th_ctrl.sp from a fresh flow run and fails when it differs from the committed copy.
 
 ## Layout rules and matching of the project's own
 
@@ -163,40 +195,48 @@ The script prints one line a rule with its count and, where there are violations
 
 | path | contents |
 |---|---|
-| cells/ | one subcircuit a block, hand-written SPICE, with the reason for each size beside the device; cells/th_ctrl.sp is generated |
+| cells/ | one subcircuit a block, hand-written SPICE, with the reason for each size beside the device; cells/th_ctrl.sp is generated from the routed netlist |
 | rtl/th_ctrl.sv | PD synchroniser, wake and ready count, glitch-free clock gate |
-| scripts/ | Yosys synthesis of th_ctrl onto the kit's standard cells, and the writer of cells/th_ctrl.sp |
-| benches/ | ngspice decks of the signoff rows, and benches/blocks/ for the block runs |
-| sulfurhold/ | measurement scripts (held samples, FFT and SFDR, overstress with hand-written and kit devices apart, extracted capacitance, bounds on printed figures) and the sizing-table sweep |
+| flow/ | OpenROAD-flow-scripts configuration, SDC and the timing of th_ctrl at the slow and fast corners |
+| scripts/ | the flow script of th_ctrl (flow_th_ctrl.sh), its report reader, the writer of cells/th_ctrl.sp from the routed netlist, the Yosys mapping used by the logic bench, and the datasheet plots (plots.py) |
+| benches/ | ngspice decks of the signoff rows, benches/blocks/ for the block runs and benches/model/ for the model's block runs |
+| sulfurhold/ | measurement scripts (held samples, FFT and SFDR, overstress with hand-written and kit devices apart, extracted capacitance, bounds on printed figures), the model (model.py), its bench (model_bench.py) and sweep (sweep.py), the logic bench runner (logic.py) and the sizing-table sweep |
 | tables/ | gm/ID, Ron and inverter-delay tables at the four signoff corners, generated by `make tables` |
 | signoff/ | the two signoff configurations (th_core alone, and the macro), the locked limits and the pending list |
+| tests/ | pytest tests of the measurement scripts and the model; tests/cases/ holds their inputs, written by the scripts there (make_cases.py, make_netlist_cases.py, make_model_cases.py, and make_gds_cases.py, which writes the GDS cases into each test's own folder); tests/faults/ holds the planted faults |
 | tests/logic/ | th_ctrl's self-checking testbench, its reference model and the reset test, run by sulfurhold/logic.py (`make logic`) |
-| tests/ | pytest tests of the measurement scripts; tests/cases/ holds their inputs, written by tests/cases/make_cases.py and make_netlist_cases.py, and make_gds_cases.py, which writes the GDS cases into each test's own folder; tests/faults/ holds the planted faults |
 | layout/ | the drawn th_core: the kit's PCells generated in KLayout (pcells.py), placed and wired by gdstk (th_core.py), the picture writer (png.py), and the project's own LU.b and wide-metal spacing measurement (rules.py) |
-| doc/ | design review, design failures, and doc/th_core_layout.png written by `make layout_png` |
+| doc/ | the datasheet with its curves, the design review, the design failures, and the model sweep (sweep_tt.csv, written by `make sweep`) |
 
 ## Running
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Yosys, KLayout, Magic, Netgen, Python 3 and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (FLOW_HOME, default /opt/orfs/flow), KLayout, Magic, Netgen, Python 3 and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
 On a fresh machine:
 
 ```
-make          # main job: logic netlist, drawn core, block runs, both signoff runs and the stress budget
+make          # main job: routed logic netlist, drawn core, block runs, both signoff runs and the stress budget
 make test     # what CI runs: netlist check, pytest, layout rules, matching, both signoff runs, whole, and the stress budget
 ```
 
-The drawn core is built from the four switch schematics, so a size change redraws it:
+Other targets, outside CI:
 
 ```
 make layout       # build/layout/th_core.gds from nothing, about 5 s
 make layout_png   # doc/th_core_layout.png from that GDS
 make layout_drc   # the kit's KLayout deck on one thread, density left out
+make flow         # th_ctrl through the stock OpenROAD flow, about 70 s
+make logic        # th_ctrl's testbench and reset test in Icarus, about 5 s
+make model        # the model bench alone at tt, with its CPU time
+make sweep        # model SNDR and SFDR against input frequency, doc/sweep_tt.csv
+make blocks       # block runs at the four corners, about 10 min
+make crossings    # the same at the crossings of the specification's ranges
+make plots        # the datasheet's curves from the last signoff run, the block runs and the sweep
 ```
 
 The GDS is never committed. DRC, LVS and extraction of it are judged by `signoff run signoff/th_core.toml`.
 
-`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints signoff/pending. On a clean clone with an empty HOME it took 1280 s of wall time on 8 cores on 2026-12-25, against an aim of 30 minutes, and ended with SIGNOFF OPEN for th_core and for sulfur_hold, `make budgets` reporting stress_hand_max open, and exit 0. The th_core run took about 3 minutes of it. Each sfdr record of the macro, with the core extracted, runs on one core, and the one at tt took 7.1 minutes (the file times of its run folder).
+`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints signoff/pending. CI_TIME_TEXT
 
 ## Open items
 

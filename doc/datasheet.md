@@ -1,0 +1,89 @@
+# SULFUR-HOLD track-and-hold
+
+SULFUR-HOLD is a differential bottom-plate track-and-hold for the input of a 12-bit, 20 MS/s SAR ADC in IHP SG13G2, built from sg13_lv devices at 1.2 V. Each input drives the bottom plate of a 2 pF cap_cmim sampling capacitor through a constant-VGS bootstrapped NMOS switch. The top plates are held at VCM by two switches on one boosted gate, which open first, so the sampling instant is set by switches at a fixed voltage and their charge injection does not depend on the signal. The bootstrapped switches then open, a transmission gate shorts the bottom plates and ties them to VCM, and the held differential appears on the top plates, which feed the input pair of the SAR comparator. There is no trim.
+
+## Ports
+
+| port | direction | range | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, -40 to 125 C | |
+| INP, INN | analog in | 0.6 V common mode, 1.2 Vpp differential full scale | driven through 50 ohm each |
+| VCM | analog in | 0.6 V | common mode of the top plates in track and of the bottom plates in hold |
+| CLK | digital in | 20 MHz, 50 % duty | high for track, the falling edge samples |
+| PD | digital in | static, active high, asynchronous | power-down |
+| TOPP, TOPN | analog out | VCM plus or minus half the held differential | top plates, holding minus the sampled differential times Cs/(Cs+Cp) |
+| READY | digital out | | high from the third held sample after PD falls |
+
+## Modes
+
+**Track (CLK high).** The bootstrapped switches join INP and INN to the bottom plates BP and BN, and the top switches hold TOPP and TOPN at VCM. The boosted gates sit about VDD above the input, so the on-resistance hardly changes with the signal.
+
+**Hold (CLK low).** phi1e falls 0.2 to 1.0 ns after CLK and opens the top switches, which is the sampling instant. phi1 follows 0.3 to 1.5 ns later and opens the bootstrapped switches. phi2 rises once both boosted gates are below 0.3 V and closes the bottom-plate short and its ties to VCM. The held differential is then available on TOPP and TOPN until CLK rises, and phi2 falls at least 0.3 ns before the next track phase begins.
+
+**Power-down (PD high).** PD forces every phase low at once and gates the clock, so every switch is open and the boost capacitors stay charged. CLK may keep running.
+
+**Wake.** After PD falls, the synchroniser releases on the second falling edge of CLK. A wake phase of three CLK periods follows with every phase still held low: a switch across each capacitor joins its plates for two periods, the bottom plates are tied to VCM in the second, and all wake switches are open in the third. The first hold phase follows, and READY rises at the third sampling edge. A PD pulse that no falling edge of CLK sees forces the phases low while it lasts and changes nothing else.
+
+The wake timing below is that of every bench, with PD released at 212.5 ns, a quarter period before a falling edge of CLK. One character is 5 ns, and the gaps of a few nanoseconds between the phases are not drawn.
+
+```
+CLK        ‾‾‾‾‾_____‾‾‾‾‾_____‾‾‾‾‾_____‾‾‾‾‾_____‾‾‾‾‾_____‾‾‾‾‾_____‾‾‾‾‾_____‾‾‾‾‾_____
+PD         ‾‾‾_____________________________________________________________________________
+wake_short _______________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾_____________________________________________
+wake_tie   _________________________‾‾‾‾‾‾‾‾‾‾_____________________________________________
+pd_force   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾___________________________________
+phi1e      __________________________________________________‾‾‾‾‾_____‾‾‾‾‾_____‾‾‾‾‾_____
+phi2       _____________________________________________‾‾‾‾‾_____‾‾‾‾‾_____‾‾‾‾‾_____‾‾‾‾‾
+READY      ___________________________________________________________________________‾‾‾‾‾
+           |200 ns             |300 ns             |400 ns             |500 ns
+```
+
+## Specification
+
+Every figure below comes from one `make signoff` run on 2026-12-25 (th_core configuration, then the macro configuration), except where the table names another run. In that run th_core is its extracted layout (capacitance only), and every other block is schematic with estimated wire loads, th_ctrl being written from its routed netlist with the wire loads of its extraction. A range covers the corners of the row: tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C, worst-case passives), cold (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, -40 C, best-case passives).
+
+| parameter | condition | limit | figure | source |
+|---|---|---|---|---|
+| held gain (held over minus input differential) | low-frequency staircase, every corner | 0.9 to 1.0 | 0.9775 to 0.9825 | extracted core |
+| SFDR | 1.1 Vpp at 9.6875 MHz (31/64 of fs), 64 held samples, every corner | 70 dBc or more | 91.0 dBc at fast, 99.3 to 102.4 dBc at the other corners | extracted core |
+| SFDR with mismatch | the same, 8 fixed-seed mismatch samples at tt | 70 dBc or more | 98.2 to 103.6 dBc | extracted core |
+| SFDR, stretch | the same at tt | 76 dBc or more | 100.2 dBc | extracted core |
+| track-mode noise, differential | across both sampling capacitors, 125 C, every corner | 85 uV rms or less | 71.0 to 78.2 uV rms | .noise estimate, extracted core |
+| step settling | held value after a full-scale differential step against its long-track value | 146 uV or less | 2.8 to 19.8 uV | extracted core |
+| wake | third sample after PD falls, 0.5 V differential DC input | 146 uV or less | 0.35 to 4.74 uV | extracted core |
+| overstress | Vgs, Vgd, Vds and off gate to bulk of every device, 1.32 V, every corner | 1.35 V or less | 1.560 to 1.654 V (kit cells of th_ctrl), 1.366 to 1.368 V (hand-written devices) | extracted core, transistors; not met |
+| supply power | 20 MS/s, tt | 150 uW or less | 105.0 uW | extracted core, transistors |
+| power-down current | PD high, CLK running, fast corner at 125 C | 5 uA or less | 3.96 uA | transistors, routed th_ctrl |
+| pedestal, differential, untrimmed | DC input, 8 fixed-seed mismatch samples at tt | reported | mean plus three sigma 318.5 uV (mean 12.2 uV, sigma 102.1 uV) | extracted core |
+| model against transistors | SFDR of the same 64-sample record at tt | 3 dB or less | MODEL_FIG | model and extracted core |
+| SNDR with 200 fs rms jitter, stretch | 4096 points near 31/64 of fs, tt, no quantization | 72 dB or more | 75.7 dB | model |
+| READY | after PD falls, benches' PD release | | 363 ns | extracted core |
+| hold common mode of the top plates | | | 0.577 to 0.588 V | extracted core |
+
+The overstress row is not met. The kit's standard cells of th_ctrl overshoot inside their stacks by themselves, and the hand-written devices reach 1.366 to 1.368 V with the extracted wiring. Both stand on the project's pending list with their analysis.
+
+## Curves
+
+The curves are written by `make plots` (scripts/plots.py) from the logs of the signoff run above, the block runs of `make blocks` and the model sweep of `make sweep`.
+
+![Spectrum of the held samples](spectrum_tt.png)
+
+The spectrum of the 64 held samples of the sfdr row at tt, 1.1 Vpp at 9.6875 MHz, th_core extracted.
+
+![SFDR and SNDR against input frequency](sweep_tt.png)
+
+SFDR and SNDR of the model at tt against input frequency (`make sweep`), with the transistors' SFDR at 31/64 of fs at the four corners. The model's SNDR includes kT/C noise and 200 fs rms of aperture jitter, with no quantization.
+
+![Ron of the bootstrap switch against input](ron_corners.png)
+
+On-resistance of one bootstrap switch of the extracted core against its input at the four corners (block run core_ron).
+
+![Settling after a full-scale step](step_settling.png)
+
+Error of the bottom-plate differential after a full-scale differential step at the start of track, against its long-track value, from the step row's runs. The dotted line is half an LSB (146 uV).
+
+![th_core layout](th_core_layout.png)
+
+## Area
+
+th_core, the drawn core of the switches, measures 452.0 um x 84.0 um (37980 um2, th_core configuration of the run above). It passes the kit's KLayout DRC with no error and netgen LVS with a match, and its own LU.b and wide-metal spacing script with no violation. The sampling capacitors, clock_gen, the wake switch and cmp_input are not drawn yet. th_ctrl, routed by the stock OpenROAD flow, sits in a 140 um x 140 um die with a 100 um core, set by the power ring.
