@@ -189,5 +189,5 @@ First model 5.7 dB from the transistors
    The first model bench at tt gave 5.72 dB between the model and the transistor SFDR. Two causes were found. The model had no static third-order term, although DC holds of the sampling network show an HD3 of -104.9 dBc against -111.7 dBc for the top-plate load alone, so the model now takes the charge that the top switch leaves against the sampled voltage from those DC holds. The transistor record itself has a floor near -100 dBc, because the sampling edges scatter by about 0.3 ps from one time step to the next at ngspice's default trtol, and a rerun at trtol = 1 showed an HD3 of -103.9 dBc. With the first fix the model bench read 0.42 dB (model 104.90 dBc, transistors 104.47 dBc, on the drawn core before its strapped main device and the routed th_ctrl).
 
 Agreement lost to the record's floor
-   The signoff run of 2026-12-25, with the strapped core and the routed th_ctrl, read 6.15 dB: the model gave 106.3 dBc and the transistor record 100.2 dBc, whose HD3 scatters between -99.6 and -107.2 dBc over the eight mismatch samples of the sfdr_mismatch row. The model bench now runs its transistor record at trtol = 1, which takes about twice the CPU time of the sfdr row's record.
+   The signoff run of 2026-12-25, with the strapped core and the routed th_ctrl, read 6.15 dB: the model gave 106.3 dBc and the transistor record 100.2 dBc, whose HD3 scatters between -99.6 and -107.2 dBc over the eight mismatch samples of the sfdr_mismatch row. The model bench now runs its transistor record at trtol = 1, which takes about twice the CPU time of the sfdr row's record. That record reads an SNDR of 102.7 dB and an HD3 of -102.8 dBc against -106.3 dBc for the model, 3.51 dB apart (`signoff sim` of the model bench at tt, 2026-12-25). The model's mechanisms alone give -111.3 dBc (top-plate load), -115.6 dBc (switch) and -115.2 dBc (injected charge), so a term near -108 dBc is still missing from the block runs. The row stands on the pending list.
 

@@ -71,7 +71,7 @@ Every figure below comes from one run of `make signoff` on 2026-12-25: `signoff 
 | stress, Vgs, Vgd, Vds and off gate to bulk at 1.32 V | 1.35 V or less | 1.560 to 1.654 V | cold | extracted core and transistors | not met, see signoff/pending |
 | power at 20 MS/s | 150 uW or less at tt | 105.0 uW | tt | extracted core and transistors | met |
 | pd_current, fast at 125 C | 5 uA or less | 3.96 uA | fast, 125 C | transistors, routed th_ctrl | met |
-| model_agreement, model SFDR against the transistors on the same record | 3 dB or less at tt | MODEL_ROW |
+| model_agreement, model SFDR against the transistors on the same record | 3 dB or less at tt | 3.51 dB (model 106.3 dBc, transistors 102.8 dBc at trtol = 1), from a `signoff sim` of the model bench; the signoff run, with the transistor record at the default trtol, read 6.15 dB | tt | model, extracted core | not met, see signoff/pending |
 | logic_bench, failures of the self-checking bench | 0 | 0 in 417540 checks | | Icarus, RTL and gate netlist | met |
 | logic_reset, unknown outputs after the reset window | 0 | 0 | | Icarus, RTL and gate netlist | met |
 | flow_setup, worst setup slack at slow and fast with a 5 % derate | 0 ns or more | 4.49 ns | slow | routed th_ctrl | met |
@@ -104,7 +104,7 @@ Planted faults, each a patch applied to a copy by signoff's faults check, whose 
 | sync_one_stage | one stage of th_ctrl's PD synchroniser left out | logic_bench | 15272 failures (`make logic` on a patched copy) |
 | ties_one_half | every substrate tie of one half of th_core left out, ring included | the kit's DRC (LU.b) and layout/rules.py | th_core configuration |
 
-All four were caught in the faults checks of the run above (sulfur_hold 3 of 3, th_core 2 of 2, the layout fault counted once for the kit's DRC and once for layout/rules.py). The th_core configuration ended in SIGNOFF OPEN with the two matching goals open (see Drawn core), and the sulfur_hold configuration in SIGNOFF OPEN with the stress row and the stress.hand_max_v goal open.
+All four were caught in the faults checks of the run above (sulfur_hold 3 of 3, th_core 2 of 2, the layout fault counted once for the kit's DRC and once for layout/rules.py). The th_core configuration ended in SIGNOFF OPEN with the two matching goals open (see Drawn core). The sulfur_hold configuration ended in SIGNOFF FAIL on model_agreement (6.15 dB), with the stress row and the stress.hand_max_v goal open. model_agreement now stands on the pending list with its three attempts, and the model bench's transistor record runs at trtol = 1.
 
 ## Drawn core
 
@@ -163,7 +163,17 @@ sulfurhold/model.py computes the held samples from the equations of the sampling
 
 The model bench (`model`, a command bench of the macro configuration) writes its block decks (benches/model/) behind signoff's header and netlist, so th_core is its extraction, and runs the sfdr record on the transistors beside them. It then compares the model with that record on the same 64 samples at 31/64 of fs, noise and jitter off (model.sfdr_error_db), and computes a 4096-point record with 200 fs rms of jitter and kT/C noise, the track-and-hold alone with no quantization (model.sndr_jitter_db). The transistor record of the model bench runs at trtol = 1, whose floor lies near -120 dBc, because at the default the HD3 of the tt record at about -100 dBc is set by the scatter of the sampling edges.
 
-MODEL_TABLE
+| figure of the model bench at tt | value |
+|---|---|
+| transistor record at trtol = 1: SFDR, HD3, SNDR | 102.8 dBc, -102.8 dBc, 102.7 dB |
+| model: SFDR, HD3 | 106.3 dBc, -106.3 dBc |
+| model HD3 of each mechanism alone: top-plate load, switch, injected charge, feedthrough | -111.3, -115.6, -115.2, -194.2 dBc |
+| model.sndr_jitter_db, 4096 points, 1983 cycles, 200 fs rms | 75.7 dB |
+| model noise (2kT/Cs at 27 C) | 63.6 uV rms |
+| held gain, boost efficiency | 0.981, 0.925 |
+| composed Ron against the Ron measured in th_core | within 0.57 % |
+
+These figures are from `signoff sim signoff/sulfur_hold.toml model --corner tt` of 2026-12-25 on the final design, about 20 minutes of wall time. The model misses the transistors by 3.51 dB against the 3 dB of the row, after three recorded attempts (design failures, Model), so a mechanism near -108 dBc is still missing from its block runs.
 
 `make sweep` runs SNDR and SFDR against input frequency on the model at tt from the parameters of the model bench's run, outside CI, and writes doc/sweep_tt.csv, whose first line names its command. `make model` runs the model bench alone at tt with its CPU time.
 
@@ -236,7 +246,7 @@ make plots        # the datasheet's curves from the last signoff run, the block 
 
 The GDS is never committed. DRC, LVS and extraction of it are judged by `signoff run signoff/th_core.toml`.
 
-`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints signoff/pending. CI_TIME_TEXT
+`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints signoff/pending. That `make signoff` run took 51.5 minutes of wall time on 8 cores (300 CPU minutes), against an aim of 30 minutes, which is missed. Each sfdr record of the macro now takes about 15 CPU minutes, twice as long as with the Yosys mapping of th_ctrl, because the routed cells of th_ctrl cost about 40 % more time a step in a 700 ns rerun of the deck with each netlist and more over the whole record (`make sfdr_cpu`: 907 s at tt). The model bench, whose transistor record runs at trtol = 1, takes about 20 minutes and is listed first so that it starts first. A run that passes the 120 minute limit of CI fails.
 
 ## Open items
 
