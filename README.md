@@ -246,7 +246,7 @@ make plots        # the datasheet's curves from the last signoff run, the block 
 
 The GDS is never committed. DRC, LVS and extraction of it are judged by `signoff run signoff/th_core.toml`.
 
-`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints signoff/pending. That `make signoff` run took 51.5 minutes of wall time on 8 cores (300 CPU minutes), against an aim of 30 minutes, which is missed. Each sfdr record of the macro now takes about 15 CPU minutes, twice as long as with the Yosys mapping of th_ctrl, because the routed cells of th_ctrl cost about 40 % more time a step in a 700 ns rerun of the deck with each netlist and more over the whole record (`make sfdr_cpu`: 907 s at tt). The model bench, whose transistor record runs at trtol = 1, takes about 20 minutes and is listed first so that it starts first.
+`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints signoff/pending. That `make signoff` run took 51.5 minutes of wall time on 8 cores (300 CPU minutes), against an aim of 30 minutes, which is missed. Each sfdr record of the macro now takes about 15 CPU minutes, twice as long as with the Yosys mapping of th_ctrl, because the routed cells of th_ctrl cost about 40 % more time a step in a 700 ns rerun of the deck with each netlist and more over the whole record (`make sfdr_cpu`: 907 s at tt). The model bench, whose transistor record runs at trtol = 1, takes about 20 minutes. signoff starts it after the sfdr records whatever its place in the configuration, so it sets the end of the run.
 
 ## Open items
 
