@@ -222,9 +222,10 @@ def mos_item(cell, nets, strapped=False):
         shapes.append((METAL2, centres[1] - 0.145, via_y - 0.145, centres[-2] + 0.145, via_y + 0.145))
         middle = len(centres) // 2
         terminals.append((source, centres[middle if middle % 2 else middle + 1], via_y))
-    for index, x in enumerate(centres if not strapped else []):
-        shapes += via_pad(x, via_y, METAL1, VIA1, METAL2, lower_half=0.155)
-        terminals.append((drain if index % 2 == 0 else source, x, via_y))
+    else:
+        for index, x in enumerate(centres):
+            shapes += via_pad(x, via_y, METAL1, VIA1, METAL2, lower_half=0.155)
+            terminals.append((drain if index % 2 == 0 else source, x, via_y))
     pad_x, pad_y = active[2] + 0.35, height + 0.3
     shapes.append((GATPOLY, fingers[0][0], height + 0.15, pad_x + 0.15, height + 0.45))
     top = height + 0.45

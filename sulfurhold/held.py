@@ -105,13 +105,19 @@ def sfdr_figures(record, count=64, cycles=31):
     }
 
 
+def stepped_pair(found):
+    """The samples either side of the first full-scale input step."""
+    pair = next(((earlier, later) for earlier, later in zip(found, found[1:])
+                 if abs(later.vin - earlier.vin) > 0.6), None)
+    if pair is None:
+        raise RecordError("step: no full-scale input step between two samples after READY")
+    return pair
+
+
 def step_figures(record):
     """First sample after a full-scale step against the last, long-track sample."""
     found = record.after_ready()
-    stepped = next((later for earlier, later in zip(found, found[1:])
-                    if abs(later.vin - earlier.vin) > 0.6), None)
-    if stepped is None:
-        raise RecordError("step: no full-scale input step between two samples after READY")
+    _, stepped = stepped_pair(found)
     settled = found[-1]
     if settled is stepped or abs(stepped.vin - settled.vin) > 1e-3:
         raise RecordError("step: no long-track sample at the stepped input")
@@ -123,13 +129,13 @@ def settling_trace(table, record, points=40):
     """Bottom-plate differential after the step against its long-track value, log-spaced in time."""
     time, bp, bn = require(table, "time", "bp", "bn")
     found = record.after_ready()
-    stepped = next(later for earlier, later in zip(found, found[1:]) if abs(later.vin - earlier.vin) > 0.6)
-    previous = found[found.index(stepped) - 1]
+    previous, stepped = stepped_pair(found)
     start = crossings(time, table["inp_src"] - table["inn_src"], 0.0, +1 if stepped.vin > 0 else -1)
     start = start[start > previous.sampled_at][0]
-    final = value_at(time, bp - bn, found[-1].sampled_at)
+    differential = bp - bn
+    final = value_at(time, differential, found[-1].sampled_at)
     offsets = np.geomspace(10e-12, stepped.sampled_at - start, points)
-    return [(offset, value_at(time, bp - bn, start + offset) - final) for offset in offsets]
+    return [(offset, value_at(time, differential, start + offset) - final) for offset in offsets]
 
 
 def wake_figures(record, third=3, steady=8):
