@@ -10,7 +10,7 @@ CONFIG := signoff/sulfur_hold.toml
 CORE_CONFIG := signoff/th_core.toml
 CORNERS := tt slow cold fast
 
-.PHONY: all setup build netlist flow logic tables test pytest signoff blocks crossings sfdr_cpu model sweep layout layout_png layout_drc rules match budgets plots clean
+.PHONY: all setup build netlist flow logic tables test pytest signoff blocks crossings sfdr_cpu tolerance model sweep layout layout_png layout_drc rules match budgets plots clean
 
 all: build blocks signoff budgets
 
@@ -81,6 +81,21 @@ sfdr_cpu: setup
 	$(ACTIVATE) && TIMEFORMAT='sfdr tt: cpu_s=%U wall_s=%R' && \
 	  { time signoff sim $(CONFIG) sfdr --corner tt --samples 0 -j 1 ; } > build/blocks/sfdr_cpu.tt.txt 2>&1 && \
 	  cat build/blocks/sfdr_cpu.tt.txt
+
+# the sfdr record at tt as signed off and again at ten times tighter tolerances, both at
+# once, and the spectrum of their difference
+TOLERANCE_RUNS := build/tolerance/reference/spec/sfdr/tt/wave.txt build/tolerance/tight/spec/sfdr/tt/wave.txt
+
+tolerance: setup layout
+	mkdir -p build/tolerance
+	$(ACTIVATE) && \
+	  { signoff sim $(CONFIG) sfdr --corner tt --samples 0 -j 1 --out build/tolerance/reference \
+	      > build/tolerance/reference.txt 2>&1 & reference=$$! ; } && \
+	  { signoff sim benches/blocks/tolerance.toml sfdr --corner tt --samples 0 -j 1 --out build/tolerance/tight \
+	      > build/tolerance/tight.txt 2>&1 & tight=$$! ; } && \
+	  { wait $$reference ; first=$$? ; wait $$tight ; second=$$? ; } && \
+	  cat build/tolerance/reference.txt build/tolerance/tight.txt && test $$first = 0 && test $$second = 0
+	set -o pipefail && $(PYTHON) -m sulfurhold.tolerance $(TOLERANCE_RUNS) --vdd 1.2 | tee build/tolerance/error.txt
 
 # the model bench alone at tt, with its cpu time
 model: setup layout

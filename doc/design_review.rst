@@ -86,13 +86,13 @@ Second set of cases
    * - 2
      - The logic that ships is the routed netlist, whose port, clock-tree and hold buffers on CLK keep toggling in power-down (1.2 uA for three buffers) and delay the sampling edge.
      - risks power-down current and phase timing
-     - Not built yet. cells/th_ctrl.sp is written from the Yosys netlist today. Once the flow exists, the netlist of every whole-circuit bench, pd and power included, must come from the routed result with its wire loads.
-     - pending item sulfur_hold_flow
+     - cells/th_ctrl.sp is written from the routed netlist of the stock flow with the wire loads of its extraction, and every whole-macro bench uses it, pd and power included. The flow builds no clock tree, since one raised the power-down current to 5.12 uA.
+     - flow bench (rows flow_setup, flow_hold, flow_violations); ``make build`` compares cells/th_ctrl.sp with a fresh flow run; pd and power benches
    * - 3
      - The model holds Ron(Vin), boost, pedestal, noise and jitter, but not the top-plate capacitance against voltage or the hold switch. A circuit on budget then differs from the model by 5.5 dB against the 3 dB allowed.
      - risks model agreement
-     - Not built yet. The model must take the top-plate C-V (block run cmp_cv) and the hold switch's residue and feedthrough from block runs at the same corner, and SFDR is compared with noise and jitter off.
-     - pending item sulfur_hold_model
+     - The model takes the top-plate load against voltage, the hold short's residue, the feedthrough of the open switches and the charge the top switch leaves (DC holds) from block runs of the model bench at the same corner, and SFDR is compared with noise and jitter off.
+     - model bench (row model_agreement); tests/test_model.py
 
 Second round of the plan
 ------------------------

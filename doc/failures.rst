@@ -189,5 +189,11 @@ First model 5.7 dB from the transistors
    The first model bench at tt gave 5.72 dB between the model and the transistor SFDR. Two causes were found. The model had no static third-order term, although DC holds of the sampling network show an HD3 of -104.9 dBc against -111.7 dBc for the top-plate load alone, so the model now takes the charge that the top switch leaves against the sampled voltage from those DC holds. The transistor record itself has a floor near -100 dBc, because the sampling edges scatter by about 0.3 ps from one time step to the next at ngspice's default trtol, and a rerun at trtol = 1 showed an HD3 of -103.9 dBc. With the first fix the model bench read 0.42 dB (model 104.90 dBc, transistors 104.47 dBc, on the drawn core before its strapped main device and the routed th_ctrl).
 
 Agreement lost to the record's floor
-   The signoff run of 2026-12-25, with the strapped core and the routed th_ctrl, read 6.15 dB: the model gave 106.3 dBc and the transistor record 100.2 dBc, whose HD3 scatters between -99.6 and -107.2 dBc over the eight mismatch samples of the sfdr_mismatch row. The model bench now runs its transistor record at trtol = 1, which takes about twice the CPU time of the sfdr row's record. That record reads an SNDR of 102.7 dB and an HD3 of -102.8 dBc against -106.3 dBc for the model, 3.51 dB apart (`signoff sim` of the model bench at tt, 2026-12-25). The model's mechanisms alone give -111.3 dBc (top-plate load), -115.6 dBc (switch) and -115.2 dBc (injected charge), so a term near -108 dBc is still missing from the block runs. The row stands on the pending list.
+   The signoff run of 2026-12-25, with the strapped core and the routed th_ctrl, read 6.15 dB: the model gave 106.3 dBc and the transistor record 100.2 dBc, whose HD3 scatters between -99.6 and -107.2 dBc over the eight mismatch samples of the sfdr_mismatch row. The model bench now runs its transistor record at trtol = 1, which takes about twice the CPU time of the sfdr row's record. That record reads an SNDR of 102.7 dB and an HD3 of -102.8 dBc against -106.3 dBc for the model, 3.51 dB apart (`signoff sim` of the model bench at tt, 2026-12-25). The model's mechanisms alone give -111.3 dBc (top-plate load), -115.6 dBc (switch) and -115.2 dBc (injected charge), so a term near -108 dBc is still missing from the block runs. The row stood on the pending list.
+
+Record not converged at trtol = 1
+   Reruns of the model bench's sfdr deck at tt that changed only trtol read an HD3 of -100.2 dBc at the default, -102.8 at 1, -103.2 at 0.3 and -103.5 dBc at 0.1, where the SNDR is 103.5 dB (ngspice on the deck the model bench wrote in the CI run of 9a72cf3). `make tolerance` reran the sfdr row's own deck with reltol, abstol, vntol, chgtol and trtol all ten times tighter and read -103.6 dBc. Of the 3.51 dB, about 0.7 dB was truncation error of the record, and the model still missed by 2.84 dB against the record at trtol = 0.1, with 0.16 dB to spare. The model bench now runs its record at trtol = 0.1, about 1.4 times the CPU time of trtol = 1.
+
+Top plates still following after the sampling edge
+   The rest of the gap was physical. The record rerun at a tenth of the input frequency (3 cycles in 64) agreed with the model within 0.4 dB (HD3 -107.35 against -106.97 dBc), and with a 1 ohm source in place of 50 ohm within 1.0 dB (-107.40 against -106.37 dBc), so the missing term is dynamic. When phi1e falls, the top switch's gate drops only to its boost level, about 0.3 to 0.45 V above VCM, and is discharged about 1 ns later. Until then the top plates keep following the bottom plates weakly while the input moves, more so on a plate that swings below VCM and becomes the switch's source. Ramp holds of the sampling network show it: at the full-scale sine's largest slope (16.74 mV/ns a side) the held value of a side holds a term cubic in the slope of about -7.6 uV, and a term in its magnitude that depends on the level. The model now takes a charge against level and slope after the sampling edge from 15 ramp holds in the model bench's pedestal deck (three levels, four slopes and none), each against the hold of its level without slope. Two slips were found on the way. Ramps that started from a level set by their slope carried the memory of the sample before into the slope terms, so the previous sample now sits at the ramp's own level. At trtol = 1 the slope terms gave an HD3 of -100.4 dBc, at 0.1 -102.05 and at 0.03 -102.03 dBc, so the pedestal deck runs at trtol = 0.1. A measure keeps seven digits only, and both plates take a common kick from the next CLK edge just before phi2 falls, so the ramp holds are averaged over 0.5 ns that end 1 ns before phi2 falls. The model reads HD3 -101.8 dBc with the edge charge alone at -102.9 dBc, against -103.5 dBc for the transistors (rerun of the block decks of the CI run of 9a72cf3 with the model bench's new pedestal deck). The model bench then read 1.66 dB, the model 1.66 dB below the transistors (`signoff sim` of the model bench at tt, 2026-12-25).
 

@@ -25,12 +25,15 @@ SERIES = {
     "main_level_v": 9, "main_low_ohm": 9, "main_high_ohm": 9,
     "plate_level_v": 13, "plate_ff": 13, "feed_real": 13, "feed_imag": 13,
     "transfer_input_v": 5, "transfer_p_v": 5, "transfer_n_v": 5,
+    "ramp_level_v": 15, "ramp_slope_v_ns": 15, "ramp_p_v": 15, "ramp_n_v": 15, "ramp_center_ns": 15,
 }
 SCALARS = [
     "vdd", "vcm", "temp_c", "top_ron_ohm", "drive_low", "drive_high",
     "sampling_ff", "sampling_top_ff", "bottom_ff", "frequency_hz", "short_ohm",
     "sample_delay_ns", "phi1_delay_ns", "hold_start_ns", "read_delay_ns", "track_start_ns",
+    "ramp_lead_ns", "ramp_tail_ns",
 ]
+EDGE_TERMS = [(power, shape) for power in range(3) for shape in ("s", "s2", "s3", "abs")]
 
 
 class ParameterError(ValueError):
@@ -99,6 +102,7 @@ class Network:
     track_window: float
     injected_p: np.ndarray      # charge the top switch leaves on TOPP against vc, C
     injected_n: np.ndarray
+    edge_charge: np.ndarray = None  # charge after the sampling edge, coefficients of EDGE_TERMS
     check_ron: np.ndarray = None    # bootstrap switch in place, for the printed check
     check_vin: np.ndarray = None
 
@@ -126,7 +130,7 @@ class Network:
         sampled = data["transfer_input_v"] / 2
         injected_p = injected_charge(sampled, data["transfer_p_v"] - vcm, sampling_f, plate_f)
         injected_n = injected_charge(-sampled, data["transfer_n_v"] - vcm, sampling_f, plate_f)
-        return cls(
+        network = cls(
             vdd=vdd, vcm=vcm, temp_c=values["temp_c"],
             sampling_f=sampling_f,
             bottom_f=values["bottom_ff"] * 1e-15,
@@ -148,9 +152,17 @@ class Network:
             track_window=PERIOD - values["track_start_ns"] * 1e-9,
             injected_p=injected_p,
             injected_n=injected_n,
+            edge_charge=np.zeros(len(EDGE_TERMS)),
             check_ron=data["ron_ohm"],
             check_vin=data["vin_v"],
         )
+        ramps = [Ramp(2 * level, 2e9 * slope, center * 1e-9, values["ramp_lead_ns"] * 1e-9,
+                      values["ramp_tail_ns"] * 1e-9)
+                 for level, slope, center in zip(data["ramp_level_v"], data["ramp_slope_v_ns"],
+                                                 data["ramp_center_ns"])]
+        network.edge_charge = fitted_edge_charge(network, ramps, data["ramp_p_v"] - vcm,
+                                                 data["ramp_n_v"] - vcm)
+        return network
 
     def scaled(self, **factors):
         """A copy with some parameters multiplied, for what-if runs."""
@@ -174,6 +186,23 @@ class Tone:
     def slope(self, time):
         omega = 2 * np.pi * self.frequency
         return self.amplitude * omega * np.cos(omega * time + self.phase)
+
+
+@dataclasses.dataclass
+class Ramp:
+    """Differential input through a level with a set slope, flat before and after."""
+    level: float        # V at the center
+    rate: float         # V/s
+    center: float       # s, when the level is passed
+    lead: float
+    tail: float
+
+    def value(self, time):
+        return self.level + self.rate * np.clip(np.asarray(time, dtype=float) - self.center, -self.lead, self.tail)
+
+    def slope(self, time):
+        offset = np.asarray(time, dtype=float) - self.center
+        return np.where((offset > -self.lead) & (offset < self.tail), self.rate, 0.0)
 
 
 # boost loss
@@ -278,6 +307,55 @@ def held_top_plate(vc, top_at_sampling, bottom_in_hold, injected, network, itera
     return top
 
 
+# sampling edge
+
+def edge_basis(x, slope):
+    """Terms of the edge charge in the level x (V) and the slope (V/ns) of one side."""
+    x, slope = np.asarray(x, dtype=float), np.asarray(slope, dtype=float)
+    shapes = {"s": slope, "s2": slope ** 2, "s3": slope ** 3, "abs": np.abs(slope)}
+    return np.stack([x ** power * shapes[shape] for power, shape in EDGE_TERMS], axis=-1)
+
+
+def edge_charge(x, slope, network):
+    """Charge that reaches a top plate after the sampling edge while the input still moves.
+
+    The top switch's gate falls only to its boost level when phi1e falls and is discharged about
+    1 ns later, so the top plate keeps following its bottom plate weakly, more so where the plate
+    swings below VCM and becomes the switch's source. Fitted against level and slope.
+    """
+    return edge_basis(x, slope) @ network.edge_charge
+
+
+def fitted_edge_charge(network, ramps, held_p, held_n):
+    """Edge charge from ramp holds: what each hold leaves beyond the equations, against the
+    hold of the same level without slope, converted to charge on the top-plate node."""
+    edge = sampling_instants(1, network, 12)[0]
+    every = Ramp(np.array([ramp.level for ramp in ramps]), np.array([ramp.rate for ramp in ramps]),
+                 edge + np.array([ramp.center for ramp in ramps]), ramps[0].lead, ramps[0].tail)
+    instants = np.full(len(ramps), edge)
+    predicted_p, predicted_n = held_plates(network, every, instants, instants)
+    load = network.sampling_f + np.polyval(network.plate_f, 0.0)
+    rows, charges = [], []
+    for index, ramp in enumerate(ramps):
+        if ramp.rate == 0:
+            continue
+        flat = [other for other, candidate in enumerate(ramps)
+                if candidate.rate == 0 and candidate.level == ramp.level]
+        if not flat:
+            raise ParameterError(f"ramp hold {index + 1} has no hold without slope at its level")
+        reference = flat[0]
+        for measured, predicted, sign in ((held_p, predicted_p, 1), (held_n, predicted_n, -1)):
+            excess = (measured[index] - measured[reference]) - (predicted[index] - predicted[reference])
+            rows.append(edge_basis(sign * ramp.level / 2, sign * ramp.rate / 2e9))
+            charges.append(-load * excess)
+    if len(rows) < len(EDGE_TERMS):
+        raise ParameterError(f"{len(rows) // 2} ramp holds with slope, {len(EDGE_TERMS) // 2} needed")
+    coefficients, _residual, rank, _values = np.linalg.lstsq(np.array(rows), np.array(charges), rcond=None)
+    if rank < len(EDGE_TERMS):
+        raise ParameterError("the ramp holds do not span the edge charge's terms")
+    return coefficients
+
+
 # hold switch
 
 def hold_residue(bottom_difference, network):
@@ -315,26 +393,33 @@ def sampling_instants(count, network, start=0):
 
 # held samples
 
+def held_plates(network, source, nominal, sampled_at, sampled_noise=0.0):
+    """Top plates in hold, TOPP and TOPN about VCM, for samples taken at the given instants."""
+    vc_p, current_p = track_mode_rc(lambda t: source.value(t) / 2, sampled_at, network)
+    vc_n, current_n = track_mode_rc(lambda t: -source.value(t) / 2, sampled_at, network)
+    vc_p = vc_p + sampled_noise / 2
+    vc_n = vc_n - sampled_noise / 2
+
+    opened = nominal + network.phi1_delay
+    residue = hold_residue(source.value(opened), network)
+    level = source.value(sampled_at) / 2
+    slope = source.slope(sampled_at) / 2 * 1e-9
+    injected_p = np.polyval(network.injected_p, vc_p) + edge_charge(level, slope, network)
+    injected_n = np.polyval(network.injected_n, vc_n) + edge_charge(-level, -slope, network)
+    top_p = held_top_plate(vc_p, network.top_ohm * current_p, residue / 2, injected_p, network)
+    top_n = held_top_plate(vc_n, network.top_ohm * current_n, -residue / 2, injected_n, network)
+    return top_p, top_n
+
+
 def held_samples(network, source, count, noise=False, jitter_s=0.0, seed=1, start=12):
     """Differential held samples (TOPP - TOPN) for a differential source."""
     generator = np.random.default_rng(seed)
     nominal = sampling_instants(count, network, start)
     sampled_at = nominal + aperture_jitter(count, jitter_s, generator)
+    sampled_noise = kt_c_noise(count, network, generator) if noise else 0.0
 
-    vc_p, current_p = track_mode_rc(lambda t: source.value(t) / 2, sampled_at, network)
-    vc_n, current_n = track_mode_rc(lambda t: -source.value(t) / 2, sampled_at, network)
-    if noise:
-        sampled_noise = kt_c_noise(count, network, generator)
-        vc_p = vc_p + sampled_noise / 2
-        vc_n = vc_n - sampled_noise / 2
-
+    top_p, top_n = held_plates(network, source, nominal, sampled_at, sampled_noise)
     read_at = nominal + network.read_delay
-    opened = nominal + network.phi1_delay
-    residue = hold_residue(source.value(opened), network)
-    injected_p = np.polyval(network.injected_p, vc_p)
-    injected_n = np.polyval(network.injected_n, vc_n)
-    top_p = held_top_plate(vc_p, network.top_ohm * current_p, residue / 2, injected_p, network)
-    top_n = held_top_plate(vc_n, network.top_ohm * current_n, -residue / 2, injected_n, network)
     return top_p - top_n + hold_feedthrough(source, read_at, network)
 
 
@@ -391,6 +476,7 @@ def linearized(network, mechanism):
         "plates": dict(plate_f=flat_plate),
         "feedthrough": dict(feed_real=network.feed_real[-1:], feed_imag=network.feed_imag[-1:]),
         "injection": dict(injected_p=network.injected_p[-2:], injected_n=network.injected_n[-2:]),
+        "edge": dict(edge_charge=np.where([term == (0, "s") for term in EDGE_TERMS], network.edge_charge, 0.0)),
     }
     kept = {name: value for other, changes in flat.items() if other != mechanism
             for name, value in changes.items()}
@@ -400,7 +486,7 @@ def linearized(network, mechanism):
 def mechanism_figures(network):
     """HD3 of the 64-sample sfdr record with one mechanism at a time."""
     return {f"hd3_{name}_dbc": sfdr_record(linearized(network, name)).harmonic_dbc[3]
-            for name in ("switch", "plates", "feedthrough", "injection")}
+            for name in ("switch", "plates", "feedthrough", "injection", "edge")}
 
 
 def main(argv=None):

@@ -132,6 +132,48 @@ def test_injected_cubic_gives_hd3(flat):
     assert model.sfdr_record(network).harmonic_dbc[3] == pytest.approx(expected, abs=0.5)
 
 
+def edge_network(offset_v):
+    """The linear network with a cubic in the slope added to its ramp holds, offset_v at full slope."""
+    values = model.read_parameters(CASES / "model_flat.txt")
+    full = max(abs(values[f"ramp_slope_v_ns_{index}"]) for index in range(1, 16))
+    for index in range(1, 16):
+        share = (values[f"ramp_slope_v_ns_{index}"] / full) ** 3
+        values[f"ramp_p_v_{index}"] += offset_v * share
+        values[f"ramp_n_v_{index}"] -= offset_v * share
+    return model.Network.from_parameters(values)
+
+
+def test_linear_network_leaves_no_edge_charge(flat):
+    assert flat.edge_charge == pytest.approx(np.zeros(len(model.EDGE_TERMS)), abs=1e-20)
+
+
+def test_slope_cubic_of_ramp_holds_gives_closed_form_hd3():
+    """The full-scale sine's largest slope is the ramps' full slope, so a cubic of d a side at
+    full slope gives a differential HD3 of d / 2."""
+    for offset in (10e-6, 20e-6):
+        network = edge_network(offset)
+        expected = 20 * math.log10(offset / 2 / (0.55 * model.held_gain(network)))
+        assert model.sfdr_record(network).harmonic_dbc[3] == pytest.approx(expected, abs=0.5)
+
+
+def test_ramp_hold_without_flat_reference_is_refused():
+    values = model.read_parameters(CASES / "model_flat.txt")
+    for index in range(1, 16):
+        if values[f"ramp_slope_v_ns_{index}"] == 0 and values[f"ramp_level_v_{index}"] == 0:
+            values[f"ramp_slope_v_ns_{index}"] = 0.004
+    with pytest.raises(model.ParameterError, match="no hold without slope"):
+        model.Network.from_parameters(values)
+
+
+def test_ramp_holds_of_one_slope_are_refused():
+    values = model.read_parameters(CASES / "model_flat.txt")
+    for index in range(1, 16):
+        if values[f"ramp_slope_v_ns_{index}"] != 0:
+            values[f"ramp_slope_v_ns_{index}"] = 0.01674
+    with pytest.raises(model.ParameterError, match="do not span"):
+        model.Network.from_parameters(values)
+
+
 def test_switch_resistance_interpolates_gate_drive(flat):
     values = model.read_parameters(CASES / "model_flat.txt")
     for index in range(1, 10):

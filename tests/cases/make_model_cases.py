@@ -1,6 +1,10 @@
-"""Writes the model's parameter cases beside this file: python3 tests/cases/make_model_cases.py"""
+"""Writes the model's parameter cases beside this file: python3 tests/cases/make_model_cases.py
+
+The ramp holds of the linear network are its own held values, computed with sulfurhold.model.
+"""
 
 import pathlib
+import sys
 
 HERE = pathlib.Path(__file__).parent
 SWITCH_LEVELS = [0.3, 0.375, 0.45, 0.525, 0.6, 0.675, 0.75, 0.825, 0.9]
@@ -12,10 +16,13 @@ SCALARS = {
     "top_ron_ohm": 40, "drive_low": 0.89, "drive_high": 0.96,
     "sampling_ff": 2000, "sampling_top_ff": 0, "bottom_ff": 100, "frequency_hz": 9.6875e6, "short_ohm": 2000,
     "sample_delay_ns": 0.45, "phi1_delay_ns": 0.8, "hold_start_ns": 3.5,
-    "read_delay_ns": 24.6, "track_start_ns": 25.8,
+    "read_delay_ns": 24.6, "track_start_ns": 25.8, "ramp_lead_ns": 5, "ramp_tail_ns": 3,
 }
 TRANSFER_INPUTS = [0, 0.4, -0.4, 0.55, -0.55]
 GAIN = 2000 / 2036
+RAMP_LEVELS = [0.275, 0, -0.275]
+RAMP_SLOPES = [0.01674, -0.01674, 0.00837, -0.00837, 0]
+RAMP_CENTER_NS = -0.0545
 
 
 def flat_lines():
@@ -31,7 +38,40 @@ def flat_lines():
         lines += [f"transfer_input_v_{index} = {differential}",
                   f"transfer_p_v_{index} = {0.6 - differential / 2 * GAIN:.12g}",
                   f"transfer_n_v_{index} = {0.6 + differential / 2 * GAIN:.12g}"]
-    return lines
+    return lines + ramp_lines(lines)
+
+
+def ramp_lines(lines, held=None):
+    """Ramp holds; by default those of the network itself, so that nothing is left for the edge."""
+    points = [(level, slope) for level in RAMP_LEVELS for slope in RAMP_SLOPES]
+    if held is None:
+        guess = ramp_lines(lines, [(0.6 - level * GAIN, 0.6 + level * GAIN) for level, _ in points])
+        held = network_holds(lines + guess, points)
+    result = []
+    for index, ((level, slope), (top_p, top_n)) in enumerate(zip(points, held), start=1):
+        result += [f"ramp_level_v_{index} = {level}", f"ramp_slope_v_ns_{index} = {slope}",
+                   f"ramp_p_v_{index} = {top_p:.15g}", f"ramp_n_v_{index} = {top_n:.15g}",
+                   f"ramp_center_ns_{index} = {RAMP_CENTER_NS}"]
+    return result
+
+
+def network_holds(lines, points):
+    sys.path.insert(0, str(HERE.parent.parent))
+    from sulfurhold import model
+
+    values = {}
+    for line in lines:
+        name, _, value = line.partition("=")
+        values[name.strip()] = float(value)
+    network = model.Network.from_parameters(values)
+    network.edge_charge = network.edge_charge * 0
+    edge = model.sampling_instants(1, network, 12)
+    held = []
+    for level, slope in points:
+        ramp = model.Ramp(2 * level, 2e9 * slope, edge[0] + RAMP_CENTER_NS * 1e-9, 5e-9, 3e-9)
+        top_p, top_n = model.held_plates(network, ramp, edge, edge)
+        held.append((0.6 + float(top_p[0]), 0.6 + float(top_n[0])))
+    return held
 
 
 def write(name, lines, note):

@@ -71,7 +71,7 @@ Every figure below comes from one run of `make signoff` on 2026-12-25: `signoff 
 | stress, Vgs, Vgd, Vds and off gate to bulk at 1.32 V | 1.35 V or less | 1.560 to 1.654 V | cold | extracted core and transistors | not met, see signoff/pending |
 | power at 20 MS/s | 150 uW or less at tt | 105.0 uW | tt | extracted core and transistors | met |
 | pd_current, fast at 125 C | 5 uA or less | 3.96 uA | fast, 125 C | transistors, routed th_ctrl | met |
-| model_agreement, model SFDR against the transistors on the same record | 3 dB or less at tt | 3.51 dB (model 106.3 dBc, transistors 102.8 dBc at trtol = 1), from a `signoff sim` of the model bench; the signoff run, with the transistor record at the default trtol, read 6.15 dB | tt | model, extracted core | not met, see signoff/pending |
+| model_agreement, model SFDR against the transistors on the same record | 3 dB or less at tt | 1.66 dB (model 101.8 dBc, transistors 103.5 dBc at trtol = 0.1), from a `signoff sim` of the model bench | tt | model, extracted core | met |
 | logic_bench, failures of the self-checking bench | 0 | 0 in 417540 checks | | Icarus, RTL and gate netlist | met |
 | logic_reset, unknown outputs after the reset window | 0 | 0 | | Icarus, RTL and gate netlist | met |
 | flow_setup, worst setup slack at slow and fast with a 5 % derate | 0 ns or more | 4.49 ns | slow | routed th_ctrl | met |
@@ -83,7 +83,7 @@ Every figure below comes from one run of `make signoff` on 2026-12-25: `signoff 
 
 signoff prints the pedestal row as mean minus and mean plus three sigma (-294.1 and 318.5 uV). The specification reports mean plus three sigma. The hold common mode of the top plates (function.hold_cm_v) is 0.581 V at tt, 0.588 V at slow, 0.588 V at cold and 0.577 V at fast, and READY rises 363 ns after PD falls at every corner.
 
-SFDR near 100 dBc is close to the numerical floor of the transient run. At ngspice's default trtol the sampling edges scatter by about 0.3 ps from one edge to the next, which leaves an SNDR of 92 to 98 dB, so the HD3 of the tt record moves by several dB from one mismatch sample to the next. The fast corner (HD3 -91.0 dBc) stands above that floor. The model bench therefore runs its own transistor record at trtol = 1.
+SFDR near 100 dBc is close to the numerical floor of the transient run. At ngspice's default trtol the sampling edges scatter by about 0.3 ps from one edge to the next, which leaves an SNDR of 92 to 98 dB, so the HD3 of the tt record moves by several dB from one mismatch sample to the next. The fast corner (HD3 -91.0 dBc) stands above that floor. `make tolerance` runs the tt sfdr record as signed off and again with reltol, abstol, vntol, chgtol and trtol ten times tighter (benches/blocks/tolerance.toml), and reads the spectrum of the difference of the two sets of held samples with sulfurhold/tolerance.py. Its run of 2026-12-25 gave SFDR 100.2 dBc as signed off and 103.6 dBc at the tighter tolerances, and the largest spur of the difference at -108.6 dBc (the HD3 bin), so the bench's own error stays below the -100 dBc that the linearity budget allows it. The model bench runs its own transistor record at trtol = 0.1.
 
 The stress bench reads three runs: the main record, and a wake from bottom plates at VDD with top plates at VSS and the opposite, each written to its own raw file. It prints the worst of the hand-written devices and of the kit's standard cells apart.
 
@@ -93,7 +93,7 @@ The stress bench reads three runs: the main record, and a wake from bottom plate
 | worst kit device | th_ctrl sg13g2_nand2_1 (x_40_), drain to source | the same | the same | the same |
 | stress.hand_max_v | 1.368 V | 1.366 V | 1.366 V | 1.367 V |
 
-The worst hand-written devices hold logic nodes of the switches that the extracted wiring kicks past a rail at the start of track: link_release of the bootstrap switch and the pass gate of the top switch. An input step in power-down no longer lifts a floating capacitor past VDD, since the main device is strapped (design failures, th_core layout). The configuration bounds stress.hand_max_v at 1.35 V as a goal. signoff's goals check reads only row and cell figures, so `make budgets` applies the bound to the four stress runs instead, and the miss stands on the pending list (stress_hand_max) with its four attempts. The same cells as schematic were within 1.345 to 1.351 V.
+The worst hand-written devices hold logic nodes of the switches that the extracted wiring kicks past a rail at the start of track, when the boosted gate and the input link of each switch rise by 0.8 V in about 150 ps. At tt these are the discharge driver of each bootstrap switch (late_b 35 mV above VDD while the driver's output sits 12 mV below ground, 1.3675 V), the top switch's pass-gate and late-phase devices (1.3625 V) and clock_gen's xn_track_2 (1.3616 V), and 23 more devices lie between 1.350 and 1.361 V (a rerun of the tt stress deck of the CI run of 9a72cf3 with every node kept). An input step in power-down no longer lifts a floating capacitor past VDD, since the main device is strapped (design failures, th_core layout). The configuration bounds stress.hand_max_v at 1.35 V as a goal. signoff's goals check reads only row and cell figures, so `make budgets` applies the bound to the four stress runs instead, and the miss stands on the pending list (stress_hand_max) with its four attempts. The same cells as schematic were within 1.345 to 1.351 V.
 
 Planted faults, each a patch applied to a copy by signoff's faults check, whose first lines say that it is a deliberate test bug:
 
@@ -159,21 +159,24 @@ At both crossings every block run met its budget. At ss, 1.08 V and -40 C with b
 
 ## Model
 
-sulfurhold/model.py computes the held samples from the equations of the sampling network, one function a mechanism: the boosted gate drive against the input (boost loss through the efficiency), Ron(Vin) of the main device with its body effect, the track-mode RC of the source, Ron and the top switch into Cs and the bottom-plate parasitic, the charge redistribution on the nonlinear top-plate load (cmp_input and the switch junctions), the charge left by the top switch against the sampled voltage, the hold short's residue and the feedthrough of the open switches, kT/C noise (2kT/Cs) and aperture jitter from a fixed seed. Its parameters come from block runs at the same corner, written as `name = value` lines to a parameter file, and a missing, garbled or incomplete file is refused.
+sulfurhold/model.py computes the held samples from the equations of the sampling network, one function a mechanism: the boosted gate drive against the input (boost loss through the efficiency), Ron(Vin) of the main device with its body effect, the track-mode RC of the source, Ron and the top switch into Cs and the bottom-plate parasitic, the charge redistribution on the nonlinear top-plate load (cmp_input and the switch junctions), the charge left by the top switch against the sampled voltage, the charge that still reaches the top plates after the sampling edge against the input's level and slope, the hold short's residue and the feedthrough of the open switches, kT/C noise (2kT/Cs) and aperture jitter from a fixed seed. Its parameters come from block runs at the same corner, written as `name = value` lines to a parameter file, and a missing, garbled or incomplete file is refused.
 
-The model bench (`model`, a command bench of the macro configuration) writes its block decks (benches/model/) behind signoff's header and netlist, so th_core is its extraction, and runs the sfdr record on the transistors beside them. It then compares the model with that record on the same 64 samples at 31/64 of fs, noise and jitter off (model.sfdr_error_db), and computes a 4096-point record with 200 fs rms of jitter and kT/C noise, the track-and-hold alone with no quantization (model.sndr_jitter_db). The transistor record of the model bench runs at trtol = 1, whose floor lies near -120 dBc, because at the default the HD3 of the tt record at about -100 dBc is set by the scatter of the sampling edges.
+The model bench (`model`, a command bench of the macro configuration) writes its block decks (benches/model/) behind signoff's header and netlist, so th_core is its extraction, and runs the sfdr record on the transistors beside them. It then compares the model with that record on the same 64 samples at 31/64 of fs, noise and jitter off (model.sfdr_error_db), and computes a 4096-point record with 200 fs rms of jitter and kT/C noise, the track-and-hold alone with no quantization (model.sndr_jitter_db). The transistor record of the model bench runs at trtol = 0.1. Its HD3 read -100.2 dBc at the default trtol, -102.8 at 1, -103.2 at 0.3 and -103.5 dBc at 0.1, against -103.6 dBc at ten times tighter tolerances in every respect (`make tolerance`).
+
+The top switch's gate falls only to its boost level when phi1e falls, about 0.3 to 0.45 V above VCM, and is discharged about 1 ns later. Until then the top plates keep following the bottom plates weakly while the input moves, and more so on a plate that swings below VCM and becomes the switch's source. The pedestal deck of the model bench measures this with 15 ramp holds (levels of 0 and ±0.275 V a side, slopes of 0, ±8.37 and ±16.74 mV/ns a side, the last being the full-scale sine's largest), and the model fits the charge that each hold leaves beyond the model's own equations, taken against the hold of the same level without slope. The fit holds the slope, its square, its cube and its magnitude, each times one, the level and the level squared.
 
 | figure of the model bench at tt | value |
 |---|---|
-| transistor record at trtol = 1: SFDR, HD3, SNDR | 102.8 dBc, -102.8 dBc, 102.7 dB |
-| model: SFDR, HD3 | 106.3 dBc, -106.3 dBc |
-| model HD3 of each mechanism alone: top-plate load, switch, injected charge, feedthrough | -111.3, -115.6, -115.2, -194.2 dBc |
+| model.sfdr_error_db | 1.66 dB |
+| transistor record at trtol = 0.1: SFDR, HD3, SNDR | 103.5 dBc, -103.5 dBc, 103.5 dB |
+| model: SFDR, HD3 | 101.8 dBc, -101.8 dBc |
+| model HD3 of each mechanism alone: charge after the sampling edge, top-plate load, switch, injected charge, feedthrough | -102.9, -111.3, -115.6, -115.2, -194.2 dBc |
 | model.sndr_jitter_db, 4096 points, 1983 cycles, 200 fs rms | 75.7 dB |
 | model noise (2kT/Cs at 27 C) | 63.6 uV rms |
 | held gain, boost efficiency | 0.981, 0.925 |
 | composed Ron against the Ron measured in th_core | within 0.57 % |
 
-These figures are from `signoff sim signoff/sulfur_hold.toml model --corner tt` of 2026-12-25 on the final design, about 20 minutes of wall time. The model misses the transistors by 3.51 dB against the 3 dB of the row, after three recorded attempts (design failures, Model), so a mechanism near -108 dBc is still missing from its block runs.
+These figures are from `signoff sim signoff/sulfur_hold.toml model --corner tt` of 2026-12-25 on the final design, 30 minutes of wall time, most of it the transistor record. The model lies 1.66 dB below the transistors' SFDR, within the 3 dB of the row. Without the charge after the sampling edge it lay 2.84 dB above them, and 3.51 dB against the record at trtol = 1 (design failures, Model). The model's SFDR against input frequency (doc/sweep_tt.csv) is 107.0 to 108.1 dBc up to 7 MHz and falls to 101.8 dBc at 31/64 of fs, where the charge after the sampling edge grows with the slope.
 
 `make sweep` runs SNDR and SFDR against input frequency on the model at tt from the parameters of the model bench's run, outside CI, and writes doc/sweep_tt.csv, whose first line names its command. `make model` runs the model bench alone at tt with its CPU time.
 
@@ -210,7 +213,7 @@ The script prints one line a rule with its count and, where there are violations
 | flow/ | OpenROAD-flow-scripts configuration, SDC and the timing of th_ctrl at the slow and fast corners |
 | scripts/ | the flow script of th_ctrl (flow_th_ctrl.sh), its report reader, the writer of cells/th_ctrl.sp from the routed netlist, the Yosys mapping used by the logic bench, and the datasheet plots (plots.py) |
 | benches/ | ngspice decks of the signoff rows, benches/blocks/ for the block runs and benches/model/ for the model's block runs |
-| sulfurhold/ | measurement scripts (held samples, FFT and SFDR, overstress with hand-written and kit devices apart, extracted capacitance, bounds on printed figures), the model (model.py), its bench (model_bench.py) and sweep (sweep.py), the logic bench runner (logic.py) and the sizing-table sweep |
+| sulfurhold/ | measurement scripts (held samples, FFT and SFDR, overstress with hand-written and kit devices apart, extracted capacitance, bounds on printed figures), the model (model.py), its bench (model_bench.py) and sweep (sweep.py), the comparison of a record with its rerun at tighter tolerances (tolerance.py), the logic bench runner (logic.py) and the sizing-table sweep |
 | tables/ | gm/ID, Ron and inverter-delay tables at the four signoff corners, generated by `make tables` |
 | signoff/ | the two signoff configurations (th_core alone, and the macro), the locked limits and the pending list |
 | tests/ | pytest tests of the measurement scripts and the model; tests/cases/ holds their inputs, written by the scripts there (make_cases.py, make_netlist_cases.py, make_model_cases.py, and make_gds_cases.py, which writes the GDS cases into each test's own folder); tests/faults/ holds the planted faults |
@@ -238,6 +241,7 @@ make layout_drc   # the kit's KLayout deck on one thread, density left out
 make flow         # th_ctrl through the stock OpenROAD flow, about 70 s
 make logic        # th_ctrl's testbench and reset test in Icarus, about 5 s
 make model        # the model bench alone at tt, with its CPU time
+make tolerance    # the tt sfdr record again at ten times tighter tolerances, and the error of the first, about 55 min
 make sweep        # model SNDR and SFDR against input frequency, doc/sweep_tt.csv
 make blocks       # block runs at the four corners, about 10 min
 make crossings    # the same at the crossings of the specification's ranges

@@ -55,12 +55,12 @@ Every figure below comes from one `make signoff` run on 2026-12-25 (th_core conf
 | supply power | 20 MS/s, tt | 150 uW or less | 105.0 uW | extracted core, transistors |
 | power-down current | PD high, CLK running, fast corner at 125 C | 5 uA or less | 3.96 uA | transistors, routed th_ctrl |
 | pedestal, differential, untrimmed | DC input, 8 fixed-seed mismatch samples at tt | reported | mean plus three sigma 318.5 uV (mean 12.2 uV, sigma 102.1 uV) | extracted core |
-| model against transistors | SFDR of the same 64-sample record at tt | 3 dB or less | 3.51 dB (model 106.3 dBc, transistors 102.8 dBc), not met | model and extracted core |
+| model against transistors | SFDR of the same 64-sample record at tt | 3 dB or less | 1.66 dB (model 101.8 dBc, transistors 103.5 dBc at trtol = 0.1), `signoff sim` of the model bench | model and extracted core |
 | SNDR with 200 fs rms jitter, stretch | 4096 points near 31/64 of fs, tt, no quantization | 72 dB or more | 75.7 dB | model |
 | READY | after PD falls, benches' PD release | | 363 ns | extracted core |
 | hold common mode of the top plates | | | 0.577 to 0.588 V | extracted core |
 
-The overstress row and the model's agreement are not met. The kit's standard cells of th_ctrl overshoot inside their stacks by themselves, and the hand-written devices reach 1.366 to 1.368 V with the extracted wiring. Both stand on the project's pending list with their analysis, as does the model, whose SFDR lies 3.51 dB above that of the transistors (`signoff sim` of the model bench at tt).
+The overstress row is not met. The kit's standard cells of th_ctrl overshoot inside their stacks by themselves, and the hand-written devices reach 1.366 to 1.368 V with the extracted wiring. Both stand on the project's pending list with their analysis.
 
 ## Curves
 
