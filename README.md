@@ -56,7 +56,7 @@ th_ctrl's flops have no reset, so no RESET_B switches inside the kit's flops. Th
 
 ## Results
 
-Every figure below comes from one run of `make signoff` on 2026-12-25: `signoff run signoff/th_core.toml` (the drawn core alone), then `signoff run signoff/sulfur_hold.toml` (the whole macro), except where a row names another run. In both, th_core is its extracted layout (capacitance only), th_ctrl is its routed netlist with the wire loads of the flow's extraction, and every other block is schematic with estimated wire loads. signoff labels the macro's rows "on the schematic", because sulfur_hold is a configuration of kind models. A row that spans corners gives its range and the corner of its worst figure. The datasheet (doc/datasheet.md) holds the same figures with the curves.
+Every figure below comes from the last CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty HOME), whose `make test` ran `signoff run signoff/th_core.toml` (the drawn core alone), then `signoff run signoff/sulfur_hold.toml` (the whole macro), except where a row names another run. An earlier `make signoff` of the same day, before the model took the charge after the sampling edge, gave the same figure for every other row. In both, th_core is its extracted layout (capacitance only), th_ctrl is its routed netlist with the wire loads of the flow's extraction, and every other block is schematic with estimated wire loads. signoff labels the macro's rows "on the schematic", because sulfur_hold is a configuration of kind models. A row that spans corners gives its range and the corner of its worst figure. The datasheet (doc/datasheet.md) holds the same figures with the curves.
 
 | row | limit | figure | worst at | source | status |
 |---|---|---|---|---|---|
@@ -104,7 +104,7 @@ Planted faults, each a patch applied to a copy by signoff's faults check, whose 
 | sync_one_stage | one stage of th_ctrl's PD synchroniser left out | logic_bench | 15272 failures (`make logic` on a patched copy) |
 | ties_one_half | every substrate tie of one half of th_core left out, ring included | the kit's DRC (LU.b) and layout/rules.py | th_core configuration |
 
-All four were caught in the faults checks of the run above (sulfur_hold 3 of 3, th_core 2 of 2, the layout fault counted once for the kit's DRC and once for layout/rules.py). The th_core configuration ended in SIGNOFF OPEN with the two matching goals open (see Drawn core). The sulfur_hold configuration ended in SIGNOFF FAIL on model_agreement (6.15 dB), with the stress row and the stress.hand_max_v goal open. model_agreement now stands on the pending list with its three attempts, and the model bench's transistor record runs at trtol = 1.
+All four were caught in the faults checks of the run above (sulfur_hold 3 of 3, th_core 2 of 2, the layout fault counted once for the kit's DRC and once for layout/rules.py). The th_core configuration ended in SIGNOFF OPEN with the two matching goals open (see Drawn core). The sulfur_hold configuration ended in SIGNOFF OPEN with 15 of its 16 rows met, the stress row and the stress.hand_max_v goal open. model_agreement read 1.66 dB in that run.
 
 ## Drawn core
 
@@ -250,7 +250,7 @@ make plots        # the datasheet's curves from the last signoff run, the block 
 
 The GDS is never committed. DRC, LVS and extraction of it are judged by `signoff run signoff/th_core.toml`.
 
-`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints signoff/pending. That `make signoff` run took 51.5 minutes of wall time on 8 cores (300 CPU minutes), against an aim of 30 minutes, which is missed. Each sfdr record of the macro now takes about 15 CPU minutes, twice as long as with the Yosys mapping of th_ctrl, because the routed cells of th_ctrl cost about 40 % more time a step in a 700 ns rerun of the deck with each netlist and more over the whole record (`make sfdr_cpu`: 907 s at tt). The model bench, whose transistor record runs at trtol = 1, takes about 20 minutes. signoff starts it after the sfdr records whatever its place in the configuration, so it sets the end of the run.
+`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints signoff/pending. The last CI run took 62 minutes of wall time on 8 cores (3724 s, 264 CPU minutes), against an aim of 30 minutes, which is missed. The th_core configuration took about 8 minutes and the macro's 57. Each sfdr record of the macro takes about 15 CPU minutes, twice as long as with the Yosys mapping of th_ctrl, because the routed cells of th_ctrl cost about 40 % more time a step in a 700 ns rerun of the deck with each netlist and more over the whole record (`make sfdr_cpu`: 907 s at tt). The twelve sfdr records fill two waves of about 15 minutes on the 8 cores. The model bench, whose transistor record runs at trtol = 0.1, takes 30 minutes, and signoff starts it after the sfdr records and the other rows' runs whatever its place in the configuration (23 minutes into the macro's run), so it sets the end of the run, followed by 4 minutes of planted faults.
 
 ## Open items
 
