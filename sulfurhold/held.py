@@ -93,8 +93,13 @@ def function_figures(record, levels=8):
     }
 
 
+def sfdr_samples(record, count=64, what="sfdr"):
+    """The sfdr record: count samples after READY, the first one skipped."""
+    return need(record.after_ready(skip=1), count, what)
+
+
 def sfdr_figures(record, count=64, cycles=31):
-    found = need(record.after_ready(skip=1), count, "sfdr")
+    found = sfdr_samples(record, count)
     result = spectrum.analyze(np.array([sample.held for sample in found]), cycles)
     return {
         "sfdr_dbc": result.sfdr_dbc,
@@ -195,7 +200,7 @@ def main(argv=None):
 
     # curves for the datasheet, read back from the run's log
     if args.bench == "sfdr":
-        for sample in record.after_ready(skip=1)[:64]:
+        for sample in sfdr_samples(record):
             print(f"held sample {sample.index}: {sample.held:.9f} V")
     if args.bench == "step" and "bp" in table:
         for offset, error in settling_trace(table, record):

@@ -156,10 +156,8 @@ class Network:
             check_ron=data["ron_ohm"],
             check_vin=data["vin_v"],
         )
-        ramps = [Ramp(2 * level, 2e9 * slope, center * 1e-9, values["ramp_lead_ns"] * 1e-9,
-                      values["ramp_tail_ns"] * 1e-9)
-                 for level, slope, center in zip(data["ramp_level_v"], data["ramp_slope_v_ns"],
-                                                 data["ramp_center_ns"])]
+        ramps = Ramp(2 * data["ramp_level_v"], 2e9 * data["ramp_slope_v_ns"], data["ramp_center_ns"] * 1e-9,
+                     values["ramp_lead_ns"] * 1e-9, values["ramp_tail_ns"] * 1e-9)
         network.edge_charge = fitted_edge_charge(network, ramps, data["ramp_p_v"] - vcm,
                                                  data["ramp_n_v"] - vcm)
         return network
@@ -190,7 +188,8 @@ class Tone:
 
 @dataclasses.dataclass
 class Ramp:
-    """Differential input through a level with a set slope, flat before and after."""
+    """Differential input through a level with a set slope, flat before and after; level, rate
+    and center may be arrays of as many ramps, one a sample."""
     level: float        # V at the center
     rate: float         # V/s
     center: float       # s, when the level is passed
@@ -326,27 +325,29 @@ def edge_charge(x, slope, network):
     return edge_basis(x, slope) @ network.edge_charge
 
 
+def ramp_plates(network, ramps):
+    """Top plates held after ramps whose centers count from the sampling edge, edge charge included."""
+    edge = sampling_instants(1, network, 12)[0]
+    instants = np.full(np.shape(ramps.level), edge)
+    return held_plates(network, dataclasses.replace(ramps, center=edge + ramps.center), instants, instants)
+
+
 def fitted_edge_charge(network, ramps, held_p, held_n):
     """Edge charge from ramp holds: what each hold leaves beyond the equations, against the
     hold of the same level without slope, converted to charge on the top-plate node."""
-    edge = sampling_instants(1, network, 12)[0]
-    every = Ramp(np.array([ramp.level for ramp in ramps]), np.array([ramp.rate for ramp in ramps]),
-                 edge + np.array([ramp.center for ramp in ramps]), ramps[0].lead, ramps[0].tail)
-    instants = np.full(len(ramps), edge)
-    predicted_p, predicted_n = held_plates(network, every, instants, instants)
+    predicted_p, predicted_n = ramp_plates(network, ramps)
     load = network.sampling_f + np.polyval(network.plate_f, 0.0)
     rows, charges = [], []
-    for index, ramp in enumerate(ramps):
-        if ramp.rate == 0:
+    for index, (level, rate) in enumerate(zip(ramps.level, ramps.rate)):
+        if rate == 0:
             continue
-        flat = [other for other, candidate in enumerate(ramps)
-                if candidate.rate == 0 and candidate.level == ramp.level]
-        if not flat:
+        flat = np.flatnonzero((ramps.rate == 0) & (ramps.level == level))
+        if len(flat) == 0:
             raise ParameterError(f"ramp hold {index + 1} has no hold without slope at its level")
         reference = flat[0]
         for measured, predicted, sign in ((held_p, predicted_p, 1), (held_n, predicted_n, -1)):
             excess = (measured[index] - measured[reference]) - (predicted[index] - predicted[reference])
-            rows.append(edge_basis(sign * ramp.level / 2, sign * ramp.rate / 2e9))
+            rows.append(edge_basis(sign * level / 2, sign * rate / 2e9))
             charges.append(-load * excess)
     if len(rows) < len(EDGE_TERMS):
         raise ParameterError(f"{len(rows) // 2} ramp holds with slope, {len(EDGE_TERMS) // 2} needed")

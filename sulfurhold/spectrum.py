@@ -50,6 +50,15 @@ def fitted_frequency(record, cycles, iterations=8):
     return omega * size / (2 * np.pi)
 
 
+def bin_power(record):
+    """Power of each bin of a real record as the mean square of its tone, DC left out."""
+    spectrum = np.abs(np.fft.rfft(record)) / len(record)
+    power = 2 * spectrum ** 2
+    power[0] = 0.0
+    power[-1] = spectrum[-1] ** 2
+    return power
+
+
 def analyze(record, cycles, expected_size=None):
     record = np.asarray(record, dtype=float)
     size = len(record)
@@ -66,10 +75,7 @@ def analyze(record, cycles, expected_size=None):
     if abs(frequency - cycles) > OFF_BIN_LIMIT:
         raise SpectrumError(f"tone at {frequency:.4f} bins, not on bin {cycles}")
 
-    spectrum = np.abs(np.fft.rfft(record)) / size
-    power = 2 * spectrum ** 2
-    power[0] = 0.0
-    power[-1] = spectrum[-1] ** 2
+    power = bin_power(record)
     fundamental = power[cycles]
     if fundamental <= 0:
         raise SpectrumError("no tone in the record")

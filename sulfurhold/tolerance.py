@@ -25,13 +25,10 @@ def error_figures(reference, tight, cycles=CYCLES):
     loose = spectrum.analyze(reference, cycles)
     fine = spectrum.analyze(tight, cycles)
 
-    size = len(reference)
-    difference = np.abs(np.fft.rfft(tight - reference)) / size
-    power = 2 * difference ** 2
-    power[-1] = difference[-1] ** 2
+    power = spectrum.bin_power(tight - reference)
     fundamental = loose.amplitude ** 2 / 2
     gain_change = power[cycles]
-    power[0] = power[cycles] = 0.0
+    power[cycles] = 0.0
     spur_bin = int(np.argmax(power))
     floor = np.finfo(float).tiny
     return {
@@ -47,8 +44,7 @@ def error_figures(reference, tight, cycles=CYCLES):
 
 
 def held_record(path, vdd):
-    record = held.samples(read_table(path), vdd)
-    return held.need(record.after_ready(skip=1), SIZE, str(path))
+    return held.sfdr_samples(held.samples(read_table(path), vdd), SIZE, str(path))
 
 
 def main(argv=None):

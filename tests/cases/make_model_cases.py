@@ -6,6 +6,8 @@ The ramp holds of the linear network are its own held values, computed with sulf
 import pathlib
 import sys
 
+import numpy as np
+
 HERE = pathlib.Path(__file__).parent
 SWITCH_LEVELS = [0.3, 0.375, 0.45, 0.525, 0.6, 0.675, 0.75, 0.825, 0.9]
 PLATE_LEVELS = [0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9]
@@ -65,13 +67,11 @@ def network_holds(lines, points):
         values[name.strip()] = float(value)
     network = model.Network.from_parameters(values)
     network.edge_charge = network.edge_charge * 0
-    edge = model.sampling_instants(1, network, 12)
-    held = []
-    for level, slope in points:
-        ramp = model.Ramp(2 * level, 2e9 * slope, edge[0] + RAMP_CENTER_NS * 1e-9, 5e-9, 3e-9)
-        top_p, top_n = model.held_plates(network, ramp, edge, edge)
-        held.append((0.6 + float(top_p[0]), 0.6 + float(top_n[0])))
-    return held
+    levels, slopes = (np.array(column) for column in zip(*points))
+    ramps = model.Ramp(2 * levels, 2e9 * slopes, np.full(len(points), RAMP_CENTER_NS * 1e-9),
+                       SCALARS["ramp_lead_ns"] * 1e-9, SCALARS["ramp_tail_ns"] * 1e-9)
+    top_p, top_n = model.ramp_plates(network, ramps)
+    return list(zip(0.6 + top_p, 0.6 + top_n))
 
 
 def write(name, lines, note):
