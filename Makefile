@@ -9,6 +9,7 @@ ACTIVATE := source $(VENV)/bin/activate
 CONFIG := signoff/sulfur_hold.toml
 CORE_CONFIG := signoff/th_core.toml
 CORNERS := tt slow cold fast
+SFDR_CORNER_LOGS := $(foreach corner,$(CORNERS),build/signoff/sulfur_hold/spec/sfdr/$(corner)/post.log)
 
 .PHONY: all setup build netlist flow logic tables test pytest signoff blocks crossings sfdr_cpu tolerance model sweep layout layout_png layout_drc rules match budgets plots clean
 
@@ -137,11 +138,14 @@ match: layout
 	$(PYTHON) -m sulfurhold.bound build/extracted/match.txt \
 	  --max bp_bn_mismatch_pct=1 --max topp_topn_mismatch_pct=1
 
-# worst hand-written device of the stress runs of the last signoff run, one run a corner;
-# a miss passes only while the pending list holds it as stress_hand_max
+# bounds on figures of the last signoff run that no row reads, one run a corner: the worst
+# hand-written device of the stress runs and the held differential's motion over each hold of
+# the sfdr records; a miss passes only while the pending list holds its key
 budgets: setup
 	$(PYTHON) -m sulfurhold.bound build/signoff/sulfur_hold/spec/stress/*/post.log --expect 4 \
 	  --max hand_max_v=1.35 --pending signoff/pending --key stress_hand_max
+	$(PYTHON) -m sulfurhold.bound $(SFDR_CORNER_LOGS) --expect 4 \
+	  --max hold_drift_uv=73 --pending signoff/pending --key hold_drift
 
 # datasheet curves from the last signoff run, the block runs and the model sweep
 plots: setup layout_png

@@ -121,18 +121,113 @@ The plan was revised after the first step for the wake sequence, the overstress 
    * - 13
      - With the stress row over every device unmet in the kit's flops, overstress of the hand-written cells moves no figure that gates anything.
      - risks stress
-     - The stress bench prints the worst hand-written device (stress.hand_max_v) and the worst kit device (stress.kit_max_v) apart. The goals check of signoff reads only row and cell figures, so a bound on stress.hand_max_v there cannot be judged. The bound of 1.35 V is applied by ``make test`` to the stress runs of the signoff run (sulfurhold/bound.py), and the goal stays listed as open.
-     - ``make test`` (target budgets); pending row with a 'tool:' reason
+     - The stress bench prints the worst hand-written device (stress.hand_max_v) and the worst kit device (stress.kit_max_v) apart. The goals check of signoff reads only row and cell figures, so the bound of 1.35 V is applied by ``make test`` to the stress runs of the signoff run (sulfurhold/bound.py), which fails CI on a miss unless the pending list holds it as stress_hand_max.
+     - ``make test`` (target budgets)
    * - 14
      - Once th_core is drawn, a planted fault that patches only a drawn block's schematic leaves the extracted netlist, and so every figure, unchanged.
      - blocks faults
-     - The second circuit fault sits in a block that stays schematic: the comparator input stage left out of reset in sulfur_hold.sp. The layout fault patches the drawing and rebuilds it. cmp_input first had no DC load out of reset, so the fault drew no current (design failures). The stage now holds its preamplifier's diode loads, which carry nothing in reset, and the faulty copy draws 354.6 uW against 102.9 uW at tt (`signoff sim` power on a patched copy, 2026-12-25).
+     - The second circuit fault sits in a block that stays schematic: the comparator input stage left out of reset in sulfur_hold.sp. The layout fault patches the drawing and rebuilds it. cmp_input is a dynamic stage with no DC load, so the fault draws no current and is a listed miss (finding 23). The wake short's swapped gates in wake_switch, a schematic block, are the circuit fault that a row catches.
      - faults check of both configurations
    * - 15
      - The kit's LU.b reports an N+ shape only when no part of it lies within 20 um of a tie, and the matching of BP and BN was only printed.
      - risks faults
      - The layout fault removes every tie of one half, ring included. layout/rules.py measures the stricter rule on every point and runs as a fault command as well. The extracted matching of BP to BN and TOPP to TOPN is bounded at 1 % by ``make match``, since the goals check cannot read it.
      - faults check of the th_core configuration (kit DRC and layout/rules.py); ``make match``
+
+Third round: the drawn core, the model and the logic as built
+--------------------------------------------------------------
+
+The landed design, with th_core extracted, th_ctrl routed and the model in place, was read against the requirement and run against cases that the project does not hold. Findings 16 to 26 come from that reading and 27 to 31 from a second reading of the revised plan. Rows 20, 21, 22, 24, 25 and 29 concern the drawing of th_core and the model, which are reworked in later steps, and name the step that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - After the ground step the top switch's shared gate still sat 0.3 to 0.45 V above VCM, so the top plates followed the bottom plates until the discharge, 0.4 to 1 ns after phi1e, and the sampling instant was set by the discharge (HD3 -91.0 dBc at fast). The boost measured 0.81 to 0.83 VDD.
+     - risks sfdr, model
+     - @F16@
+     - block run top_turnoff at the four corners and both crossings (``make blocks``, ``make crossings``); sfdr at fast
+   * - 17
+     - In hold the off main switch couples its input into its bottom plate through 1.5 to 1.9 fF, and only the hold short holds the plates together, so the held differential moved by 174, 289, 465 and 92 uV over a hold (tt, slow, cold, fast) with 1.1 Vpp at 31/64 of fs. No row saw it.
+     - blocks the SAR
+     - @F17@
+     - sfdr.hold_drift_uv at every corner, bounded at 73 uV by ``make budgets``; tests of its measurement in tests/test_held.py
+   * - 18
+     - The hand-written devices reached 1.366 to 1.368 V on the extracted core, kicked at the start of track when the boosted gate and the input link rose 0.8 V in about 150 ps. About 0.9 pF of cap_cmim edge loads only hid such overshoot, at about 26 uW.
+     - risks stress
+     - @F18@
+     - stress.hand_max_v at every corner, bounded by ``make budgets``; power row
+   * - 19
+     - PD pulses of 0.6 ns across a falling CLK edge put 1.49 V on clock_gen's three-high hold stack at fast. Every bench had moved PD a quarter period away from CLK.
+     - blocks stress
+     - @F19@
+     - stress bench PD cases at every corner, with the recovery of each printed
+   * - 20
+     - th_core is wired by a channel router over every schematic net (1316 fF of wiring, 37,980 um2), and logic nodes run in the channels of boosted nodes.
+     - blocks layout
+     - The drawing is redone by hand placement in signal order, with short links and tracks only for the supplies, phases, VCM, inputs and bottom plates. In this step the wiring scheme is kept, and only the changed cells are redrawn by it.
+     - the next step (th_core redrawn, wiring and area figures of the th_core configuration)
+   * - 21
+     - The model's edge-charge term fitted 12 coefficients to ramp holds of the model's own residue at the comparison's slope, so wrong switch equations stayed inside the 3 dB row.
+     - risks model agreement
+     - Each mechanism from its own block run, with no fit that sees the comparison, and the agreement stated on HD3 as a vector.
+     - the step after the redrawn core (model reworked, ``make model_check``)
+   * - 22
+     - The model's tests passed with the gate-drive tables swapped, the edge-charge sign flipped and the feedthrough's quadrature sign flipped.
+     - risks model
+     - Off-centre cases with a slope, signed expectations and a feedthrough with known real and imaginary parts.
+     - the step after the redrawn core (model tests)
+   * - 23
+     - cmp_input had diode loads so that the out-of-reset fault would draw current, which made the comparator's dynamic input stage a 250 uW preamplifier out of reset.
+     - risks faults
+     - cmp_input is the dynamic input stage again, with no static load. The out-of-reset fault stays in as a listed miss. A second circuit fault joins it, the gates of the wake short swapped in wake_switch, which closes the short across each capacitor outside the wake phase and is caught by the function rows (held gain 0.0001 at tt, `signoff sim` function on a patched copy, schematic blocks).
+     - faults check of the macro configuration; signoff/pending lists the miss
+   * - 24
+     - layout/rules.py measured the wide-metal run on single edge pairs, so via pads or 0.05 um jogs along a wide line hid a violation.
+     - risks layout
+     - The run is measured along the wide line's edge over the region within the space, whatever its jogs.
+     - the next step (rules tests with both cases)
+   * - 25
+     - The layout fault stripped every tie of a half, which is no slip a designer makes, and the matching goals summed total capacitance, so 50 aF moved onto the top gate from TOPP alone passed.
+     - risks faults, matching
+     - One tie strip of one device group left out, and matching bounded per aggressor.
+     - the next step (layout fault, ``make match``)
+   * - 26
+     - CI took 48 to 62 minutes on 8 cores, and the model bench's 30-minute record started last, since signoff starts runs in the order of the rows.
+     - risks CI
+     - @F26@
+     - CI wall and CPU time, printed by .ci/run and recorded in the README
+   * - 27
+     - Grounding the top switch's gate at phi1e while its boost node stays at VCM plus 0.7 VDD would put 1.52 V across the pass and charge devices.
+     - risks stress
+     - @F27@
+     - block run top_turnoff (pass, charge and cascode voltages during the turn-off); stress bench
+   * - 28
+     - At cold the short (7.9 kohm, about 6.6 kohm with the ties) settles 100 to 120 fF a side with RC/2 of 0.33 to 0.40 ns, so 0.1 to 0.45 mV of the plates' difference is still settling 3 ns into hold.
+     - blocks the hold budget
+     - @F28@
+     - block run hold_ron (hold_rc_half_ns); sfdr.hold_drift_uv
+   * - 29
+     - The dummy cancellation rests on the inputs' couplings to the plates, and 0.27 fF of difference between an input's coupling to its own plate and to the other's uses the whole 73 uV budget.
+     - risks the hold budget
+     - INP and INN bounded as aggressors into BP, BN, TOPP and TOPN within 50 aF by ``make match``.
+     - the next step (``make match`` per aggressor); sfdr.hold_drift_uv on the extracted core in this step
+   * - 30
+     - With the top switch opening at phi1e, HD3 at tt may fall to -104 to -109 dBc, near the record's own error, and the model bench's record at trtol 0.1 took 30 minutes.
+     - risks model agreement, CI
+     - @F30@
+     - model bench wall time; ``make tolerance``
+   * - 31
+     - One sfdr record took about 15 CPU minutes with the routed logic, so the twelve took about 180, and the whole run used 200 CPU minutes.
+     - risks CI
+     - @F31@
+     - CI wall and CPU time, printed by .ci/run and recorded in the README
 
 Cases from the review of the first step
 ---------------------------------------

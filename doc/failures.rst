@@ -180,7 +180,7 @@ Hand-written devices over 1.35 V on the extracted core
    Xlink_hold went from 0.5 um to 1 um in both switches, which holds link_release closer to VDD and gave 1.366 V at slow and 1.367 V at fast (the link release device's gate to drain, and a top-switch device at fast). The schematic of the same cells reads 1.345 to 1.351 V, so the remaining 15 mV come from the coupling of the extracted wiring onto nodes that are held only by small devices. The item stands on the pending list as stress_hand_max.
 
 Comparator fault not caught by the power row
-   The planted fault ties the comparator input stage's clock to VDD, out of reset. The plan expected its tail current in the power row, but cmp_input holds no DC load: the reset devices are off, and the latch is represented by its input capacitance. The pair pulls its drains down and then carries no current, so supply power stayed at 102.9 uW, as in the clean run (faults check of the signoff run of 2026-12-25). The input stage now has the diode-connected PMOS loads of a static preamplifier ahead of the latch. In reset the drains sit at VDD and the loads carry no current, so the clean macro still draws 102.92 uW and the pair's gate capacitance still moves 0.54 fF over 0.3 to 0.9 V (cmp_cv at tt). Out of reset the tail draws about 210 uA, and the faulty copy reads 354.6 uW at tt (`signoff sim` power, 2026-12-25).
+   The planted fault ties the comparator input stage's clock to VDD, out of reset. The plan expected its tail current in the power row, but cmp_input holds no DC load: the reset devices are off, and the latch is represented by its input capacitance. The pair pulls its drains down and then carries no current, so supply power stayed at 102.9 uW, as in the clean run (faults check of the signoff run of 2026-12-25). The input stage now has the diode-connected PMOS loads of a static preamplifier ahead of the latch. In reset the drains sit at VDD and the loads carry no current, so the clean macro still draws 102.92 uW and the pair's gate capacitance still moves 0.54 fF over 0.3 to 0.9 V (cmp_cv at tt). Out of reset the tail draws about 210 uA, and the faulty copy reads 354.6 uW at tt (`signoff sim` power, 2026-12-25). That load turned the comparator's dynamic input stage into a preamplifier that would draw about 250 uW out of reset, shaped to catch a fault, so it was removed again. cmp_input is the dynamic stage, the fault is a listed miss, and the swapped gates of the wake short are the circuit fault that the function rows catch.
 
 Model
 -----

@@ -17,6 +17,7 @@ from sulfurhold import spectrum
 from sulfurhold.waveform import RecordError, crossings, read_table, require, value_at
 
 READ_BEFORE_PHI2_FALL = 0.2e-9
+DRIFT_FROM_PHI2_RISE = 3e-9
 
 
 @dataclasses.dataclass
@@ -110,6 +111,32 @@ def sfdr_figures(record, count=64, cycles=31):
     }
 
 
+def hold_drift(table, found, vdd, settle=DRIFT_FROM_PHI2_RISE):
+    """Largest peak-to-peak motion of the held differential within one hold, and its sample.
+
+    Each window runs from settle after phi2 rises to the instant the sample is read."""
+    time, topp, topn, phi2 = require(table, "time", "topp", "topn", "phi2")
+    held = topp - topn
+    rises = crossings(time, phi2, vdd / 2, +1)
+    worst, worst_index = -1.0, None
+    for sample in found:
+        rise = rises[(rises > sample.sampled_at) & (rises < sample.read_at)]
+        if len(rise) == 0:
+            raise RecordError(f"hold drift: sample {sample.index} has no phi2 rise in its hold")
+        start = rise[0] + settle
+        if start >= sample.read_at:
+            raise RecordError(f"hold drift: sample {sample.index} holds for less than {settle * 1e9:g} ns")
+        inside = (time > start) & (time < sample.read_at)
+        values = np.concatenate(([value_at(time, held, start)], held[inside],
+                                 [value_at(time, held, sample.read_at)]))
+        drift = float(np.ptp(values))
+        if drift > worst:
+            worst, worst_index = drift, sample.index
+    if worst_index is None:
+        raise RecordError("hold drift: no held sample")
+    return worst, worst_index
+
+
 def stepped_pair(found):
     """The samples either side of the first full-scale input step."""
     pair = next(((earlier, later) for earlier, later in zip(found, found[1:])
@@ -184,6 +211,9 @@ def main(argv=None):
             figures = function_figures(record)
         elif args.bench == "sfdr":
             figures = sfdr_figures(record)
+            drift, index = hold_drift(table, sfdr_samples(record), vdd)
+            figures["hold_drift_uv"] = drift * 1e6
+            figures["hold_drift_sample"] = index
         elif args.bench == "step":
             figures = step_figures(record)
         elif args.bench == "wake":

@@ -2,10 +2,10 @@
 
 Usage: python3 -m sulfurhold.logic [--out build/logic] [--seed 1] [--episodes 400]
 
-Both run on rtl/th_ctrl.sv and on the gate netlist that Yosys maps from it onto the kit's
-cells, simulated with the kit's Verilog models. The sums over both are printed as
-failures and reset_unknowns, with checks beside them. A missing tool, a failed compile or
-simulation, or a log without its summary exits non-zero.
+Both run on rtl/th_ctrl.sv and on the routed netlist of the stock flow, as cells/th_ctrl.sp
+holds it, written back into Verilog over the kit's cell models. The sums over both are printed
+as failures and reset_unknowns, with checks beside them. A missing tool, a failed compile or
+simulation, a log without its summary, or a bench that made no check exits non-zero.
 """
 
 import argparse
@@ -17,10 +17,12 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-TOOLS = ["yosys", "iverilog", "vvp"]
+TOOLS = ["iverilog", "vvp"]
 BENCH = ["tests/logic/th_ctrl_tb.sv", "tests/logic/th_ctrl_model.sv"]
 RESET = ["tests/logic/th_ctrl_reset_tb.sv"]
 RTL = "rtl/th_ctrl.sv"
+ROUTED = "cells/th_ctrl.sp"
+POWER_PINS = {"VDD", "VSS"}
 SIMULATION_SECONDS = 600
 LISTED_CASES = 20
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -31,14 +33,85 @@ class LogicError(RuntimeError):
     pass
 
 
+def kit_folder():
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+
+
 def kit_models():
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    folder = kit / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    folder = kit_folder() / "verilog"
     models = [folder / "sg13g2_stdcell.v", folder / "sg13g2_udp.v"]
     for path in models:
         if not path.is_file():
             raise LogicError(f"missing kit model {path}")
     return models
+
+
+def kit_pins(path):
+    """Pin order of every cell in the kit's SPICE library."""
+    if not path.is_file():
+        raise LogicError(f"missing kit netlist {path}")
+    pins = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            pins[fields[1]] = fields[2:]
+    return pins
+
+
+def gate_view(netlist_text, pins, module="th_ctrl"):
+    """Verilog of a SPICE netlist of kit cells: one instance a cell, supplies left out.
+
+    Wire capacitors are dropped, since the cell models carry no load."""
+    header, instances, wires = None, [], set()
+    for number, line in enumerate(netlist_text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if fields[1] != module or header is not None:
+                raise LogicError(f"line {number}: unexpected subcircuit {fields[1]}")
+            header = fields[2:]
+        elif keyword == ".ends":
+            break
+        elif keyword.startswith("c"):
+            continue
+        elif keyword.startswith("x"):
+            name, nodes, cell = fields[0], fields[1:-1], fields[-1]
+            if cell not in pins:
+                raise LogicError(f"line {number}: {cell} is not a kit cell")
+            if len(nodes) != len(pins[cell]):
+                raise LogicError(f"line {number}: {name} has {len(nodes)} nodes, {cell} has {len(pins[cell])} pins")
+            connections = [(pin, node) for pin, node in zip(pins[cell], nodes) if pin not in POWER_PINS]
+            instances.append((cell, name, connections))
+            wires.update(node for _, node in connections)
+        else:
+            raise LogicError(f"line {number}: not a cell or a wire load: {line.strip()}")
+    if header is None:
+        raise LogicError(f"no subcircuit {module}")
+    if not instances:
+        raise LogicError(f"subcircuit {module} holds no cell")
+
+    ports = [port for port in header if port not in ("vdd", "vss")]
+    outputs = {"clk_run", "pd_force", "wake_short", "wake_short_b", "wake_tie", "ready"}
+    lines = [f"module {module} ({', '.join(ports)});"]
+    lines += [f"  {'output' if port in outputs else 'input'} {port};" for port in ports]
+    lines += [f"  wire {wire};" for wire in sorted(wires - set(ports))]
+    for cell, name, connections in instances:
+        bound = ", ".join(f".{pin}({node})" for pin, node in connections)
+        lines.append(f"  {cell} {name} ({bound});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def routed_view(out):
+    netlist = out / "th_ctrl_routed.v"
+    pins = kit_pins(kit_folder() / "spice" / "sg13g2_stdcell.spice")
+    source = ROOT / ROUTED
+    if not source.is_file():
+        raise LogicError(f"missing routed netlist {source}")
+    netlist.write_text(gate_view(source.read_text(), pins))
+    return netlist
 
 
 def read_figures(text, names, done_marker):
@@ -62,6 +135,8 @@ def read_figures(text, names, done_marker):
     unexpected = sorted(set(found) - set(names))
     if unexpected:
         raise LogicError("the log prints unexpected figures " + ", ".join(unexpected))
+    if "checks" in found and found["checks"] == 0:
+        raise LogicError("the bench made no check")
     return found
 
 
@@ -75,16 +150,6 @@ def run(command, log, env=None, timeout=None):
     if result.returncode != 0:
         raise LogicError(f"{command[0]} exited with {result.returncode}, see {log}")
     return result.stdout
-
-
-def synthesise(out):
-    netlist = out / "th_ctrl.v"
-    netlist.unlink(missing_ok=True)
-    env = dict(os.environ, TMPDIR="/tmp", TH_CTRL_NETLIST=str(netlist))
-    run(["yosys", "-q", "-c", "scripts/synth_th_ctrl.tcl"], out / "yosys.log", env=env)
-    if not netlist.is_file() or "module th_ctrl" not in netlist.read_text():
-        raise LogicError(f"yosys wrote no th_ctrl netlist at {netlist}")
-    return netlist
 
 
 def simulate(out, name, sources, plusargs):
@@ -118,9 +183,9 @@ def main(argv=None):
             if shutil.which(tool) is None:
                 raise LogicError(f"missing tool {tool}")
         models = kit_models()
-        netlist = synthesise(out)
+        netlist = routed_view(out)
 
-        views = {"rtl": [ROOT / RTL], "gate": [netlist, *models]}
+        views = {"rtl": [ROOT / RTL], "routed": [netlist, *models]}
         totals = {"failures": 0, "reset_unknowns": 0, "checks": 0}
         for view, design in views.items():
             text = simulate(out, f"bench_{view}", [*BENCH, *design],

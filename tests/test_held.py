@@ -184,3 +184,73 @@ def test_settling_trace_needs_the_bottom_plates():
     table = macro_table(step, stop=850e-9)
     with pytest.raises(RecordError, match="bp, bn"):
         held.settling_trace(table, held.samples(table, VDD))
+
+
+HOLD_WINDOW = (49.5e-9 - held.READ_BEFORE_PHI2_FALL) - (28e-9 + 50e-12 + held.DRIFT_FROM_PHI2_RISE)
+
+
+def drifting_table(slopes, kick=0.0):
+    """A sine record whose held differential ramps by slopes[i] V/s in the hold of the i-th period.
+
+    kick adds a step 1 ns after phi2 rises, inside the settling time that the figure leaves out."""
+    table = macro_table(lambda t: 0.5 * np.sin(2 * np.pi * 31 / 64 * 20e6 * t), stop=5000e-9)
+    time = table["time"]
+    phase = np.mod(time, PERIOD)
+    in_hold = (phase > 28e-9) & (phase < 49.5e-9) & (time > 250e-9)
+    period = np.floor(time / PERIOD).astype(int)
+    slope = np.array([slopes[index % len(slopes)] for index in period])
+    motion = np.where(in_hold, slope * (phase - 28e-9) + kick * (phase > 29e-9), 0.0)
+    table["topp"] = table["topp"] + motion / 2
+    table["topn"] = table["topn"] - motion / 2
+    return table
+
+
+def sfdr_drift(table):
+    record = held.samples(table, VDD)
+    return held.hold_drift(table, held.sfdr_samples(record), VDD)
+
+
+def test_hold_drift_of_a_known_ramp():
+    drift, _ = sfdr_drift(drifting_table([10e3]))
+    assert drift == pytest.approx(10e3 * HOLD_WINDOW, rel=0.02)
+
+
+def test_hold_drift_doubles_with_the_slope():
+    single, _ = sfdr_drift(drifting_table([10e3]))
+    double, _ = sfdr_drift(drifting_table([20e3]))
+    assert double / single == pytest.approx(2.0, rel=0.02)
+
+
+def test_hold_drift_leaves_out_the_short_settling():
+    drift, _ = sfdr_drift(drifting_table([0.0], kick=1e-3))
+    assert drift < 1e-9
+
+
+@pytest.mark.parametrize("slopes", [[2e3, 8e3], [8e3, 2e3]])
+def test_hold_drift_picks_the_largest_hold(slopes):
+    table = drifting_table(slopes)
+    drift, index = sfdr_drift(table)
+    assert drift == pytest.approx(8e3 * HOLD_WINDOW, rel=0.02)
+    record = held.samples(table, VDD)
+    worst = next(sample for sample in record.samples if sample.index == index)
+    period = int(worst.read_at // PERIOD)
+    assert slopes[period % 2] == 8e3
+
+
+def test_hold_drift_refuses_a_record_with_no_phi2_edge():
+    table = drifting_table([10e3])
+    record = held.samples(table, VDD)
+    found = held.sfdr_samples(record)
+    table["phi2"] = np.zeros_like(table["phi2"])
+    with pytest.raises(RecordError, match="no phi2 rise"):
+        held.hold_drift(table, found, VDD)
+
+
+def test_cli_prints_the_hold_drift(tmp_path):
+    write_table(tmp_path / "wave.txt", drifting_table([10e3]))
+    result = subprocess.run([sys.executable, "-m", "sulfurhold.held", "sfdr", "--vdd", "1.2",
+                             "--record", str(tmp_path / "wave.txt")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["hold_drift_uv"]) == pytest.approx(10e3 * HOLD_WINDOW * 1e6, rel=0.02)

@@ -46,13 +46,14 @@ foreach half 0 0.2 -0.2 0.275 -0.275
   tran 50p 105n 0 0.2n
 
   * second period, the boost capacitors charged by the first
-  meas tran phi2_fall when v(phi2)=0.6 fall=1 td=70n
-  let read_at = phi2_fall - 0.2n
-  meas tran held_p find v(topp) at=read_at
-  meas tran held_n find v(topn) at=read_at
+  * A failed measure keeps the value of an earlier one of the same name, so each run names its own.
+  meas tran dc_phi2_fall_$index when v(phi2)=0.6 fall=1 td=70n
+  let dc_read_at_$index = dc_phi2_fall_$index - 0.2n
+  meas tran dc_held_p_$index find v(topp) at=dc_read_at_$index
+  meas tran dc_held_n_$index find v(topn) at=dc_read_at_$index
   let transfer_input_v_$index = 2 * $half
-  let transfer_p_v_$index = held_p
-  let transfer_n_v_$index = held_n
+  let transfer_p_v_$index = dc_held_p_$index
+  let transfer_n_v_$index = dc_held_n_$index
   print transfer_input_v_$index
   print transfer_p_v_$index
   print transfer_n_v_$index
@@ -73,14 +74,14 @@ foreach level 0.275 0 -0.275
     alter @vinp[pwl] = [ 0 $level 52n $level 52.1n $&start 70.45n $&start 78.45n $&stop 200n $&stop ]
     alter @vinn[pwl] = [ 0 $level 52n $level 52.1n $&start 70.45n $&start 78.45n $&stop 200n $&stop ]
     tran 50p 105n 0 0.2n
-    meas tran ramp_phi1e when v(phi1e)=0.6 fall=1 td=70n
-    meas tran ramp_phi2 when v(phi2)=0.6 fall=1 td=70n
-    let window = (time gt (ramp_phi2 - 1.5n)) * (time lt (ramp_phi2 - 1n))
+    meas tran ramp_phi1e_$index when v(phi1e)=0.6 fall=1 td=70n
+    meas tran ramp_phi2_$index when v(phi2)=0.6 fall=1 td=70n
+    let window = (time gt (ramp_phi2_$index - 1.5n)) * (time lt (ramp_phi2_$index - 1n))
     let ramp_level_v_$index = $level
     let ramp_slope_v_ns_$index = $half
     let ramp_p_v_$index = mean(v(topp) * window) / mean(window)
     let ramp_n_v_$index = mean(v(topn) * window) / mean(window)
-    let ramp_center_ns_$index = (75.45n - ramp_phi1e) * 1e9
+    let ramp_center_ns_$index = (75.45n - ramp_phi1e_$index) * 1e9
     print ramp_level_v_$index
     print ramp_slope_v_ns_$index
     print ramp_p_v_$index
