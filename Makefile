@@ -49,7 +49,7 @@ pytest: setup
 signoff: setup layout
 	$(ACTIVATE) && signoff run $(CORE_CONFIG) && signoff run $(CONFIG)
 
-BLOCK_BENCHES := ron turnoff top_ron hold_ron cmp_cv clock_phases wake_ron kit_cells
+BLOCK_BENCHES := ron turnoff top_ron top_turnoff hold_ron cmp_cv clock_phases wake_ron kit_cells
 CORE_BENCHES := core_ron
 CROSSINGS := slow_cold_bcs fast_hot_low
 

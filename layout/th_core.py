@@ -497,11 +497,11 @@ QUIET = ("xbsp/late_b", "xbsp/phase_b", "xtop/pass_gate")
 BOOSTED = {block: (f"{block}/boost", f"{block}/gate") for block in ("xbsp", "xtop")}
 
 SWITCH_FRONT = ["Xground", "Xlink", "Xlink_cascode", "Xlink_release", "Xpass_on", "Xpass_start"]
-SWITCH_LOGIC_P = ["Xdischarge_hold", "Xlink_hold", "Xpass_off", "Xinv_p", "Xdelay1_p", "Xdelay2_p", "Xdelay3_p",
+SWITCH_LOGIC_P = ["Xdischarge_hold", "Xlink_hold", "Xpass_off", "Xinv_p", "Xdelay_p", "Xdelay1_p", "Xdelay2_p", "Xdelay3_p",
                   "Xnor_pa", "Xnor_pb", "Xlate_p", "Xdrain_p", "Xdrain_pa", "Xdrain_pb", "Xnand_pa", "Xnand_pb"]
-SWITCH_LOGIC_N = ["Xinv_n", "Xdelay1_n", "Xdelay2_n", "Xdelay3_n", "Xnor_na", "Xnor_nb", "Xlate_n", "Xdrain_n", "Xdrain_na", "Xdrain_nb",
-                  "Xnand_na", "Xnand_nb"]
-SWITCH_LOADS = ["Xdelay1_load", "Xphase_b_load", "Xdelay3_load", "Xlate_load", "Xlate_b_load", "Xdrain_load", "Xpass_gate_load", "Xnor_mid_load", "Xground_load"]
+SWITCH_LOGIC_N = ["Xdischarge_park", "Xlink_park", "Xinv_n", "Xdelay_n", "Xdelay1_n", "Xdelay2_n", "Xdelay3_n", "Xnor_na", "Xnor_nb",
+                  "Xlate_n", "Xdrain_n", "Xdrain_na", "Xdrain_nb", "Xnand_na", "Xnand_nb"]
+SWITCH_LOADS = ["Xdelay_load", "Xdelay1_load", "Xphase_b_load", "Xdelay3_load", "Xlate_load", "Xlate_b_load", "Xdrain_load", "Xpass_gate_load", "Xnor_mid_load", "Xground_load"]
 
 
 def variants_needed(blocks):
@@ -524,9 +524,8 @@ def drawn_devices(blocks):
     """Every schematic device must be placed by one of the row lists below."""
     listed = {("xtop", name) for name in INTERDIGITATED}
     for block in ("xbsp", "xbsn", "xtop"):
-        listed |= {(block, name) for name in ["Xboost", "Xlink_feed", "Xcharge", "Xpass",
-                                                "Xcascode", "Xdischarge"] + SWITCH_FRONT
-                   + present(blocks, block, SWITCH_LOGIC_P + SWITCH_LOGIC_N + SWITCH_LOADS)}
+        listed |= {(block, name) for name in ["Xboost", "Xlink_feed", "Xcharge", "Xpass", "Xcascode", "Xdischarge"]
+                   + present(blocks, block, SWITCH_FRONT + SWITCH_LOGIC_P + SWITCH_LOGIC_N + SWITCH_LOADS)}
     listed |= {("xbsp", "Xmain"), ("xbsn", "Xmain")}
     listed |= {("xhold", name) for name in ("xns", "xnp", "xnn", "xps", "xpp", "xpn")}
     schematic = {(block, name) for block, devices in blocks.items() for name in devices}
@@ -616,7 +615,7 @@ def top_rows(plan):
     """The top switch helpers: left of its gate riser, outer end first, and right of it, inner end first."""
     device = lambda name: plan.device("xtop", name)
     left = [dataclasses.replace(device("Xboost"), tall=True), plan.tap("ptap1", "vss")]
-    left += [device(name) for name in SWITCH_FRONT] + [plan.tap("ptap1", "vss")]
+    left += [device(name) for name in present(plan.blocks, "xtop", SWITCH_FRONT)] + [plan.tap("ptap1", "vss")]
     left += [plan.tap("ntap1", "xtop/boost"), device("Xlink_feed"), device("Xpass"), device("Xcharge")]
     right = [device("Xcascode"), device("Xdischarge"), plan.tap("ptap1", "vss"), plan.tap("ntap1", "vdd")]
     right += [device(name) for name in present(plan.blocks, "xtop", SWITCH_LOGIC_P)] + [plan.tap("ntap1", "vdd")]
