@@ -1,7 +1,12 @@
-.subckt bootstrap_switch in out phi vdd vss
+.subckt bootstrap_switch in other out phi vdd vss
 
 * main switch
 Xmain in gate out vss sg13_lv_nmos w=40u l=0.13u ng=8 ; ron 32 ohm at vgs 1.0 vsb 0.9 slow, ron_nmos_slow
+
+* feedthrough dummy
+* An off copy of the main device from the other input to this plate. In hold both plates then take
+* the same charge through the drain-source capacitance, and only the common mode moves.
+Xdummy other vss out vss sg13_lv_nmos w=40u l=0.13u ng=8 ; as xmain
 
 * boost capacitor
 Xboost boost bottom cap_cmim w=33.5u l=33.5u ; 1.69 pF against about 90 fF on the drawn gate node, efficiency 0.92 to 0.94 extracted with the discharge overlap (core_ron)

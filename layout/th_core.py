@@ -407,12 +407,17 @@ def assign_tracks(terminals, anchors, base, top_nets=(), low_nets=(), obstacles=
     if mirror:
         left = {net: span for net, span in found.items() if span[1] < 0}
         crossing = {net: span for net, span in found.items() if span[0] < 0 < span[1]}
+        # each input reaches its own main switch and the other side's dummy, so the pair crosses together
+        crossed_pairs = {net for net in crossing if mirror(net) != net and mirror(net) in crossing}
         for net, (x0, x1) in crossing.items():
+            twin = crossing.get(mirror(net))
+            if net in crossed_pairs and abs(x0 + twin[1]) < 1e-6 and abs(x1 + twin[0]) < 1e-6:
+                continue
             if mirror(net) != net or abs(x0 + x1) > 1e-6:
                 raise SystemExit(f"net {net} crosses the axis but is not its own mirror")
         chosen = {**left, **crossing}
     else:
-        chosen = found
+        chosen, crossed_pairs = found, set()
     tracks = {}
     for net in low_nets:
         heights = [y for other, _, y in terminals if other == net]
@@ -428,7 +433,7 @@ def assign_tracks(terminals, anchors, base, top_nets=(), low_nets=(), obstacles=
         tracks[net] = (base + position * TRACK_PITCH, *found[net])
     if mirror:
         for net, (y, x0, x1) in list(tracks.items()):
-            if mirror(net) != net:
+            if mirror(net) != net and net not in crossed_pairs:
                 tracks[mirror(net)] = (y, -x1, -x0)
     missing = set(found) - set(tracks)
     if missing:
@@ -486,7 +491,7 @@ class Floorplan:
 INTERDIGITATED = ("Xmain_p", "Xmain_n")
 
 # input and bottom plate of the main switch, kept apart so that an input step reaches a floating plate only weakly
-STRAPPED = ("Xmain",)
+STRAPPED = ("Xmain", "Xdummy")
 
 # nodes that their channel neighbours kicked past a rail (late_b between the pass gate and the boost
 # capacitor's bottom, phase_b between the ground and delay2 nodes, the top switch's pass gate between
@@ -527,7 +532,7 @@ def drawn_devices(blocks):
         listed |= {(block, name) for name in ["Xboost", "Xlink_feed", "Xcharge", "Xpass",
                                                 "Xcascode", "Xdischarge"] + SWITCH_FRONT
                    + present(blocks, block, SWITCH_LOGIC_P + SWITCH_LOGIC_N + SWITCH_LOADS)}
-    listed |= {("xbsp", "Xmain"), ("xbsn", "Xmain")}
+    listed |= {(block, name) for block in ("xbsp", "xbsn") for name in ("Xmain", "Xdummy")}
     listed |= {("xhold", name) for name in ("xns", "xnp", "xnn", "xps", "xpp", "xpn")}
     schematic = {(block, name) for block, devices in blocks.items() for name in devices}
     if schematic != listed:
@@ -540,7 +545,7 @@ def bootstrap_row(plan, block):
     boost = f"{block}/boost"
     items = [dataclasses.replace(device("Xboost"), tall=True), plan.tap("ptap1", "vss"),
              plan.tap("ntap1", boost), device("Xlink_feed"), device("Xcharge"), device("Xpass"),
-             device("Xmain"), device("Xcascode"), device("Xdischarge")]
+             device("Xdummy"), device("Xmain"), device("Xcascode"), device("Xdischarge")]
     items += [device(name) for name in SWITCH_FRONT] + [plan.tap("ptap1", "vss")]
     logic_p, logic_n, loads = (present(plan.blocks, block, names)
                                for names in (SWITCH_LOGIC_P, SWITCH_LOGIC_N, SWITCH_LOADS))

@@ -14,6 +14,9 @@ Xphase_load phi 0 cap_cmim w=3.6u l=3.6u ; rest of the 30 fF phase net
 
 * one switch per input level, output held 10 mV below the input
 .param delta=10m
+* the dummies' input at mid-scale
+vother other 0 0.6
+
 vsource3 source3 0 0.3
 vsource4 source4 0 0.4
 vsource5 source5 0 0.5
@@ -28,13 +31,13 @@ rsource6 source6 in6 50
 rsource7 source7 in7 50
 rsource8 source8 in8 50
 rsource9 source9 in9 50
-Xswitch3 in3 out3 phi vdd 0 bootstrap_switch
-Xswitch4 in4 out4 phi vdd 0 bootstrap_switch
-Xswitch5 in5 out5 phi vdd 0 bootstrap_switch
-Xswitch6 in6 out6 phi vdd 0 bootstrap_switch
-Xswitch7 in7 out7 phi vdd 0 bootstrap_switch
-Xswitch8 in8 out8 phi vdd 0 bootstrap_switch
-Xswitch9 in9 out9 phi vdd 0 bootstrap_switch
+Xswitch3 in3 other out3 phi vdd 0 bootstrap_switch
+Xswitch4 in4 other out4 phi vdd 0 bootstrap_switch
+Xswitch5 in5 other out5 phi vdd 0 bootstrap_switch
+Xswitch6 in6 other out6 phi vdd 0 bootstrap_switch
+Xswitch7 in7 other out7 phi vdd 0 bootstrap_switch
+Xswitch8 in8 other out8 phi vdd 0 bootstrap_switch
+Xswitch9 in9 other out9 phi vdd 0 bootstrap_switch
 vout3 out3 0 {0.3-delta}
 vout4 out4 0 {0.4-delta}
 vout5 out5 0 {0.5-delta}

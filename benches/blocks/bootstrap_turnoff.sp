@@ -15,7 +15,8 @@ Xphase_load phi 0 cap_cmim w=3.6u l=3.6u ; rest of the 30 fF phase net
 * input at 0.9 V, stepped down and back up during the second track phase
 vsource source 0 pwl(0 0.9 56n 0.9 56.1n 0.3 63n 0.3 63.1n 0.9)
 rsource source in 50
-Xswitch in out phi vdd 0 bootstrap_switch
+vother other 0 0.6
+Xswitch in other out phi vdd 0 bootstrap_switch
 Xsample out 0 cap_cmim w=36.5u l=36.5u
 
 * the boost capacitor is charged in the first hold phase
