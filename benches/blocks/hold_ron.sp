@@ -45,8 +45,8 @@ x3 bp3 bn3 vcm3 phi3 phib3 vdd3 0 hold_switch
 * settling in hold, plates released from 0.3 and 0.9 V into 120 fF each
 * The load is the top of the 100 to 120 fF that a plate carries in the macro (off main switch and
 * its dummy, the sample capacitor's bottom parasitic and strap, the hold and wake switches). The
-* figure comes from this transient, from the decay of the plate difference between 1.5 and 2.5 ns
-* after phi rises, where both plates sit near vcm and the switch is weakest.
+* figure comes from this transient, from the decay of the plate difference from 6 mV to 0.6 mV,
+* where both plates sit near vcm and the switch is weakest.
 vphi4 phi4_s 0 pulse(0 {vdd} 0.5n 50p 50p 10n 20n)
 rphi4 phi4_s phi4 50
 vphib4 phib4_s 0 pulse({vdd} 0 0.5n 50p 50p 10n 20n)
@@ -118,10 +118,10 @@ echo "hold_off_supply_pa = $&leak"
 * differential time constant late in the settling, and the residue 3 ns into hold
 tran 5p 4n 0 5p uic
 let across4 = v(bp4) - v(bn4)
-meas tran early find across4 at=2.05n
-meas tran late find across4 at=3.05n
+meas tran early when across4=6m
+meas tran late when across4=0.6m
 meas tran residue find across4 at=3.55n
-let rc_half = 1 / ln(early / late)
+let rc_half = (late - early) * 1e9 / ln(10)
 let residue_uv = residue * 1e6
 
 echo "hold_rc_half_ns = $&rc_half"
