@@ -1,15 +1,16 @@
-* stress: every device terminal over wake, input steps in track, a full-scale sine and pd entries
+* stress: every device terminal over wake, input steps in track, a full-scale sine and pd at every phase of clk
 .include cells/sulfur_hold.sp
 .include benches/macro.sp
 
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
+.param run=0 preset=0 bottoms_high=1
 
-* pd falls at 212.5 ns, rises in track at 962.5 ns, falls at 1062.5 ns, rises in hold at 1387.5 ns
-vpd pd_src 0 pwl(0 {vdd} 212.45n {vdd} 212.55n 0 962.45n 0 962.55n {vdd}
-+ 1062.45n {vdd} 1062.55n 0 1387.45n 0 1387.55n {vdd})
+vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
+vcmb vcm_b 0 {vcm}
+
+.if (run == 0)
 
 * full scale moved while pd is high, steps of both signs mid-track, then a full-scale sine
-vcmb vcm_b 0 {vcm}
+vpd pd_src 0 pwl(0 {vdd} 212.45n {vdd} 212.55n 0)
 vinp inp_src inp_sine pwl(0 0.3 100n 0.3 100.1n -0.3 612.45n -0.3 612.55n 0.3
 + 712.45n 0.3 712.55n -0.3 737.45n -0.3 737.55n 0)
 vsinp inp_sine vcm_b sin(0 0.3 9.6875meg 750n)
@@ -17,21 +18,73 @@ vinn inn_sine inn_src pwl(0 0.3 100n 0.3 100.1n -0.3 612.45n -0.3 612.55n 0.3
 + 712.45n 0.3 712.55n -0.3 737.45n -0.3 737.55n 0)
 vsinn vcm_b inn_sine sin(0 0.3 9.6875meg 750n)
 
-* plates preset before the first wake, in the later runs only
-.param preset=0 bottoms_high=1
+.elseif (run == 1)
+
+* pulses shorter than a period: 0.6 ns across a rising clk edge, inside track, inside hold,
+* and 0.6 ns across a falling edge, which clears the synchroniser and starts a wake
+vpd pd_src 0 pwl(0 {vdd} 212.45n {vdd} 212.55n 0
++ 599.7n 0 599.8n {vdd} 600.3n {vdd} 600.4n 0
++ 659.95n 0 660.05n {vdd} 664.95n {vdd} 665.05n 0
++ 729.95n 0 730.05n {vdd} 739.95n {vdd} 740.05n 0
++ 774.7n 0 774.8n {vdd} 775.3n {vdd} 775.4n 0)
+vinp inp_src vcm_b 0.2
+vinn vcm_b inn_src 0.2
+
+.elseif (run == 2)
+
+* entry 0.3 ns before a rising edge and release 0.3 ns after the falling edge, then entry
+* 0.3 ns before a falling edge and release 0.3 ns after the rising edge
+vpd pd_src 0 pwl(0 {vdd} 212.45n {vdd} 212.55n 0
++ 599.7n 0 599.8n {vdd} 625.3n {vdd} 625.4n 0
++ 1024.7n 0 1024.8n {vdd} 1050.3n {vdd} 1050.4n 0)
+vinp inp_src vcm_b -0.2
+vinn vcm_b inn_src -0.2
+
+.else
+
+* entry 0.3 ns after a rising edge and release 0.3 ns before the next falling edge but one,
+* then entry 0.3 ns after a falling edge and release 0.3 ns before the next rising edge but one
+vpd pd_src 0 pwl(0 {vdd} 212.45n {vdd} 212.55n 0
++ 600.3n 0 600.4n {vdd} 674.7n {vdd} 674.8n 0
++ 1025.3n 0 1025.4n {vdd} 1099.7n {vdd} 1099.8n 0)
+vinp inp_src vcm_b 0.2
+vinn vcm_b inn_src 0.2
+
+.endif
+
+* plates preset before the first wake, in the preset runs only
 .if (preset == 1)
 .ic v(xdut.bp)={bottoms_high*vdd} v(xdut.bn)={bottoms_high*vdd}
 + v(topp)={(1-bottoms_high)*vdd} v(topn)={(1-bottoms_high)*vdd}
 .endif
 
-* The preset runs stop after the first hold and two track phases, at full scale, before
-* the input steps. Each run writes its own raw file, and the post script reads them all.
+* The sine run stops before any pd case and the preset runs after the first hold and two
+* track phases. Each run writes its own raw file, and the post script reads them all.
+* Node voltages only, since the devices' internal nodes outnumber the circuit's.
 .control
-* step capped at 0.2 ns, longer steps across the clock_gen rc gap ended runs on "timestep too small"
-tran 20p 1450n 0 0.2n
+save all nointernals
 set filetype=binary
+
+* step capped at 0.2 ns, longer steps across the clock_gen rc gap ended runs on "timestep too small"
+tran 20p 960n 0 0.2n
 write stress.raw
 
+alterparam run=1
+reset
+tran 20p 1152n 0 0.2n
+write stress_pd_pulse.raw
+
+alterparam run=2
+reset
+tran 20p 1402n 0 0.2n
+write stress_pd_early.raw
+
+alterparam run=3
+reset
+tran 20p 1452n 0 0.2n
+write stress_pd_late.raw
+
+alterparam run=0
 alterparam preset=1
 alterparam bottoms_high=1
 reset

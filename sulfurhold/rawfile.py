@@ -43,9 +43,9 @@ def read_raw(path):
     if "complex" in flags or points is None:
         raise RecordError(f"{path}: not a real transient raw file")
     if binary:
-        data = np.frombuffer(blob, dtype="<f8", count=points * len(names), offset=offset)
-        if data.size != points * len(names):
+        if len(blob) - offset < points * len(names) * 8:
             raise RecordError(f"{path}: truncated")
+        data = np.frombuffer(blob, dtype="<f8", count=points * len(names), offset=offset)
         data = data.reshape(points, len(names))
     else:
         tokens = blob[offset:].decode("latin-1").split()

@@ -16,6 +16,7 @@ import sys
 
 import numpy as np
 
+from sulfurhold import recovery
 from sulfurhold.netlist import NetlistError, devices_of, includes_of
 from sulfurhold.rawfile import read_raw
 from sulfurhold.waveform import RecordError
@@ -106,6 +107,17 @@ def split(devices, every):
     return worst(False), worst(True)
 
 
+def block_worst(every):
+    """Worst device under each instance of the top level's subcircuit, in name order."""
+    worst = {}
+    for item in every:
+        parts = item.device.split(".")
+        block = ".".join(parts[:2]) if len(parts) > 2 else parts[0]
+        if block not in worst or item.volts > worst[block].volts:
+            worst[block] = item
+    return sorted(worst.items())
+
+
 def raw_names(deck):
     """Raw files that a deck's control block writes, in order."""
     names = []
@@ -128,6 +140,9 @@ def main(argv=None):
     parser.add_argument("--deck", default=None, help="deck whose includes hold the netlist")
     parser.add_argument("--keep", action="store_true", help="keep the raw files")
     parser.add_argument("--top", type=int, default=10, help="devices listed before the worst")
+    parser.add_argument("--recovery", action="store_true",
+                        help="also judge the recovery from every PD case after READY")
+    parser.add_argument("--vdd", type=float, default=None, help="supply (default $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     deck = pathlib.Path(args.deck) if args.deck else folder / "run.sp"
@@ -143,6 +158,14 @@ def main(argv=None):
         devices = devices_of([*includes_of(deck), deck])
         runs = {path.name: read_raw(path) for path in paths}
         every = worst_of_runs(devices, runs)
+        cases = []
+        if args.recovery:
+            vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+            if not np.isfinite(vdd):
+                raise RecordError("supply unknown: give --vdd or set SIGNOFF_VDD")
+            for name, table in runs.items():
+                cases += recovery.cases_of(table, vdd, name)
+            figures = recovery.summary(cases)
     except (RecordError, NetlistError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -165,6 +188,13 @@ def main(argv=None):
             continue
         print(f"worst {label} device {describe(item)}")
         print(f"{name}_max_v = {item.volts:.5g}")
+    for block, item in block_worst(every):
+        print(f"worst device of {block}: {describe(item)}")
+    if args.recovery:
+        for case in cases:
+            print(recovery.describe(case))
+        for name, value in figures.items():
+            print(f"{name} = {value:.5g}")
     return 0
 
 
