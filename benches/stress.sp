@@ -23,10 +23,10 @@ vsinn vcm_b inn_sine sin(0 0.3 9.6875meg 750n)
 * pulses shorter than a period: 0.6 ns across a rising clk edge, inside track, inside hold,
 * and 0.6 ns across a falling edge, which clears the synchroniser and starts a wake
 vpd pd_src 0 pwl(0 {vdd} 212.45n {vdd} 212.55n 0
-+ 599.7n 0 599.8n {vdd} 600.3n {vdd} 600.4n 0
-+ 659.95n 0 660.05n {vdd} 664.95n {vdd} 665.05n 0
-+ 729.95n 0 730.05n {vdd} 739.95n {vdd} 740.05n 0
-+ 774.7n 0 774.8n {vdd} 775.3n {vdd} 775.4n 0)
++ 649.7n 0 649.8n {vdd} 650.3n {vdd} 650.4n 0
++ 709.95n 0 710.05n {vdd} 714.95n {vdd} 715.05n 0
++ 779.95n 0 780.05n {vdd} 789.95n {vdd} 790.05n 0
++ 824.7n 0 824.8n {vdd} 825.3n {vdd} 825.4n 0)
 vinp inp_src vcm_b 0.2
 vinn vcm_b inn_src 0.2
 
@@ -35,8 +35,8 @@ vinn vcm_b inn_src 0.2
 * entry 0.3 ns before a rising edge and release 0.3 ns after the falling edge, then entry
 * 0.3 ns before a falling edge and release 0.3 ns after the rising edge
 vpd pd_src 0 pwl(0 {vdd} 212.45n {vdd} 212.55n 0
-+ 599.7n 0 599.8n {vdd} 625.3n {vdd} 625.4n 0
-+ 1024.7n 0 1024.8n {vdd} 1050.3n {vdd} 1050.4n 0)
++ 649.7n 0 649.8n {vdd} 675.3n {vdd} 675.4n 0
++ 1124.7n 0 1124.8n {vdd} 1150.3n {vdd} 1150.4n 0)
 vinp inp_src vcm_b -0.2
 vinn vcm_b inn_src -0.2
 
@@ -45,8 +45,8 @@ vinn vcm_b inn_src -0.2
 * entry 0.3 ns after a rising edge and release 0.3 ns before the next falling edge but one,
 * then entry 0.3 ns after a falling edge and release 0.3 ns before the next rising edge but one
 vpd pd_src 0 pwl(0 {vdd} 212.45n {vdd} 212.55n 0
-+ 600.3n 0 600.4n {vdd} 674.7n {vdd} 674.8n 0
-+ 1025.3n 0 1025.4n {vdd} 1099.7n {vdd} 1099.8n 0)
++ 650.3n 0 650.4n {vdd} 724.7n {vdd} 724.8n 0
++ 1175.3n 0 1175.4n {vdd} 1249.7n {vdd} 1249.8n 0)
 vinp inp_src vcm_b 0.2
 vinn vcm_b inn_src 0.2
 
@@ -58,8 +58,10 @@ vinn vcm_b inn_src 0.2
 + v(topp)={(1-bottoms_high)*vdd} v(topn)={(1-bottoms_high)*vdd}
 .endif
 
-* The sine run stops before any pd case and the preset runs after the first hold and two
-* track phases. Each run writes its own raw file, and the post script reads them all.
+* Each pd case starts after a hold that follows READY and leaves eight falling clk edges and
+* a hold for READY and the held values to return. The sine run stops before any pd case and
+* the preset runs after the first hold and two track phases. Each run writes its own raw
+* file, and the post script reads them all.
 * Node voltages only, since the devices' internal nodes outnumber the circuit's.
 .control
 save all nointernals
@@ -71,17 +73,17 @@ write stress.raw
 
 alterparam run=1
 reset
-tran 20p 1152n 0 0.2n
+tran 20p 1255n 0 0.2n
 write stress_pd_pulse.raw
 
 alterparam run=2
 reset
-tran 20p 1402n 0 0.2n
+tran 20p 1555n 0 0.2n
 write stress_pd_early.raw
 
 alterparam run=3
 reset
-tran 20p 1452n 0 0.2n
+tran 20p 1655n 0 0.2n
 write stress_pd_late.raw
 
 alterparam run=0

@@ -3,7 +3,7 @@
 A case is a PD episode that begins after READY has first risen in a run. The macro has
 recovered when READY rises again after PD falls, and the held differential of the first
 holds that end after that lies within TOLERANCE_V of the steady value, the last one held
-before the run's first case. A run with cases must hold its input differential constant.
+before the run's first case. A run with cases must hold the differential of its input sources constant.
 """
 
 import dataclasses
@@ -67,7 +67,7 @@ def cases_of(table, vdd, run="", holds=2):
 
     topp, topn = vector(table, ["topp"]), vector(table, ["topn"])
     phi2 = vector(table, ["xdut.phi2", "phi2"])
-    differential = vector(table, ["inp"]) - vector(table, ["inn"])
+    differential = vector(table, ["inp_src"]) - vector(table, ["inn_src"])
     if np.ptp(differential) > INPUT_SPREAD_V:
         raise RecordError(f"{run}: the input moves by {np.ptp(differential) * 1e3:.1f} mV in a run with PD cases")
     hold_ends = crossings(time, phi2, half, -1)

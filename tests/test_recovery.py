@@ -34,7 +34,7 @@ def record(episodes, ready_edges, held, stop=1000e-9):
     differential = np.array([held(t) for t in time])
     return {"time": time, "v(pd)": pd, "v(ready)": ready, "v(xdut.phi2)": phi2,
             "v(topp)": 0.6 + differential / 2, "v(topn)": 0.6 - differential / 2,
-            "v(inp)": np.full_like(time, 0.8), "v(inn)": np.full_like(time, 0.4)}
+            "v(inp_src)": np.full_like(time, 0.8), "v(inn_src)": np.full_like(time, 0.4)}
 
 
 def steady(_time):
@@ -95,7 +95,7 @@ def test_run_without_a_case_after_ready_gives_none():
     (lambda table: table.pop("v(ready)"), "lacks ready"),
     (lambda table: table.pop("v(xdut.phi2)"), "lacks xdut.phi2"),
     (lambda table: table["v(topp)"].__setitem__(5, np.nan), "not finite"),
-    (lambda table: table["v(inp)"].__setitem__(slice(50000, None), 0.2), "input moves"),
+    (lambda table: table["v(inp_src)"].__setitem__(slice(50000, None), 0.2), "input moves"),
 ])
 def test_missing_or_garbled_input_is_refused(damage, message):
     table = record([(310e-9, 330e-9)], [200e-9, 310.1e-9, 400e-9], steady)
