@@ -2,8 +2,9 @@
 
 A case is a PD episode that begins after READY has first risen in a run. The macro has
 recovered when READY rises again after PD falls, and the held differential of the first
-holds that end after that lies within TOLERANCE_V of the steady value, the last one held
-before the run's first case. A run with cases must hold the differential of its input sources constant.
+holds that end after that (one by default) lies within TOLERANCE_V of the steady value, the
+last one held before the run's first case. A run with cases must hold the differential of
+its input sources constant.
 """
 
 import dataclasses
@@ -47,7 +48,7 @@ def held_values(time, topp, topn, hold_ends):
     return np.interp(read_at, time, topp) - np.interp(read_at, time, topn)
 
 
-def cases_of(table, vdd, run="", holds=2):
+def cases_of(table, vdd, run="", holds=1):
     """The PD cases of one run, empty when PD never rises after READY."""
     if "time" not in table:
         raise RecordError("record has no time vector")

@@ -78,8 +78,12 @@ def test_ready_that_never_rises_again_is_caught():
 
 
 def test_record_that_ends_before_the_held_samples_is_caught():
-    table = record([(310e-9, 330e-9)], [200e-9, 310.1e-9, 960e-9], steady)
+    table = record([(310e-9, 330e-9)], [200e-9, 310.1e-9, 999.5e-9], steady)
     (case,) = recovery.cases_of(table, VDD, "short")
+    assert case.holds == 0
+    assert not case.recovered
+    (case,) = recovery.cases_of(record([(310e-9, 330e-9)], [200e-9, 310.1e-9, 960e-9], steady),
+                                VDD, "two", holds=2)
     assert case.holds == 1
     assert not case.recovered
 
