@@ -42,6 +42,9 @@ Gate node pulled below ground by an input step in power-down (slow)
 Boost efficiency lost to the discharge at the start of track
    With the discharge device at 6 um and 20 fF on its gate (drain), the ron block run gave a boost efficiency of 0.887 at fast against 0.908 before. The 0.3 um pull-down of drain kept the discharge path on while the pass device charged the gate, and part of the boost charge went to ground. Xdrain_n is now 0.5 um, which gives 0.913 at fast and 0.939 at cold. At 0.6 um the cold corner reached 0.941, past the 0.94 bound.
 
+Start-of-track ramp and edge loads removed (three attempts, not kept)
+   Three attempts on a single-switch deck at 1.32 V tried to ramp the boosted gate and drop the cap_cmim edge loads. With every edge load removed but the delay capacitor, the small inverters overshot a rail on their fast inputs and Xdischarge reached 1.378 V. A weak start device (Xpass_start at 0.15 to 0.3 um, Xpass_on weak or gated by the gate node) still let the gate rise from 10 to 90 % in 0.2 to 0.35 ns, because releasing the ground steps it up by the input, and Xpass reached 1.357 V gate to source at turn-off as the efficiency rose. A slow late_b rise opened the pass device after the ground release, and Xpass reached 1.45 V drain to source at cold. Each of the late, ground, pass_gate, nor_mid and late_b loads could be removed alone, but any two together gave 1.35 to 1.38 V. The switch keeps its edge loads. A ramp needs the ground release moved later with the pass device's opening, a smaller boost capacitor and turn-off logic sized for its edge rates, and the item stays on the pending list as stress_hand_max.
+
 hold_switch
 -----------
 
@@ -50,6 +53,30 @@ Minimum-length hold gate at the cold corner
 
 Narrow devices against the on-resistance tables
    The tables are swept at W = 10 um. At W = 1 to 2 um the resistance near threshold is about 2.5 times the table's, so narrow switches are checked in the hold_ron block run rather than sized from the table alone.
+
+Held differential moving through the hold
+   With 1.1 Vpp at 31/64 of fs the held differential moved by 174, 289, 465 and 92 uV over a hold at tt, slow, cold and fast, because the off main switch couples its own input into its bottom plate through about 1.7 fF and only the short (1.6 to 7.9 kohm) holds the plates together. Each bootstrap switch now carries an off copy of its main device from the other input to its own plate, gate at VSS, so the two couplings cancel in the difference, and the short is about twice as wide (NMOS 4 um, PMOS 6 um) for RC/2 of 0.225 ns at cold with 120 fF a side (hold_ron). The drift fell to 3.3, 5.4, 18.8 and 4.1 uV on the schematic (sfdr at each corner, read with the window of sfdr.hold_drift_uv) and to 27.5 uV at cold on the drawn core, where the two inputs' tracks cross the axis at different heights and leave -201 aF of input coupling in the cancellation.
+
+top_switch
+----------
+
+Top plates sampled by the discharge
+   After the ground step at phi1e the shared gate still sat 0.3 to 0.45 V above VCM, and the top plates followed the bottom plates until the discharge about 0.4 to 1 ns later (HD3 -91.0 dBc at fast). Now phi1e opens the pass device, grounds the boost capacitor's bottom and starts the discharge within one gate delay, so the gate falls to VSS at once while the boost node drops only by VCM, to about 0.90 V. The boost capacitor is 13.5 um a side (0.28 pF) for a boost of 0.68 to 0.73 VDD. The gate lies 0.26 to 0.60 V below VCM 0.3 ns after phi1e begins to fall at the four corners and both crossings (top_turnoff), and the fast record reads HD3 -104.1 dBc on the schematic (sfdr at fast, mismatch samples left out).
+
+Cascode source kicked past VDD
+   With the edge loads removed and the cascode sources parked at VDD by a PMOS on phase_b, the fast phase_b edge pushed them 80 mV past VDD (1.41 V on Xdischarge). Both are now parked a threshold under VDD by an NMOS on phi.
+
+Weak start device
+   At 0.15 um the start device could not be drawn (Metal1 area, and an open in LVS), and at 0.3 um by 1 um its gate charge pushed the pass gate to 1.40 V as phi rose. It is 0.3 um by 0.5 um.
+
+NAND stack order
+   With phi on the upper device of the ground NAND, its middle node fell to -0.13 V when the delay input dropped (1.45 V on xnand_na). phi stays at the bottom of the stack.
+
+Delay node kicked by the NAND
+   On a weak PMOS with 20 fF the delay node was kicked 50 mV past VDD through the NAND's channel. 38 fF with a 0.5 um PMOS holds it, and that capacitor also sets how long the bottom plate stays grounded at the start of track.
+
+Turn-off at cold sensitive to the phase_b delay
+   If the pass gate rises late the discharge must also drain the boost capacitor, so the cold turn-off moves steeply with the phase_b edge. A smaller phase_b pull-up (0.7 um) left the gate 0.19 V above VCM 0.3 ns after phi1e, and 0.8 um with a 0.5 um pass-off device 0.12 V, both against the 0.1 V budget, so the inverter keeps 1 um. The price is 1.3507 V on the top switch's phase inverter at cold in the stress deck (phase_b 31 mV under VSS as phi1e falls, schematic, before the clock_gen rework).
 
 wake_switch
 -----------
