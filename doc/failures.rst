@@ -116,6 +116,12 @@ Cold operating point after clock_gen changes
 phi1_off kicked below ground at the start of hold (fast)
    hold_s1 is charged to a threshold below VDD at the end of hold and floats there through track. When clk_b rises it is discharged, and xn_hold_1 couples the edge into phi1_off, which was held low by a 0.5 um device and reached -36 mV (1.356 V on xn_hold_1). A 1 um xn_phi1_off delayed phi2 past the 4.0 ns window at cold (4.04 ns), and a capacitor on phi1_off broke the cold operating point, so xn_phi1_off is 0.65 um. That leaves 1.351 V at fast, just past the 1.35 V bound. Not fixed.
 
+Stack nodes floating between PD and CLK edges
+   The set stacks of clock_gen were ordered for the normal order of edges, with force_b in the middle of three. A PD entry 0.3 ns after a falling CLK edge left the inner nodes floating, and the next gate edge pulled them 0.2 V below ground, 1.494 V on xn_hold_1 at fast and 1.32 V (th_ctrl and clock_gen alone). PMOS keepers on the inner nodes let a rising gate lift them 0.32 V past VDD (1.417 V), and NMOS follower keepers gave 1.626 V. pd_force now gates the clock through transmission gates, each with a pull-down on its output, so no series stack is left and every node is driven at every instant (1.402 V in the same run, all of it inverter overshoot).
+
+Inverter overshoot without the edge loads
+   With the edge loads of the input inverters removed, clk_late overshot a rail by 60 to 80 mV while the transmission gate that it feeds was off, and xn_clk_late reached 1.40 V drain to source at tt and fast in the stress deck's PD runs. Longer channels on the input inverters made it worse (1.459 V).
+
 th_ctrl
 -------
 
