@@ -4,11 +4,11 @@
 * Both plates share the boosted gate. The gate floats once charged, and each plate starts the
 * track at vcm plus or minus half the last held value, so a gate of its own would keep a share
 * of that value through the overlap charge. On a shared gate the two shares cancel.
-Xmain_p vcm gate topp vss sg13_lv_nmos w=24u l=0.13u ng=4 ; 109 ohm at the cold corner with a boost of 0.73 vdd, top_ron
+Xmain_p vcm gate topp vss sg13_lv_nmos w=24u l=0.13u ng=4 ; 101 ohm at the cold corner, top_ron
 Xmain_n vcm gate topn vss sg13_lv_nmos w=24u l=0.13u ng=4 ; mirror of Xmain_p
 
 * boost capacitor
-Xboost boost bottom cap_cmim w=13.5u l=13.5u ; 0.28 pF against the gate node, boost 0.68 to 0.73 vdd
+Xboost boost bottom cap_cmim w=13u l=13u ; 0.26 pF against the gate node, boost 0.68 to 0.74 vdd
 
 * sampling edge
 * On phi falling the pass device opens, the bottom plate is grounded and the discharge starts
@@ -18,6 +18,7 @@ Xcharge vdd gate boost boost sg13_lv_pmos w=2u l=0.13u ng=1 ; refills the boost 
 Xground bottom ground vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; boost node down by vcm in about 60 ps at tt
 Xpass boost pass_gate gate boost sg13_lv_pmos w=8u l=0.13u ng=2
 Xpass_off vdd phi pass_gate vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; small, its charge kicked the pass gate past vdd as phi rose
+Xpass_hold vdd late pass_gate vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; holds the pass gate at vdd through the phi edge
 
 * start of track
 * The gate rises in three slow steps: from vdd through the parked discharge node and the
@@ -40,6 +41,13 @@ Xdischarge_park vdd phi discharge vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * phase logic
 Xinv_n phase_b phi vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 Xinv_p phase_b phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* pass gate release after the phi edge
+* The phi wire couples about 4 fF into the pass gate, and with the gate node still at vss the
+* pass device has only 30 mV left. Xpass_hold keeps the pass gate on vdd until the phi edge is
+* over and lets go slowly, so the weak start device takes it down from vdd without a kick.
+Xlate_n late phase_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xlate_p late phase_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; slow release of xpass_hold
 
 * ground release after the gate ramp
 Xdelay_n delay phase_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1

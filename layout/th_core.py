@@ -502,7 +502,7 @@ QUIET = ("xbsp/late_b", "xbsp/phase_b", "xtop/pass_gate")
 BOOSTED = {block: (f"{block}/boost", f"{block}/gate") for block in ("xbsp", "xtop")}
 
 SWITCH_FRONT = ["Xground", "Xlink", "Xlink_cascode", "Xlink_release", "Xpass_on", "Xpass_start"]
-SWITCH_LOGIC_P = ["Xdischarge_hold", "Xlink_hold", "Xpass_off", "Xinv_p", "Xdelay_p", "Xdelay1_p", "Xdelay2_p", "Xdelay3_p",
+SWITCH_LOGIC_P = ["Xdischarge_hold", "Xlink_hold", "Xpass_off", "Xpass_hold", "Xinv_p", "Xdelay_p", "Xdelay1_p", "Xdelay2_p", "Xdelay3_p",
                   "Xnor_pa", "Xnor_pb", "Xlate_p", "Xdrain_p", "Xdrain_pa", "Xdrain_pb", "Xnand_pa", "Xnand_pb"]
 SWITCH_LOGIC_N = ["Xdischarge_park", "Xlink_park", "Xinv_n", "Xdelay_n", "Xdelay1_n", "Xdelay2_n", "Xdelay3_n", "Xnor_na", "Xnor_nb",
                   "Xlate_n", "Xdrain_n", "Xdrain_na", "Xdrain_nb", "Xnand_na", "Xnand_nb"]
