@@ -1,12 +1,17 @@
 .subckt clock_gen clk_run pd_force phi1e phi1 phi2 phi2b vdd vss
 
 * clock and force inputs
+xc_clk_run clk_run vss cap_cmim w=3.6u l=3.6u ; 20 fF, calms the logic gate's edge at the first hand-written input
 xn_clk_b clk_b clk_run vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; smallest table inverter, delay_inv
 xp_clk_b clk_b clk_run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice wn for equal edges, delay_inv
+xc_clk_b clk_b vss cap_cmim w=2.5u l=2.5u ; 10 fF, with the transmission gate off the unloaded stage overshot a rail by 60 to 80 mV
 xn_clk_late clk_late clk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; second stage holds phi1e 0.2 ns or more behind clk at fast
 xp_clk_late clk_late clk_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice wn, delay_inv
+xc_clk_late clk_late vss cap_cmim w=2.5u l=2.5u ; 10 fF, as xc_clk_b
+xc_pd_force pd_force vss cap_cmim w=3.6u l=3.6u ; 20 fF, the logic gate's output overshot into xn_force_b
 xn_force_b force_b pd_force vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static in operation, smallest
 xp_force_b force_b pd_force vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; static in operation, smallest
+xc_force_b force_b vss cap_cmim w=4.4u l=4.4u ; 30 fF, a slow force edge keeps the gated nodes from kicking past a rail
 
 * clock gated by force
 * Every gate below is a transmission gate with a pull-down, so each node is driven at every
@@ -15,16 +20,20 @@ xp_force_b force_b pd_force vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; static in o
 xn_track_en clk_late force_b track_en vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; passes clk_late while pd_force is low
 xp_track_en clk_late pd_force track_en vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice wn, passes the high level
 xn_track_en_off track_en pd_force vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds track_en low in power-down
+xc_track_en track_en vss cap_cmim w=2.5u l=2.5u ; 10 fF, the gate charge of the opening transmission gate kicked it past a rail
 xn_hold_en clk_b force_b hold_en vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; passes clk_b while pd_force is low
 xp_hold_en clk_b pd_force hold_en vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice wn, passes the high level
 xn_hold_en_off hold_en pd_force vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds hold_en low in power-down
+xc_hold_en hold_en vss cap_cmim w=2.5u l=2.5u ; 10 fF, as xc_track_en
 
 * track set
 xn_track track_en phi2_off track vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; passes track_en once phi2 has been off for the settle delay
 xp_track track_en settle_1 track vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice wn
 xn_track_off track settle_1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds track low from phi2 until the settle delay ends
+xc_track track vss cap_cmim w=3.6u l=3.6u ; 20 fF, a PD pulse ending as clk rose pulled it 65 mV below ground with none and 32 mV with 10 fF
 xn_track_b track_b track vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; smallest, delay_inv
 xp_track_b track_b track vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; sets the sampling edge, delay_inv 1/2
+xc_track_b track_b vss cap_cmim w=2.5u l=2.5u ; 10 fF edge load
 
 * phi1e driver
 xn_phi1e phi1e track_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; 29 ps into 20 fF at tt, 45 ps at slow, delay_inv 2/4
@@ -66,6 +75,7 @@ xn_phi2 phi2 hold_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; holds phi2 agains
 xp_phi2 phi2 hold_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; twice wn, delay_inv 1/2
 xn_hold_d hold hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; one small stage to invert, delay_inv
 xp_hold_d hold hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice wn
+xc_hold hold vss cap_cmim w=3.6u l=3.6u ; 20 fF, a faster hold edge pushed phi2b past vdd
 xn_phi2b phi2b hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; about 60 ps into 30 fF at tt, delay_inv 1/2
 xp_phi2b phi2b hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; twice wn, delay_inv 1/2
 

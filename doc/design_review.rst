@@ -151,22 +151,22 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
    * - 16
      - After the ground step the top switch's shared gate still sat 0.3 to 0.45 V above VCM, so the top plates followed the bottom plates until the discharge, 0.4 to 1 ns after phi1e, and the sampling instant was set by the discharge (HD3 -91.0 dBc at fast). The boost measured 0.81 to 0.83 VDD.
      - risks sfdr, model
-     - @F16@
+     - On phi1e the pass device opens, the boost capacitor's bottom is grounded and the discharge starts within one gate delay, so the gate falls to VSS at once. The boost capacitor is 13 um a side, for a boost of 0.68 to 0.74 VDD. The gate lies 0.21 to 0.60 V below VCM 0.3 ns after phi1e begins to fall at the four corners and both crossings (top_turnoff). The fast sfdr record reads HD3 -104.1 dBc on the schematic, against -91.0 dBc before.
      - block run top_turnoff at the four corners and both crossings (``make blocks``, ``make crossings``); sfdr at fast
    * - 17
      - In hold the off main switch couples its input into its bottom plate through 1.5 to 1.9 fF, and only the hold short holds the plates together, so the held differential moved by 174, 289, 465 and 92 uV over a hold (tt, slow, cold, fast) with 1.1 Vpp at 31/64 of fs. No row saw it.
      - blocks the SAR
-     - @F17@
+     - Each bootstrap switch carries an off copy of its main device from the other input to its own plate, gate at VSS, so the two couplings cancel in the difference, and the short is about twice as wide. The sfdr bench prints the largest motion of the held differential from 3 ns after phi2 rises to the read instant (sfdr.hold_drift_uv).
      - sfdr.hold_drift_uv at every corner, bounded at 73 uV by ``make budgets``; tests of its measurement in tests/test_held.py
    * - 18
      - The hand-written devices reached 1.366 to 1.368 V on the extracted core, kicked at the start of track when the boosted gate and the input link rose 0.8 V in about 150 ps. About 0.9 pF of cap_cmim edge loads only hid such overshoot, at about 26 uW.
      - risks stress
-     - @F18@
+     - The top switch now starts its track through a weak start device and a weak link and holds its pass gate at VDD through the phi edge, and its edge loads are gone but the one that sets its ground release. Three recorded attempts on the bootstrap switch (design failures) found no ramp that keeps its devices within 1.35 V without the edge loads, so it keeps them. clock_gen keeps edge loads on its input stage and on the outputs of its transmission gates.
      - stress.hand_max_v at every corner, bounded by ``make budgets``; power row
    * - 19
      - PD pulses of 0.6 ns across a falling CLK edge put 1.49 V on clock_gen's three-high hold stack at fast. Every bench had moved PD a quarter period away from CLK.
      - blocks stress
-     - @F19@
+     - clock_gen gates the clock with pd_force through transmission gates with pull-downs in place of three-high stacks, so no node floats between PD and CLK edges. The stress bench runs PD pulses of 0.6 ns across both CLK edges and inside track and hold, and PD rising and falling 0.3 ns before and after both edges, and prints how many cases recover (READY again and the held value back at its steady state).
      - stress bench PD cases at every corner, with the recovery of each printed
    * - 20
      - th_core is wired by a channel router over every schematic net (1316 fF of wiring, 37,980 um2), and logic nodes run in the channels of boosted nodes.
@@ -201,17 +201,17 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
    * - 26
      - CI took 48 to 62 minutes on 8 cores, and the model bench's 30-minute record started last, since signoff starts runs in the order of the rows.
      - risks CI
-     - @F26@
+     - The locked rows list the model bench first, then the sfdr records. The model bench's record runs on the sampling network alone, and .ci/run prints the wall and CPU time of the test command.
      - CI wall and CPU time, printed by .ci/run and recorded in the README
    * - 27
      - Grounding the top switch's gate at phi1e while its boost node stays at VCM plus 0.7 VDD would put 1.52 V across the pass and charge devices.
      - risks stress
-     - @F27@
+     - The boost node drops by VCM with its capacitor's bottom while the gate falls, to about 0.90 V at tt, so the pass, charge and cascode devices hold about VDD during the turn-off (turnoff_max_v of top_turnoff, 1.08 to 1.32 V).
      - block run top_turnoff (pass, charge and cascode voltages during the turn-off); stress bench
    * - 28
      - At cold the short (7.9 kohm, about 6.6 kohm with the ties) settles 100 to 120 fF a side with RC/2 of 0.33 to 0.40 ns, so 0.1 to 0.45 mV of the plates' difference is still settling 3 ns into hold.
      - blocks the hold budget
-     - @F28@
+     - The short is 4 um NMOS and 6 um PMOS, for RC/2 of 0.225 ns at cold with 120 fF a side (hold_ron, from a transient of the plate difference).
      - block run hold_ron (hold_rc_half_ns); sfdr.hold_drift_uv
    * - 29
      - The dummy cancellation rests on the inputs' couplings to the plates, and 0.27 fF of difference between an input's coupling to its own plate and to the other's uses the whole 73 uV budget.
@@ -221,12 +221,12 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
    * - 30
      - With the top switch opening at phi1e, HD3 at tt may fall to -104 to -109 dBc, near the record's own error, and the model bench's record at trtol 0.1 took 30 minutes.
      - risks model agreement, CI
-     - @F30@
+     - The model bench's record runs on the sampling network alone (clock_gen driven directly, th_ctrl left out, since it acts on no sample) at trtol = 0.1, and a rerun of that record at ten times tighter tolerances bounds its own error.
      - model bench wall time; ``make tolerance``
    * - 31
      - One sfdr record took about 15 CPU minutes with the routed logic, so the twelve took about 180, and the whole run used 200 CPU minutes.
      - risks CI
-     - @F31@
+     - The time of the sfdr record was traced (see the README, Running): about a third of its time points sit at the 0.2 ns cap in quiet stretches, the rc gap of clock_gen holds few, and a 5 ns cap stopped at a CLK rising edge, not in the gap.
      - CI wall and CPU time, printed by .ci/run and recorded in the README
 
 Cases from the review of the first step
