@@ -20,20 +20,16 @@ xc_force_b force_b vss cap_cmim w=4.4u l=4.4u ; 30 fF, a slow force edge keeps t
 xn_track_en clk_late force_b track_en vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; passes clk_late while pd_force is low
 xp_track_en clk_late pd_force track_en vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice wn, passes the high level
 xn_track_en_off track_en pd_force vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds track_en low in power-down
-xc_track_en track_en vss cap_cmim w=2.5u l=2.5u ; 10 fF, the gate charge of the opening transmission gate kicked it past a rail
 xn_hold_en clk_b force_b hold_en vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; passes clk_b while pd_force is low
 xp_hold_en clk_b pd_force hold_en vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice wn, passes the high level
 xn_hold_en_off hold_en pd_force vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds hold_en low in power-down
-xc_hold_en hold_en vss cap_cmim w=2.5u l=2.5u ; 10 fF, as xc_track_en
 
 * track set
 xn_track track_en phi2_off track vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; passes track_en once phi2 has been off for the settle delay
 xp_track track_en settle_1 track vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twice wn
 xn_track_off track settle_1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds track low from phi2 until the settle delay ends
-xc_track track vss cap_cmim w=3.6u l=3.6u ; 20 fF, a PD pulse ending as clk rose pulled it 65 mV below ground with none and 32 mV with 10 fF
 xn_track_b track_b track vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; smallest, delay_inv
 xp_track_b track_b track vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; sets the sampling edge, delay_inv 1/2
-xc_track_b track_b vss cap_cmim w=2.5u l=2.5u ; 10 fF edge load
 
 * phi1e driver
 xn_phi1e phi1e track_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; 29 ps into 20 fF at tt, 45 ps at slow, delay_inv 2/4

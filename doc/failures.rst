@@ -122,6 +122,9 @@ Stack nodes floating between PD and CLK edges
 Inverter overshoot without the edge loads
    With the edge loads of the input inverters removed, clk_late overshot a rail by 60 to 80 mV while the transmission gate that it feeds was off, and xn_clk_late reached 1.40 V drain to source at tt and fast in the stress deck's PD runs. Longer channels on the input inverters made it worse (1.459 V).
 
+Sampling edge late with loads on the gated clock
+   Loads of 10 to 20 fF on the outputs of the transmission gates (track_en, track, hold_en) and on track_b held every node of clock_gen within 1.35 V at fast in the PD cases of th_ctrl and clock_gen alone (1.3495 V), but moved phi1e to 1.72 and 1.78 ns after CLK falls at slow and cold, against 0.2 to 1.0 ns (block run clock_phases). Those four loads were taken out again, which gives 0.95 ns at cold and 0.37 ns at fast, and leaves track pulled 65 mV below ground when a PD pulse ends as CLK rises (1.385 V on xp_track_b at fast in the same block deck). The input stage keeps its loads.
+
 th_ctrl
 -------
 
