@@ -161,7 +161,7 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
    * - 18
      - The hand-written devices reached 1.366 to 1.368 V on the extracted core, kicked at the start of track when the boosted gate and the input link rose 0.8 V in about 150 ps. About 0.9 pF of cap_cmim edge loads only hid such overshoot, at about 26 uW.
      - risks stress
-     - The top switch now starts its track through a weak start device and a weak link and holds its pass gate at VDD through the phi edge, and its edge loads are gone but the one that sets its ground release. Three recorded attempts on the bootstrap switch (design failures) found no ramp that keeps its devices within 1.35 V without the edge loads, so it keeps them. clock_gen keeps edge loads on its input stage and on the outputs of its transmission gates.
+     - The top switch now starts its track through a weak start device and a weak link and holds its pass gate at VDD through the phi edge, and its edge loads are gone but the one that sets its ground release. Three recorded attempts on the bootstrap switch (design failures) found no ramp that keeps its devices within 1.35 V without the edge loads, so it keeps them. clock_gen keeps edge loads on its input stage only, since loads on its gated sampling path put phi1e 1.8 ns behind CLK at cold.
      - stress.hand_max_v at every corner, bounded by ``make budgets``; power row
    * - 19
      - PD pulses of 0.6 ns across a falling CLK edge put 1.49 V on clock_gen's three-high hold stack at fast. Every bench had moved PD a quarter period away from CLK.
