@@ -152,22 +152,22 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
      - After the ground step the top switch's shared gate still sat 0.3 to 0.45 V above VCM, so the top plates followed the bottom plates until the discharge, 0.4 to 1 ns after phi1e, and the sampling instant was set by the discharge (HD3 -91.0 dBc at fast). The boost measured 0.81 to 0.83 VDD.
      - risks sfdr, model
      - On phi1e the pass device opens, the boost capacitor's bottom is grounded and the discharge starts within one gate delay, so the gate falls to VSS at once. The boost capacitor is 13 um a side, for a boost of 0.68 to 0.74 VDD. The gate lies 0.21 to 0.60 V below VCM 0.3 ns after phi1e begins to fall at the four corners and both crossings (top_turnoff). The fast sfdr record reads HD3 -104.1 dBc on the schematic, against -91.0 dBc before.
-     - block run top_turnoff at the four corners and both crossings (``make blocks``, ``make crossings``); sfdr at fast
+     - block run top_turnoff at the four corners and both crossings (``make blocks``, ``make crossings``); sfdr at fast (HD3 -110.6 dBc in the last CI run)
    * - 17
      - In hold the off main switch couples its input into its bottom plate through 1.5 to 1.9 fF, and only the hold short holds the plates together, so the held differential moved by 174, 289, 465 and 92 uV over a hold (tt, slow, cold, fast) with 1.1 Vpp at 31/64 of fs. No row saw it.
      - blocks the SAR
      - Each bootstrap switch carries an off copy of its main device from the other input to its own plate, gate at VSS, so the two couplings cancel in the difference, and the short is about twice as wide. The sfdr bench prints the largest motion of the held differential from 3 ns after phi2 rises to the read instant (sfdr.hold_drift_uv).
-     - sfdr.hold_drift_uv at every corner, bounded at 73 uV by ``make budgets``; tests of its measurement in tests/test_held.py
+     - sfdr.hold_drift_uv at every corner, bounded at 73 uV by ``make budgets`` (3.0 to 17.2 uV in the last CI run, 3.2 to 59.0 uV over the mismatch samples); tests of its measurement in tests/test_held.py
    * - 18
      - The hand-written devices reached 1.366 to 1.368 V on the extracted core, kicked at the start of track when the boosted gate and the input link rose 0.8 V in about 150 ps. About 0.9 pF of cap_cmim edge loads only hid such overshoot, at about 26 uW.
      - risks stress
      - The top switch now starts its track through a weak start device and a weak link and holds its pass gate at VDD through the phi edge, and its edge loads are gone but the one that sets its ground release. Three recorded attempts on the bootstrap switch (design failures) found no ramp that keeps its devices within 1.35 V without the edge loads, so it keeps them. clock_gen keeps edge loads on its input stage only, since loads on its gated sampling path put phi1e 1.8 ns behind CLK at cold.
-     - stress.hand_max_v at every corner, bounded by ``make budgets``; power row
+     - stress.hand_max_v at every corner, bounded by ``make budgets`` (1.417 to 1.441 V in the last CI run, pending as stress_hand_max); power row (95.7 uW, was 105.0 uW)
    * - 19
      - PD pulses of 0.6 ns across a falling CLK edge put 1.49 V on clock_gen's three-high hold stack at fast. Every bench had moved PD a quarter period away from CLK.
      - blocks stress
      - clock_gen gates the clock with pd_force through transmission gates with pull-downs in place of three-high stacks, so no node floats between PD and CLK edges. The stress bench runs PD pulses of 0.6 ns across both CLK edges and inside track and hold, and PD rising and falling 0.3 ns before and after both edges, and prints how many cases recover (READY again and the held value back at its steady state).
-     - stress bench PD cases at every corner, with the recovery of each printed
+     - stress bench PD cases at every corner, with the recovery of each printed (8 of 8 cases recovered at every corner in the last CI run; clock_gen's worst 1.376 to 1.405 V, pending as stress_hand_max)
    * - 20
      - th_core is wired by a channel router over every schematic net (1316 fF of wiring, 37,980 um2), and logic nodes run in the channels of boosted nodes.
      - blocks layout
@@ -201,7 +201,7 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
    * - 26
      - CI took 48 to 62 minutes on 8 cores, and the model bench's 30-minute record started last, since signoff starts runs in the order of the rows.
      - risks CI
-     - The locked rows list the model bench first, then the sfdr records. The model bench's record runs on the sampling network alone, and .ci/run prints the wall and CPU time of the test command.
+     - The locked rows list the model bench first, then the sfdr records. The model bench's record runs on the sampling network alone (17 minutes in the last CI run), and .ci/run prints the wall and CPU time of the test command. The last CI run took 75 minutes and 438 CPU minutes, so the budget is not met and stands on the pending list (ci_time).
      - CI wall and CPU time, printed by .ci/run and recorded in the README
    * - 27
      - Grounding the top switch's gate at phi1e while its boost node stays at VCM plus 0.7 VDD would put 1.52 V across the pass and charge devices.
@@ -221,12 +221,12 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
    * - 30
      - With the top switch opening at phi1e, HD3 at tt may fall to -104 to -109 dBc, near the record's own error, and the model bench's record at trtol 0.1 took 30 minutes.
      - risks model agreement, CI
-     - The model bench's record runs on the sampling network alone (clock_gen driven directly, th_ctrl left out, since it acts on no sample) at trtol = 0.1, and a rerun of that record at ten times tighter tolerances bounds its own error.
+     - The model bench's record runs on the sampling network alone (clock_gen driven directly, th_ctrl left out, since it acts on no sample) at trtol = 0.1 and reads HD3 -108.2 dBc (model_agreement 2.19 dB). Its rerun at ten times tighter tolerances stopped on "timestep too small" after 58 of 64 samples, so the record's own error is not shown yet (pending model_record_tolerance).
      - model bench wall time; ``make tolerance``
    * - 31
      - One sfdr record took about 15 CPU minutes with the routed logic, so the twelve took about 180, and the whole run used 200 CPU minutes.
      - risks CI
-     - The time of the sfdr record was traced (see the README, Running): about a third of its time points sit at the 0.2 ns cap in quiet stretches, the rc gap of clock_gen holds few, and a 5 ns cap stopped at a CLK rising edge, not in the gap.
+     - The time of the sfdr record was traced (see the README, Running): about a third of its time points sit at the 0.2 ns cap in quiet stretches, the rc gap of clock_gen holds few, a 1 ns cap moved HD3 by 4 dB and a 5 ns cap stopped at a CLK rising edge, not in the gap. No cut was taken, and the CPU budget stands on the pending list (ci_time).
      - CI wall and CPU time, printed by .ci/run and recorded in the README
 
 Cases from the review of the first step

@@ -1,6 +1,6 @@
 # SULFUR-HOLD
 
-SULFUR-HOLD is a differential bottom-plate track-and-hold for the input of a 12-bit, 20 MS/s SAR ADC, built in IHP SG13G2 with sg13_lv devices at 1.2 V. Each input drives the bottom plate of a 2 pF cap_cmim sampling capacitor through a constant-VGS bootstrapped NMOS switch. The top plates are held at VCM by a pair of switches on one boosted gate, which open first on an early phase (phi1e), so the sampling instant is set at a fixed voltage and its charge injection does not depend on the signal. The bootstrapped switches then open, a transmission gate shorts the bottom plates and ties them to VCM, and the held differential appears on the top plates, which feed the input pair of the SAR comparator. A non-overlapping clock generator makes the phases from the bench clock, and a small control block gates that clock with PD. After a power-down, a switch across each capacitor brings both of its plates to VCM before the first hold phase.
+SULFUR-HOLD is a differential bottom-plate track-and-hold for the input of a 12-bit, 20 MS/s SAR ADC, built in IHP SG13G2 with sg13_lv devices at 1.2 V. Each input drives the bottom plate of a 2 pF cap_cmim sampling capacitor through a constant-VGS bootstrapped NMOS switch. The top plates are held at VCM by a pair of switches on one boosted gate, which open first on an early phase (phi1e), so the sampling instant is set at a fixed voltage and its charge injection does not depend on the signal. The falling phi1e opens the top switch's pass device, grounds its boost capacitor and discharges its gate together, so the gate is at VSS within a few hundred picoseconds. The bootstrapped switches then open, a transmission gate shorts the bottom plates and ties them to VCM, and the held differential appears on the top plates. An off copy of each main switch runs from the other input to each bottom plate, so the input feedthrough of the open switches cancels in the held difference. The top plates feed the input pair of the SAR comparator. A non-overlapping clock generator makes the phases from the bench clock, and a small control block gates that clock with PD. After a power-down, a switch across each capacitor brings both of its plates to VCM before the first hold phase.
 
 Full scale is 1.2 Vpp differential at 0.6 V common mode, each input driven through 50 ohm. One LSB is 293 uV, so half an LSB is 146 uV.
 
@@ -56,50 +56,57 @@ th_ctrl's flops have no reset, so no RESET_B switches inside the kit's flops. Th
 
 ## Results
 
-Every figure below comes from the last CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty HOME), whose `make test` ran `signoff run signoff/th_core.toml` (the drawn core alone), then `signoff run signoff/sulfur_hold.toml` (the whole macro), except where a row names another run. An earlier `make signoff` of the same day, before the model took the charge after the sampling edge, gave the same figure for every other row. In both, th_core is its extracted layout (capacitance only), th_ctrl is its routed netlist with the wire loads of the flow's extraction, and every other block is schematic with estimated wire loads. signoff labels the macro's rows "on the schematic", because sulfur_hold is a configuration of kind models. A row that spans corners gives its range and the corner of its worst figure. The datasheet (doc/datasheet.md) holds the same figures with the curves.
+Every figure below comes from the last CI run (`.ci/run` on a clean clone of 84074c1 with an empty HOME, 2026-12-25 and 26), whose `make test` ran `signoff run signoff/th_core.toml` (the drawn core alone), then `signoff run signoff/sulfur_hold.toml` (the whole macro), except where a row names another run. th_core is its extracted layout (capacitance only), th_ctrl is its routed netlist with the wire loads of the flow's extraction, and every other block is schematic with estimated wire loads. signoff labels the macro's rows "on the schematic", because sulfur_hold is a configuration of kind models. A row that spans corners gives its range and the corner of its worst figure. The datasheet (doc/datasheet.md) holds the same figures with the curves.
 
 | row | limit | figure | worst at | source | status |
 |---|---|---|---|---|---|
-| core_function, held gain, th_core configuration | 0.9 to 1.0 | 0.9775 to 0.9825 | fast | extracted core | met |
-| function_typical, held gain (held over minus input differential) | 0.9 to 1.0 at tt | 0.9807 | tt | extracted core | met |
-| function, held gain | 0.9 to 1.0 | 0.9775 to 0.9825 | fast | extracted core | met |
-| sfdr, 1.1 Vpp at 31/64 of fs, 64 held samples | 70 dBc or more | 91.0 to 102.4 dBc (HD3 -91.0 dBc at fast) | fast | extracted core | met |
-| sfdr_mismatch, 8 fixed-seed samples at tt | 70 dBc or more | 98.2 to 103.6 dBc | sample 8 | extracted core | met |
-| noise, across both sampling capacitors at 125 C | 85 uV rms or less | 71.0 to 78.2 uV rms | fast | .noise estimate, extracted core | met |
-| step, full-scale differential step | 146 uV or less | 2.8 to 19.8 uV | tt | extracted core | met |
-| wake, third sample after PD falls | 146 uV or less | 0.35 to 4.74 uV | fast | extracted core | met |
-| stress, Vgs, Vgd, Vds and off gate to bulk at 1.32 V | 1.35 V or less | 1.560 to 1.654 V | cold | extracted core and transistors | not met, see signoff/pending |
-| power at 20 MS/s | 150 uW or less at tt | 105.0 uW | tt | extracted core and transistors | met |
-| pd_current, fast at 125 C | 5 uA or less | 3.96 uA | fast, 125 C | transistors, routed th_ctrl | met |
-| model_agreement, model SFDR against the transistors on the same record | 3 dB or less at tt | 1.66 dB (model 101.8 dBc, transistors 103.5 dBc at trtol = 0.1), from a `signoff sim` of the model bench | tt | model, extracted core | met |
-| logic_bench, failures of the self-checking bench | 0 | 0 in 417540 checks | | Icarus, RTL and gate netlist | met |
-| logic_reset, unknown outputs after the reset window | 0 | 0 | | Icarus, RTL and gate netlist | met |
+| core_function, held gain, th_core configuration | 0.9 to 1.0 | 0.9790 to 0.9826 | cold | extracted core | met |
+| function_typical, held gain (held over minus input differential) | 0.9 to 1.0 at tt | 0.9810 | tt | extracted core | met |
+| function, held gain | 0.9 to 1.0 | 0.9790 to 0.9826 | fast | extracted core | met |
+| sfdr, 1.1 Vpp at 31/64 of fs, 64 held samples | 70 dBc or more | 100.5 to 110.6 dBc (HD3 -100.5 dBc at cold, -110.6 dBc at fast) | cold | extracted core | met |
+| sfdr_mismatch, 8 fixed-seed samples at tt | 70 dBc or more | 102.2 to 110.7 dBc | sample 8 | extracted core | met |
+| noise, across both sampling capacitors at 125 C | 85 uV rms or less | 71.1 to 78.2 uV rms | fast | .noise estimate, extracted core | met |
+| step, full-scale differential step | 146 uV or less | 2.8 to 5.0 uV | fast | extracted core | met |
+| wake, third sample after PD falls | 146 uV or less | 0.04 to 0.16 uV | fast | extracted core | met |
+| stress, Vgs, Vgd, Vds and off gate to bulk at 1.32 V | 1.35 V or less | 1.561 to 1.654 V | cold | extracted core and transistors | not met, recorded as out of reach with three attempts (doc/stress_attempts/) |
+| power at 20 MS/s | 150 uW or less at tt | 95.7 uW | tt | extracted core and transistors | met |
+| pd_current, fast at 125 C | 5 uA or less | 3.84 uA | fast, 125 C | transistors, routed th_ctrl | met |
+| model_agreement, model SFDR against the transistors on the same record | 3 dB or less at tt | 2.19 dB (model 110.4 dBc, transistors 108.2 dBc at trtol = 0.1) | tt | model, extracted core | met |
+| logic_bench, failures of the self-checking bench | 0 | 0 in 417540 checks | | Icarus, RTL and routed netlist | met |
+| logic_reset, unknown outputs after the reset window | 0 | 0 | | Icarus, RTL and routed netlist | met |
 | flow_setup, worst setup slack at slow and fast with a 5 % derate | 0 ns or more | 4.49 ns | slow | routed th_ctrl | met |
 | flow_hold, worst hold slack at slow and fast with a 5 % derate | 0 ns or more | 0.113 ns | fast | routed th_ctrl | met |
 | flow_violations, router, antenna, electrical and KLayout violations | 0 | 0 | | routed th_ctrl | met |
-| pedestal, untrimmed, 8 fixed-seed samples at tt | reported only | mean plus three sigma 318.5 uV (mean 12.2 uV, sigma 102.1 uV) | tt | extracted core | reported |
-| sfdr_stretch | 76 dBc or more at tt | 100.2 dBc | tt | extracted core | met |
+| pedestal, untrimmed, 8 fixed-seed samples at tt | reported only | mean plus three sigma 119.2 uV (mean -5.3 uV, sigma 41.5 uV) | tt | extracted core | reported |
+| sfdr_stretch | 76 dBc or more at tt | 104.2 dBc | tt | extracted core | met |
 | model_sndr_stretch, model SNDR with 200 fs rms jitter | 72 dB or more at tt | 75.7 dB (4096 points, 1983 cycles) | tt | model | met |
 
-signoff prints the pedestal row as mean minus and mean plus three sigma (-294.1 and 318.5 uV). The specification reports mean plus three sigma. The hold common mode of the top plates (function.hold_cm_v) is 0.581 V at tt, 0.588 V at slow, 0.588 V at cold and 0.577 V at fast, and READY rises 363 ns after PD falls at every corner.
+signoff prints the pedestal row as mean minus and mean plus three sigma (-129.8 and 119.2 uV). The specification reports mean plus three sigma. The hold common mode of the top plates (function.hold_cm_v) is 0.590 V at tt, 0.592 V at slow, 0.587 V at cold and 0.587 V at fast, and READY rises 363 ns after PD falls at every corner.
 
-SFDR near 100 dBc is close to the numerical floor of the transient run. At ngspice's default trtol the sampling edges scatter by about 0.3 ps from one edge to the next, which leaves an SNDR of 92 to 98 dB, so the HD3 of the tt record moves by several dB from one mismatch sample to the next. The fast corner (HD3 -91.0 dBc) stands above that floor. `make tolerance` runs the tt sfdr record as signed off and again with reltol, abstol, vntol, chgtol and trtol ten times tighter (benches/blocks/tolerance.toml), and reads the spectrum of the difference of the two sets of held samples with sulfurhold/tolerance.py. Its run of 2026-12-25 gave SFDR 100.2 dBc as signed off and 103.6 dBc at the tighter tolerances, and the largest spur of the difference at -108.6 dBc (the HD3 bin), so the bench's own error stays below the -100 dBc that the linearity budget allows it. The model bench runs its own transistor record at trtol = 0.1.
+The held differential stays still through the hold. The sfdr bench prints its largest motion over a hold, from 3 ns after phi2 rises to the instant the sample is read (sfdr.hold_drift_uv), and `make budgets` bounds it at 73 uV at every corner. It reads 3.0, 14.1, 17.2 and 3.8 uV at tt, slow, cold and fast, against 174, 289, 465 and 92 uV before each bootstrap switch carried its feedthrough dummy, and 3.2 to 59.0 uV over the eight mismatch samples, where the dummies' mismatch sets what remains.
 
-The stress bench reads three runs: the main record, and a wake from bottom plates at VDD with top plates at VSS and the opposite, each written to its own raw file. It prints the worst of the hand-written devices and of the kit's standard cells apart.
+With the top switch opening at phi1e, HD3 fell from -91.0 to -110.6 dBc at fast and lies at -100.5 to -110.6 dBc over the corners, near the numerical floor of the transient run. At ngspice's default trtol the sampling edges scatter by about 0.3 ps from one edge to the next, which leaves an SNDR of 92 to 98 dB. `make tolerance` runs the tt sfdr record as signed off and again with reltol, abstol, vntol, chgtol and trtol ten times tighter (benches/blocks/tolerance.toml), and reads the spectrum of the difference of the two sets of held samples with sulfurhold/tolerance.py. Its run of 2026-12-25 on the earlier design gave the largest spur of the difference at -108.6 dBc (the HD3 bin), so the sfdr rows read HD3 below about -105 dBc only to within a few dB. It was not rerun on this design. The model bench runs its own transistor record at trtol = 0.1.
+
+The stress bench reads six runs, each written to its own raw file: the main record (wake, the input moved by full scale in power-down, full-scale steps of both signs in track, a full-scale sine), a wake from bottom plates at VDD with top plates at VSS and the opposite, and three runs of PD timing against CLK with a DC input. These hold PD pulses of 0.6 ns across a rising and a falling CLK edge and pulses inside track and inside hold, PD rising 0.3 ns before and falling 0.3 ns after each edge, and PD rising 0.3 ns after and falling 0.3 ns before each edge. It prints the worst of the hand-written devices and of the kit's standard cells apart, and for each PD case whether READY rose again and the held value came back to the one before the case (sulfurhold/recovery.py).
 
 | figure | tt | slow | cold | fast |
 |---|---|---|---|---|
-| stress.kit_max_v | 1.592 V | 1.560 V | 1.654 V | 1.600 V |
-| worst kit device | th_ctrl sg13g2_nand2_1 (x_40_), drain to source | the same | the same | the same |
-| stress.hand_max_v | 1.368 V | 1.366 V | 1.366 V | 1.367 V |
+| stress.kit_max_v | 1.592 V | 1.561 V | 1.654 V | 1.600 V |
+| worst kit device | th_ctrl sg13g2_nand2_1 (x_40_), wake run | th_ctrl sg13g2_dlhq_1, PD pulse | th_ctrl sg13g2_nand2_1 (x_40_), wake run | th_ctrl sg13g2_nand2_1 (x_40_), wake run |
+| stress.hand_max_v | 1.419 V | 1.418 V | 1.441 V | 1.417 V |
+| worst hand-written device | top switch Xlate_n, drain to source, PD pulse | the same | the same, PD rising 0.3 ns before a rising CLK edge | the same, PD pulse |
+| worst clock_gen device | xp_track_b 1.385 V | 1.376 V | 1.405 V | 1.385 V |
+| PD cases recovered | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
+| largest held error after recovery | 3.8 uV | 5.8 uV | 5.4 uV | 2.5 uV |
 
-The worst hand-written devices hold logic nodes of the switches that the extracted wiring kicks past a rail at the start of track, when the boosted gate and the input link of each switch rise by 0.8 V in about 150 ps. At tt these are the discharge driver of each bootstrap switch (late_b 35 mV above VDD while the driver's output sits 12 mV below ground, 1.3675 V), the top switch's pass-gate and late-phase devices (1.3625 V) and clock_gen's xn_track_2 (1.3616 V), and 23 more devices lie between 1.350 and 1.361 V (a rerun of the tt stress deck of the CI run of 9a72cf3 with every node kept). An input step in power-down no longer lifts a floating capacitor past VDD, since the main device is strapped (design failures, th_core layout). The configuration bounds stress.hand_max_v at 1.35 V as a goal. signoff's goals check reads only row and cell figures, so `make budgets` applies the bound to the four stress runs instead, and the miss stands on the pending list (stress_hand_max) with its four attempts. The same cells as schematic were within 1.345 to 1.351 V.
+The worst hand-written device is now the top switch's late inverter (Xlate_n, 0.3 um), which drives the gate of the 6 um clamp that holds the pass gate at VDD through the phi1e edge. A phi1e pulse that a PD pulse leaves kicks its output past a rail through that gate. Before the clamp the pass device itself reached 1.463 V at every start of track, its gate kicked 50 mV past VDD by the 4.2 fF of extracted phi1e wire beside it. clock_gen's worst is its track_b inverter, whose input is pulled below ground when a PD pulse ends as CLK rises, since the loads that held it moved phi1e 1.8 ns behind CLK at cold. The bootstrap switch keeps its edge loads after three recorded attempts at a ramp without them (design failures). `make budgets` applies the 1.35 V bound to the four stress runs, and the miss stands on the pending list (stress_hand_max) with these figures.
 
 Planted faults, each a patch applied to a copy by signoff's faults check, whose first lines say that it is a deliberate test bug:
 
 | fault | slip | caught by | figure with the fault |
 |---|---|---|---|
-| cmp_out_of_reset | the comparator input stage's clock tied to VDD in sulfur_hold.sp | power | 354.6 uW at tt (`signoff sim` power on a patched copy) |
+| cmp_out_of_reset | the comparator input stage's clock tied to VDD in sulfur_hold.sp | not caught, a listed miss: the dynamic stage has no static load, so it draws no current out of reset and no row moves | 95.70 uW at tt with the fault against 95.70 uW without (faults check of the last CI run) |
+| wake_short_gates_swapped | the NMOS and PMOS gates of the short across each capacitor swapped in wake_switch, so the short stays closed outside the wake phase | function and function_typical | held gain 0.0001 at tt (`signoff sim` function on a patched copy, schematic blocks) |
 | sample_caps_half | both sampling capacitors at half their area | noise | 104.6 uV at tt (`signoff sim` noise on a patched copy), model noise 63.6 to 89.9 uV |
 | sync_one_stage | one stage of th_ctrl's PD synchroniser left out | logic_bench | 15272 failures (`make logic` on a patched copy) |
 | ties_one_half | every substrate tie of one half of th_core left out, ring included | the kit's DRC (LU.b) and layout/rules.py | th_core configuration |
@@ -108,41 +115,44 @@ All four were caught in the faults checks of the run above (sulfur_hold 3 of 3, 
 
 ## Drawn core
 
-th_core is drawn by layout/th_core.py from the four switch schematics, with the kit's PCells placed in rows and wired in routing channels above them. The two halves are mirrored about the axis, the top switch's two devices share one interdigitated PCell on the axis, and the hold switch's short sits on the axis between the bottom-plate wiring. A substrate-tie ring and row ties keep every part of every N+ area within 20 um of a tie. The main device of each bootstrap switch has its input fingers joined by Metal1 below it and its bottom-plate fingers by Metal2 across their vias, each net with one lead to its track, so an input step reaches a floating plate only weakly. A few logic nodes that their neighbours kicked past a rail (late_b and phase_b of the bootstrap switch, the top switch's pass gate) have a free track on either side.
+th_core is drawn by layout/th_core.py from the four switch schematics, with the kit's PCells placed in rows and wired in routing channels above them. The two halves are mirrored about the axis, the top switch's two devices share one interdigitated PCell on the axis, and the hold switch's short sits on the axis between the bottom-plate wiring. A substrate-tie ring and row ties keep every part of every N+ area within 20 um of a tie. The main device of each bootstrap switch has its input fingers joined by Metal1 below it and its bottom-plate fingers by Metal2 across their vias, each net with one lead to its track, so an input step reaches a floating plate only weakly. Its feedthrough dummy is drawn and strapped the same way beside it, so each input now also reaches the other half, and the two input tracks cross the axis at different heights. The drawing is redone by hand placement in the next step, and the channel wiring is kept here. A few logic nodes that their neighbours kicked past a rail (late_b and phase_b of the bootstrap switch, the top switch's pass gate) have a free track on either side.
 
 | figure | value | run |
 |---|---|---|
-| size | 452.0 um x 84.0 um, 37980 um2 | th_core configuration (th_core.area_um2) |
+| size | 462.8 um x 77.7 um, 35969 um2 | th_core configuration of the last CI run (th_core.area_um2) |
 | DRC | 0 errors in the kit's KLayout deck | th_core configuration |
-| LVS | match | th_core configuration |
-| wiring capacitance | 1316 fF | th_core configuration (th_core.wiring_fF) |
-| BP against BN, TOPP against TOPN | 0 % (34.40 fF), 0.051 % (5.67 fF) | `make match` |
+| LVS | match, 126 devices and 13 ports | th_core configuration |
+| wiring capacitance | 1270 fF | th_core configuration (th_core.wiring_fF) |
+| BP against BN, TOPP against TOPN | 0.19 % (43.25 fF), 0.051 % (5.68 fF) | `make match` of the last CI run |
 | LU.b and wide-metal spacing of the project's own | 0 violations | `make rules` |
-| planted layout fault (every tie of the right half left out) | caught by the kit's DRC and by layout/rules.py | th_core configuration, faults |
+| planted layout fault (every tie of the right half left out) | caught by layout/rules.py, and by the kit's DRC through the Metal1 area of the orphaned via pads (M1.d) before LU.b | th_core configuration, faults |
 
 ![th_core layout](doc/th_core_layout.png)
 
 ## Block runs
 
-The block runs behind the design review are outside signoff's rows. `make blocks` runs each at the four corners and `make crossings` at the crossings of the specification's ranges (ss at -40 C with best-case passives, and ff at 125 C and 1.08 V), with the simulator options of the signoff configuration. core_ron drives the extracted th_core (benches/blocks/core.toml), and every other block run is schematic. The figures are from `make blocks` and `make crossings` of 2026-12-25.
+The block runs behind the design review are outside signoff's rows. `make blocks` runs each at the four corners and `make crossings` at the crossings of the specification's ranges (ss at -40 C with best-case passives, and ff at 125 C and 1.08 V), with the simulator options of the signoff configuration. core_ron drives the extracted th_core (benches/blocks/core.toml), and every other block run is schematic. The figures are from `make blocks` and `make crossings` run after the last CI run, on the same commit.
 
 | block run | budget | tt | slow | cold | fast |
 |---|---|---|---|---|---|
-| bootstrap Ron, largest from 0.3 to 0.9 V (core_ron, extracted) | 40 ohm or less | 21.8 ohm | 33.8 ohm | 29.6 ohm | 16.8 ohm |
-| bootstrap Ron spread about its mean (core_ron, extracted) | 15 % or less | 8.8 % | 10.0 % | 13.7 % | 7.3 % |
-| bootstrap boost efficiency at 0.6 V (core_ron, extracted) | 0.90 to 0.94 | 0.925 | 0.933 | 0.937 | 0.913 |
+| bootstrap Ron, largest from 0.3 to 0.9 V (core_ron, extracted) | 40 ohm or less | 21.9 ohm | 33.9 ohm | 29.8 ohm | 16.8 ohm |
+| bootstrap Ron spread about its mean (core_ron, extracted) | 15 % or less | 8.8 % | 10.0 % | 13.8 % | 7.4 % |
+| bootstrap boost efficiency at 0.6 V (core_ron, extracted) | 0.90 to 0.94 | 0.924 | 0.931 | 0.935 | 0.911 |
 | bootstrap boost efficiency at 0.6 V (ron, schematic) | | 0.936 | 0.943 | 0.945 | 0.925 |
 | cascode Vds during turn-off, input at 0.9 V (turnoff) | 1.35 V or less | 0.83 V | 0.81 V | 0.82 V | 0.81 V |
 | gate to input or output during a 0.6 V input step in track (turnoff) | 1.35 V or less | 1.21 V | 1.14 V | 1.13 V | 1.29 V |
-| top_switch Ron at 0.6 V (top_ron) | 150 ohm or less at cold | 40.9 ohm | 62.8 ohm | 59.8 ohm | 31.2 ohm |
-| top_switch boost above VCM (top_ron) | about 0.7 VDD | 0.99 V | 0.91 V | 0.90 V | 1.07 V |
-| hold_switch short, largest from 0.3 to 0.9 V (hold_ron) | 20 kohm or less at cold | 2.77 kohm | 4.79 kohm | 7.89 kohm | 1.63 kohm |
+| top_switch Ron at 0.6 V (top_ron) | 150 ohm or less at cold | 58.2 ohm | 91.0 ohm | 100.7 ohm | 43.0 ohm |
+| top_switch gate minus VCM 0.3 ns after phi1e begins to fall (top_turnoff) | 0.1 V or less | -0.598 V | -0.206 V | -0.223 V | -0.599 V |
+| top_switch boost over VDD (top_turnoff) | about 0.7, 0.75 or less | 0.721 | 0.742 | 0.737 | 0.694 |
+| top_switch pass, charge and cascode voltage during the turn-off (top_turnoff) | 1.35 V or less | 1.20 V | 1.08 V | 1.08 V | 1.32 V |
+| hold_switch short, largest from 0.3 to 0.9 V (hold_ron) | | 1.35 kohm | 2.31 kohm | 3.51 kohm | 0.81 kohm |
+| short and ties, RC/2 of the plate difference with 120 fF a side (hold_ron) | 0.28 ns or less at cold | 0.079 ns | 0.146 ns | 0.225 ns | 0.039 ns |
 | cmp_input gate capacitance change from 0.3 to 0.9 V in reset (cmp_cv) | 1 fF or less | 0.54 fF | 0.41 fF | 0.54 fF | 0.65 fF |
-| phi1e fall after CLK falls (clock_phases) | 0.2 to 1.0 ns | 0.57 ns | 0.94 ns | 0.94 ns | 0.37 ns |
-| phi1 fall after phi1e (clock_phases) | 0.3 to 1.5 ns | 0.68 ns | 1.21 ns | 1.21 ns | 0.41 ns |
-| phi2 rise after phi1 falls (clock_phases) | 2.0 to 4.0 ns | 2.76 ns | 3.63 ns | 3.97 ns | 2.12 ns |
-| phi2 fall ahead of phi1e and phi1 rise (clock_phases) | 0.3 ns or more | 0.98 ns | 1.71 ns | 1.74 ns | 0.59 ns |
-| track window (clock_phases) | 23 ns or more | 24.13 ns | 23.48 ns | 23.46 ns | 24.48 ns |
+| phi1e fall after CLK falls (clock_phases) | 0.2 to 1.0 ns | 0.57 ns | 0.94 ns | 0.95 ns | 0.37 ns |
+| phi1 fall after phi1e (clock_phases) | 0.3 to 1.5 ns | 0.67 ns | 1.18 ns | 1.19 ns | 0.40 ns |
+| phi2 rise after phi1 falls (clock_phases) | 2.0 to 4.0 ns | 2.95 ns | 3.94 ns | 4.34 ns, not met | 2.25 ns |
+| phi2 fall ahead of phi1e and phi1 rise (clock_phases) | 0.3 ns or more | 0.71 ns | 1.22 ns | 1.25 ns | 0.44 ns |
+| track window (clock_phases) | 23 ns or more | 24.35 ns | 23.89 ns | 23.85 ns | 24.60 ns |
 | wake short, largest over the rail-to-rail range (wake_ron) | | 2.72 kohm | 4.43 kohm | 10.2 kohm | 1.63 kohm |
 | wake tie at VCM (wake_ron) | | 13.8 kohm | 44.1 kohm | 99.3 kohm | 5.79 kohm |
 | wake switch top-plate change from 0.3 to 0.9 V, a side (wake_ron) | | 0.033 fF | 0.051 fF | 0.042 fF | 0.024 fF |
@@ -155,34 +165,34 @@ The efficiency budget is held on the drawn core, which is what every whole-macro
 
 kit_cells holds sg13g2_dfrbpq_1 and sg13g2_dlhq_1 alone with RESET_B high, clean 100 ps edges on CLK and D through 50 ohm, and unloaded sg13g2_nand2_1 and sg13g2_and2_1. Its supply is fixed at the stress row's 1.32 V whatever the corner's vdd, and the corner sets process, passives and temperature. clock_phases starts from zero (uic) with PD high, because th_ctrl's flops without reset give no unique operating point.
 
-At both crossings every block run met its budget. At ss, 1.08 V and -40 C with best-case passives the extracted bootstrap Ron spread is 14.8 % with an efficiency of 0.924 (it was 15.13 % on the first schematic, before the core was drawn), the top switch measures 68.0 ohm and the hold short 7.89 kohm. At ff, 1.08 V and 125 C the extracted spread is 8.3 % with an efficiency of 0.904, the top switch measures 55.1 ohm and the phi2 gap 2.36 ns. Every phase window of clock_phases was met at both crossings.
+At both crossings every block run met its budget. At ss, 1.08 V and -40 C with best-case passives the extracted bootstrap Ron spread is 14.96 % with an efficiency of 0.922, the top switch measures 132.7 ohm and its gate lies 0.28 V below VCM 0.3 ns after phi1e, and the short and ties settle with RC/2 of 0.225 ns. At ff, 1.08 V and 125 C the extracted spread is 8.4 % with an efficiency of 0.902, the top switch measures 78.5 ohm and its gate lies 0.59 V below VCM, and the phi2 gap is 2.53 ns. Every phase window of clock_phases was met at both crossings, and phi2 rises 3.28 ns after phi1 at the slow-and-cold crossing.
 
 ## Model
 
 sulfurhold/model.py computes the held samples from the equations of the sampling network, one function a mechanism: the boosted gate drive against the input (boost loss through the efficiency), Ron(Vin) of the main device with its body effect, the track-mode RC of the source, Ron and the top switch into Cs and the bottom-plate parasitic, the charge redistribution on the nonlinear top-plate load (cmp_input and the switch junctions), the charge left by the top switch against the sampled voltage, the charge that still reaches the top plates after the sampling edge against the input's level and slope, the hold short's residue and the feedthrough of the open switches, kT/C noise (2kT/Cs) and aperture jitter from a fixed seed. Its parameters come from block runs at the same corner, written as `name = value` lines to a parameter file, and a missing, garbled or incomplete file is refused.
 
-The model bench (`model`, a command bench of the macro configuration) writes its block decks (benches/model/) behind signoff's header and netlist, so th_core is its extraction, and runs the sfdr record on the transistors beside them. It then compares the model with that record on the same 64 samples at 31/64 of fs, noise and jitter off (model.sfdr_error_db), and computes a 4096-point record with 200 fs rms of jitter and kT/C noise, the track-and-hold alone with no quantization (model.sndr_jitter_db). The transistor record of the model bench runs at trtol = 0.1. Its HD3 read -100.2 dBc at the default trtol, -102.8 at 1, -103.2 at 0.3 and -103.5 dBc at 0.1, against -103.6 dBc at ten times tighter tolerances in every respect (`make tolerance`).
+The model bench (`model`, a command bench of the macro configuration) writes its block decks (benches/model/) behind signoff's header and netlist, so th_core is its extraction, and runs its own transistor record beside them. That record (benches/model/record.sp) is the sfdr record on the sampling network alone: clock_gen is driven directly as th_ctrl's clk_run would drive it, and th_ctrl is left out, since it only gates the clock and runs the wake and acts on no sample. It runs at trtol = 0.1. The bench then compares the model with that record on the same 64 samples at 31/64 of fs, noise and jitter off (model.sfdr_error_db), and computes a 4096-point record with 200 fs rms of jitter and kT/C noise, the track-and-hold alone with no quantization (model.sndr_jitter_db).
 
-The top switch's gate falls only to its boost level when phi1e falls, about 0.3 to 0.45 V above VCM, and is discharged about 1 ns later. Until then the top plates keep following the bottom plates weakly while the input moves, and more so on a plate that swings below VCM and becomes the switch's source. The pedestal deck of the model bench measures this with 15 ramp holds (levels of 0 and ±0.275 V a side, slopes of 0, ±8.37 and ±16.74 mV/ns a side, the last being the full-scale sine's largest), and the model fits the charge that each hold leaves beyond the model's own equations, taken against the hold of the same level without slope. The fit holds the slope, its square, its cube and its magnitude, each times one, the level and the level squared.
+With the top switch opening at phi1e, the top plates no longer follow the bottom plates after the sampling edge, and the charge after the sampling edge that the pedestal deck's 15 ramp holds measure fell from an HD3 of -102.9 dBc to -114.6 dBc. The ramp holds (levels of 0 and ±0.275 V a side, slopes of 0, ±8.37 and ±16.74 mV/ns a side, the last being the full-scale sine's largest) still feed a fit of the charge that each hold leaves beyond the model's own equations, taken against the hold of the same level without slope. The fit holds the slope, its square, its cube and its magnitude, each times one, the level and the level squared. Every measure of the pedestal deck now has its own name, since a failed measure keeps the value of an earlier one of the same name.
 
 | figure of the model bench at tt | value |
 |---|---|
-| model.sfdr_error_db | 1.66 dB |
-| transistor record at trtol = 0.1: SFDR, HD3, SNDR | 103.5 dBc, -103.5 dBc, 103.5 dB |
-| model: SFDR, HD3 | 101.8 dBc, -101.8 dBc |
-| model HD3 of each mechanism alone: charge after the sampling edge, top-plate load, switch, injected charge, feedthrough | -102.9, -111.3, -115.6, -115.2, -194.2 dBc |
+| model.sfdr_error_db | 2.19 dB |
+| transistor record at trtol = 0.1: SFDR, HD3, SNDR | 108.2 dBc, -108.2 dBc, 108.0 dB |
+| model: SFDR, HD3 | 110.4 dBc, -110.4 dBc |
+| model HD3 of each mechanism alone: top-plate load, charge after the sampling edge, switch, injected charge, feedthrough | -111.4, -114.6, -115.2, -147.2, -224.8 dBc |
 | model.sndr_jitter_db, 4096 points, 1983 cycles, 200 fs rms | 75.7 dB |
 | model noise (2kT/Cs at 27 C) | 63.6 uV rms |
-| held gain, boost efficiency | 0.981, 0.925 |
+| held gain, boost efficiency | 0.981, 0.923 |
 | composed Ron against the Ron measured in th_core | within 0.57 % |
 
-These figures are from `signoff sim signoff/sulfur_hold.toml model --corner tt` of 2026-12-25 on the final design, 30 minutes of wall time, most of it the transistor record. The model lies 1.66 dB below the transistors' SFDR, within the 3 dB of the row. Without the charge after the sampling edge it lay 2.84 dB above them, and 3.51 dB against the record at trtol = 1 (design failures, Model). The model's SFDR against input frequency (doc/sweep_tt.csv) is 107.0 to 108.1 dBc up to 7 MHz and falls to 101.8 dBc at 31/64 of fs, where the charge after the sampling edge grows with the slope.
+These figures are from the model bench of the last CI run, which took 17 minutes of wall time, most of it the transistor record. The model lies 2.19 dB above the transistors' SFDR, within the 3 dB of the row. The record's own error is not yet shown at this HD3. A rerun of the same record at ten times tighter tolerances (reltol 1e-5, abstol 1e-13, vntol 1e-7, chgtol 1e-15, trtol 0.01, ngspice on the deck that the model bench wrote in a `signoff run` before the last CI run) stopped on "timestep too small" at 3075 ns, after 58 of the 64 samples and 61 CPU minutes, so it gave no spectrum of the difference. The item stands on the pending list (model_record_tolerance). The model's SFDR against input frequency (doc/sweep_tt.csv) was written from the earlier design and is not yet rerun.
 
 `make sweep` runs SNDR and SFDR against input frequency on the model at tt from the parameters of the model bench's run, outside CI, and writes doc/sweep_tt.csv, whose first line names its command. `make model` runs the model bench alone at tt with its CPU time.
 
 ## Logic and flow
 
-th_ctrl (rtl/th_ctrl.sv) is checked by a self-checking testbench in Icarus (tests/logic/th_ctrl_tb.sv) against a reference model written apart from the RTL (tests/logic/th_ctrl_model.sv). It runs 179 directed cases and 400 random PD episodes at seed 1 (PD rising and falling at eight places in the CLK period and on both edges, pulses from five periods down to 0.5 ns, PD again during the wake or ready count, a PD of 200 periods) and compares every output 10 ps after every CLK and PD edge. It counts a clk_run pulse shorter than half a period. The reset test (tests/logic/th_ctrl_reset_tb.sv) starts eight instances with unknown flops, asserts PD at different CLK phases, and counts every unknown or floating output from one CLK period after PD rises. Both run on the RTL and on a Yosys mapping of it onto the kit's cells with the kit's Verilog models (sulfurhold/logic.py, `make logic`, and the command bench `logic`).
+th_ctrl (rtl/th_ctrl.sv) is checked by a self-checking testbench in Icarus (tests/logic/th_ctrl_tb.sv) against a reference model written apart from the RTL (tests/logic/th_ctrl_model.sv). It runs 179 directed cases and 400 random PD episodes at seed 1 (PD rising and falling at eight places in the CLK period and on both edges, pulses from five periods down to 0.5 ns, PD again during the wake or ready count, a PD of 200 periods) and compares every output 10 ps after every CLK and PD edge. It counts a clk_run pulse shorter than half a period. The reset test (tests/logic/th_ctrl_reset_tb.sv) starts eight instances with unknown flops, asserts PD at different CLK phases, and counts every unknown or floating output from one CLK period after PD rises. Both run on the RTL and on the routed netlist, which sulfurhold/logic.py writes back into Verilog from cells/th_ctrl.sp over the kit's Verilog models (`make logic`, and the command bench `logic`). `make build` checks that cells/th_ctrl.sp is the flow's routed netlist. A log with no check made fails the bench.
 
 scripts/flow_th_ctrl.sh runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) on th_ctrl in build/flow with the settings in flow/: slow and fast corners, a 5 % derate (set_timing_derate), a 140 um die with a 100 um core for the power ring, OR_SEED 42, the smallest cells and two-input gates only, and no clock tree, since a tree of buffers raised the power-down current to 5.12 uA. It then times the routed block at each corner in its own OpenROAD session and prints setup and hold slack and the violations of the router, antenna, electrical and KLayout checks. The platform's KLayout deck also reports 14 density and coverage violations on the 140 um die (density_drc). They are printed apart and left to the chip-level fill, as for th_core, whose DRC leaves density to the chip level too. cells/th_ctrl.sp is written from the routed netlist (6_final.v) and the flow's extraction (6_final.spef), with every cell that holds devices and a lumped capacitor a net. Three flow runs at one and two threads gave the same netlist, so `make build` rewrites cells/th_ctrl.sp from a fresh flow run and fails when it differs from the committed copy.
 
@@ -211,15 +221,15 @@ The script prints one line a rule with its count and, where there are violations
 | cells/ | one subcircuit a block, hand-written SPICE, with the reason for each size beside the device; cells/th_ctrl.sp is generated from the routed netlist |
 | rtl/th_ctrl.sv | PD synchroniser, wake and ready count, glitch-free clock gate |
 | flow/ | OpenROAD-flow-scripts configuration, SDC and the timing of th_ctrl at the slow and fast corners |
-| scripts/ | the flow script of th_ctrl (flow_th_ctrl.sh), its report reader, the writer of cells/th_ctrl.sp from the routed netlist, the Yosys mapping used by the logic bench, and the datasheet plots (plots.py) |
-| benches/ | ngspice decks of the signoff rows, benches/blocks/ for the block runs and benches/model/ for the model's block runs |
-| sulfurhold/ | measurement scripts (held samples, FFT and SFDR, overstress with hand-written and kit devices apart, extracted capacitance, bounds on printed figures), the model (model.py), its bench (model_bench.py) and sweep (sweep.py), the comparison of a record with its rerun at tighter tolerances (tolerance.py), the logic bench runner (logic.py) and the sizing-table sweep |
+| scripts/ | the flow script of th_ctrl (flow_th_ctrl.sh), its report reader, the writer of cells/th_ctrl.sp from the routed netlist, and the datasheet plots (plots.py) |
+| benches/ | ngspice decks of the signoff rows, benches/blocks/ for the block runs and benches/model/ for the model's block runs and its transistor record |
+| sulfurhold/ | measurement scripts (held samples and the hold drift, FFT and SFDR, overstress with hand-written and kit devices apart, recovery from PD cases, extracted capacitance, bounds on printed figures), the model (model.py), its bench (model_bench.py) and sweep (sweep.py), the comparison of a record with its rerun at tighter tolerances (tolerance.py), the logic bench runner (logic.py) and the sizing-table sweep |
 | tables/ | gm/ID, Ron and inverter-delay tables at the four signoff corners, generated by `make tables` |
 | signoff/ | the two signoff configurations (th_core alone, and the macro), the locked limits and the pending list |
 | tests/ | pytest tests of the measurement scripts and the model; tests/cases/ holds their inputs, written by the scripts there (make_cases.py, make_netlist_cases.py, make_model_cases.py, and make_gds_cases.py, which writes the GDS cases into each test's own folder); tests/faults/ holds the planted faults |
 | tests/logic/ | th_ctrl's self-checking testbench, its reference model and the reset test, run by sulfurhold/logic.py (`make logic`) |
 | layout/ | the drawn th_core: the kit's PCells generated in KLayout (pcells.py), placed and wired by gdstk (th_core.py), the picture writer (png.py), and the project's own LU.b and wide-metal spacing measurement (rules.py) |
-| doc/ | the datasheet with its curves, the design review, the design failures, and the model sweep (sweep_tt.csv, written by `make sweep`) |
+| doc/ | the datasheet with its curves, the design review, the design failures, the three records of attempts on the stress row (stress_attempts/), and the model sweep (sweep_tt.csv, written by `make sweep`) |
 
 ## Running
 
@@ -228,8 +238,8 @@ The project needs `signoff`, the sign-off command installed on the machine, with
 On a fresh machine:
 
 ```
-make          # main job: routed logic netlist, drawn core, block runs, both signoff runs and the stress budget
-make test     # what CI runs: netlist check, pytest, layout rules, matching, both signoff runs, whole, and the stress budget
+make          # main job: routed logic netlist, drawn core, block runs, both signoff runs and the budgets (hand-written stress, hold drift)
+make test     # what CI runs: netlist check, pytest, layout rules, matching, both signoff runs, whole, and the budgets
 ```
 
 Other targets, outside CI:
@@ -250,7 +260,9 @@ make plots        # the datasheet's curves from the last signoff run, the block 
 
 The GDS is never committed. DRC, LVS and extraction of it are judged by `signoff run signoff/th_core.toml`.
 
-`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints signoff/pending. The last CI run took 62 minutes of wall time on 8 cores (3724 s, 264 CPU minutes), against an aim of 30 minutes, which is missed. The th_core configuration took about 8 minutes and the macro's 57. Each sfdr record of the macro takes about 15 CPU minutes, twice as long as with the Yosys mapping of th_ctrl, because the routed cells of th_ctrl cost about 40 % more time a step in a 700 ns rerun of the deck with each netlist and more over the whole record (`make sfdr_cpu`: 907 s at tt). The twelve sfdr records fill two waves of about 15 minutes on the 8 cores. The model bench, whose transistor record runs at trtol = 0.1, takes 30 minutes, and signoff starts it after the sfdr records and the other rows' runs whatever its place in the configuration (23 minutes into the macro's run), so it sets the end of the run, followed by 4 minutes of planted faults.
+`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints the wall and CPU time of the test command and signoff/pending. The last CI run (clean clone of 84074c1, empty HOME, 8 cores) exited with 0 after 4505 s of wall time (75 minutes) and 26286 s of user CPU time (438 CPU minutes), against the aim of 30 minutes and 180 CPU minutes, so both are missed. For its last 35 minutes the machine also ran `make blocks`, `make crossings` and one tight-tolerance record outside CI. The th_core configuration took 6 minutes and the macro's 69. Under that load each of the twelve sfdr records took 20 to 22 minutes, each of the four stress runs 21 to 26 minutes, and the model bench 17 minutes, started first as the locked rows now ask.
+
+The time of the sfdr record was traced on the tt record (schematic core, `rusage all`): 51,437 time points and 1086 CPU s on a loaded machine. About 200 of its 651 points a period sit at the 0.2 ns step cap in the quiet stretches, the first 3 ns of track take 188 and the start of hold 245, and the rc gap of clock_gen only about 50, so the gap is not what forces the cap. With a 1 ns cap the record took 38,642 accepted and 14,848 rejected points and 929 s, and its HD3 moved by 4 dB, which is the record's own error. With a 5 ns cap it stopped on "timestep too small" at node vdd at a rising CLK edge, the start of track. The cap stays at 0.2 ns until `make tolerance` accepts a longer one. The stress bench grew from three to six runs with the PD timing cases, each of which begins with its own wake. The CPU budget stays open on the pending list (ci_time).
 
 ## Open items
 

@@ -18,7 +18,7 @@ SULFUR-HOLD is a differential bottom-plate track-and-hold for the input of a 12-
 
 **Track (CLK high).** The bootstrapped switches join INP and INN to the bottom plates BP and BN, and the top switches hold TOPP and TOPN at VCM. The boosted gates sit about VDD above the input, so the on-resistance hardly changes with the signal.
 
-**Hold (CLK low).** phi1e falls 0.2 to 1.0 ns after CLK and opens the top switches, which is the sampling instant. phi1 follows 0.3 to 1.5 ns later and opens the bootstrapped switches. phi2 rises once both boosted gates are below 0.3 V and closes the bottom-plate short and its ties to VCM. The held differential is then available on TOPP and TOPN until CLK rises, and phi2 falls at least 0.3 ns before the next track phase begins.
+**Hold (CLK low).** phi1e falls 0.2 to 1.0 ns after CLK and opens the top switches, which is the sampling instant. Their shared gate is discharged to VSS at once, and lies at least 0.2 V below VCM 0.3 ns after phi1e begins to fall. phi1 follows 0.3 to 1.5 ns later and opens the bootstrapped switches. phi2 rises once both boosted gates are below 0.3 V and closes the bottom-plate short and its ties to VCM. The held differential is then available on TOPP and TOPN until CLK rises, and phi2 falls at least 0.3 ns before the next track phase begins. An off copy of each main switch from the other input cancels the feedthrough of the open switches, so the held differential stays still through the hold while the input moves.
 
 **Power-down (PD high).** PD forces every phase low at once and gates the clock, so every switch is open and the boost capacitors stay charged. CLK may keep running.
 
@@ -40,27 +40,28 @@ READY      _____________________________________________________________________
 
 ## Specification
 
-Every figure below comes from one `make signoff` run on 2026-12-25 (th_core configuration, then the macro configuration), except where the table names another run. In that run th_core is its extracted layout (capacitance only), and every other block is schematic with estimated wire loads, th_ctrl being written from its routed netlist with the wire loads of its extraction. A range covers the corners of the row: tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C, worst-case passives), cold (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, -40 C, best-case passives).
+Every figure below comes from the last CI run (`.ci/run` on a clean clone of 84074c1, th_core configuration, then the macro configuration), except where the table names another run. In that run th_core is its extracted layout (capacitance only), and every other block is schematic with estimated wire loads, th_ctrl being written from its routed netlist with the wire loads of its extraction. A range covers the corners of the row: tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C, worst-case passives), cold (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, -40 C, best-case passives).
 
 | parameter | condition | limit | figure | source |
 |---|---|---|---|---|
-| held gain (held over minus input differential) | low-frequency staircase, every corner | 0.9 to 1.0 | 0.9775 to 0.9825 | extracted core |
-| SFDR | 1.1 Vpp at 9.6875 MHz (31/64 of fs), 64 held samples, every corner | 70 dBc or more | 91.0 dBc at fast, 99.3 to 102.4 dBc at the other corners | extracted core |
-| SFDR with mismatch | the same, 8 fixed-seed mismatch samples at tt | 70 dBc or more | 98.2 to 103.6 dBc | extracted core |
-| SFDR, stretch | the same at tt | 76 dBc or more | 100.2 dBc | extracted core |
-| track-mode noise, differential | across both sampling capacitors, 125 C, every corner | 85 uV rms or less | 71.0 to 78.2 uV rms | .noise estimate, extracted core |
-| step settling | held value after a full-scale differential step against its long-track value | 146 uV or less | 2.8 to 19.8 uV | extracted core |
-| wake | third sample after PD falls, 0.5 V differential DC input | 146 uV or less | 0.35 to 4.74 uV | extracted core |
-| overstress | Vgs, Vgd, Vds and off gate to bulk of every device, 1.32 V, every corner | 1.35 V or less | 1.560 to 1.654 V (kit cells of th_ctrl), 1.366 to 1.368 V (hand-written devices) | extracted core, transistors; not met |
-| supply power | 20 MS/s, tt | 150 uW or less | 105.0 uW | extracted core, transistors |
-| power-down current | PD high, CLK running, fast corner at 125 C | 5 uA or less | 3.96 uA | transistors, routed th_ctrl |
-| pedestal, differential, untrimmed | DC input, 8 fixed-seed mismatch samples at tt | reported | mean plus three sigma 318.5 uV (mean 12.2 uV, sigma 102.1 uV) | extracted core |
-| model against transistors | SFDR of the same 64-sample record at tt | 3 dB or less | 1.66 dB (model 101.8 dBc, transistors 103.5 dBc at trtol = 0.1), `signoff sim` of the model bench | model and extracted core |
+| held gain (held over minus input differential) | low-frequency staircase, every corner | 0.9 to 1.0 | 0.9790 to 0.9826 | extracted core |
+| SFDR | 1.1 Vpp at 9.6875 MHz (31/64 of fs), 64 held samples, every corner | 70 dBc or more | 100.5 dBc at cold, 102.5 to 110.6 dBc at the other corners | extracted core |
+| SFDR with mismatch | the same, 8 fixed-seed mismatch samples at tt | 70 dBc or more | 102.2 to 110.7 dBc | extracted core |
+| SFDR, stretch | the same at tt | 76 dBc or more | 104.2 dBc | extracted core |
+| motion of the held differential over a hold | from 3 ns after phi2 rises to the end of hold, the same record, every corner | 73 uV or less | 3.0 to 17.2 uV (3.2 to 59.0 uV over the mismatch samples) | extracted core |
+| track-mode noise, differential | across both sampling capacitors, 125 C, every corner | 85 uV rms or less | 71.1 to 78.2 uV rms | .noise estimate, extracted core |
+| step settling | held value after a full-scale differential step against its long-track value | 146 uV or less | 2.8 to 5.0 uV | extracted core |
+| wake | third sample after PD falls, 0.5 V differential DC input | 146 uV or less | 0.04 to 0.16 uV | extracted core |
+| overstress | Vgs, Vgd, Vds and off gate to bulk of every device, 1.32 V, every corner | 1.35 V or less | 1.561 to 1.654 V (kit cells of th_ctrl), 1.417 to 1.441 V (hand-written devices) | extracted core, transistors; not met |
+| supply power | 20 MS/s, tt | 150 uW or less | 95.7 uW | extracted core, transistors |
+| power-down current | PD high, CLK running, fast corner at 125 C | 5 uA or less | 3.84 uA | transistors, routed th_ctrl |
+| pedestal, differential, untrimmed | DC input, 8 fixed-seed mismatch samples at tt | reported | mean plus three sigma 119.2 uV (mean -5.3 uV, sigma 41.5 uV) | extracted core |
+| model against transistors | SFDR of the same 64-sample record at tt | 3 dB or less | 2.19 dB (model 110.4 dBc, transistors 108.2 dBc at trtol = 0.1) | model and extracted core |
 | SNDR with 200 fs rms jitter, stretch | 4096 points near 31/64 of fs, tt, no quantization | 72 dB or more | 75.7 dB | model |
 | READY | after PD falls, benches' PD release | | 363 ns | extracted core |
-| hold common mode of the top plates | | | 0.577 to 0.588 V | extracted core |
+| hold common mode of the top plates | | | 0.587 to 0.592 V | extracted core |
 
-The overstress row is not met. The kit's standard cells of th_ctrl overshoot inside their stacks by themselves, and the hand-written devices reach 1.366 to 1.368 V with the extracted wiring. Both stand on the project's pending list with their analysis.
+The overstress row is not met. The kit's standard cells of th_ctrl overshoot inside their stacks by themselves, which is recorded as out of reach, and the hand-written devices reach 1.417 to 1.441 V in the stress deck's PD timing cases, the worst in the top switch's late inverter. Both stand on the project's pending list with their analysis. The macro recovers from every PD case of the stress deck at every corner.
 
 ## Curves
 
@@ -86,4 +87,4 @@ Error of the bottom-plate differential after a full-scale differential step at t
 
 ## Area
 
-th_core, the drawn core of the switches, measures 452.0 um x 84.0 um (37980 um2, th_core configuration of the run above). It passes the kit's KLayout DRC with no error and netgen LVS with a match, and its own LU.b and wide-metal spacing script with no violation. The sampling capacitors, clock_gen, the wake switch and cmp_input are not drawn yet. th_ctrl, routed by the stock OpenROAD flow, sits in a 140 um x 140 um die with a 100 um core, set by the power ring.
+th_core, the drawn core of the switches, measures 462.8 um x 77.7 um (35969 um2, th_core configuration of the run above). It passes the kit's KLayout DRC with no error and netgen LVS with a match, and its own LU.b and wide-metal spacing script with no violation. The sampling capacitors, clock_gen, the wake switch and cmp_input are not drawn yet. th_ctrl, routed by the stock OpenROAD flow, sits in a 140 um x 140 um die with a 100 um core, set by the power ring.
