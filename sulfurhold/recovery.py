@@ -11,10 +11,10 @@ import dataclasses
 
 import numpy as np
 
+from sulfurhold.held import READ_BEFORE_PHI2_FALL
 from sulfurhold.waveform import RecordError, crossings
 
 TOLERANCE_V = 146e-6
-READ_BEFORE_PHI2_FALL = 0.2e-9
 INPUT_SPREAD_V = 1e-3
 
 
