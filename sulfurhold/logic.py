@@ -23,6 +23,7 @@ RESET = ["tests/logic/th_ctrl_reset_tb.sv"]
 RTL = "rtl/th_ctrl.sv"
 ROUTED = "cells/th_ctrl.sp"
 POWER_PINS = {"VDD", "VSS"}
+OUTPUT_PINS = {"Y", "X", "Q", "Q_N", "GCLK", "L_HI", "L_LO"}
 SIMULATION_SECONDS = 600
 LISTED_CASES = 20
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -62,7 +63,7 @@ def gate_view(netlist_text, pins, module="th_ctrl"):
     """Verilog of a SPICE netlist of kit cells: one instance a cell, supplies left out.
 
     Wire capacitors are dropped, since the cell models carry no load."""
-    header, instances, wires = None, [], set()
+    header, instances, wires, driven = None, [], set(), set()
     for number, line in enumerate(netlist_text.splitlines(), start=1):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
@@ -85,6 +86,7 @@ def gate_view(netlist_text, pins, module="th_ctrl"):
             connections = [(pin, node) for pin, node in zip(pins[cell], nodes) if pin not in POWER_PINS]
             instances.append((cell, name, connections))
             wires.update(node for _, node in connections)
+            driven.update(node for pin, node in connections if pin in OUTPUT_PINS)
         else:
             raise LogicError(f"line {number}: not a cell or a wire load: {line.strip()}")
     if header is None:
@@ -93,9 +95,8 @@ def gate_view(netlist_text, pins, module="th_ctrl"):
         raise LogicError(f"subcircuit {module} holds no cell")
 
     ports = [port for port in header if port not in ("vdd", "vss")]
-    outputs = {"clk_run", "pd_force", "wake_short", "wake_short_b", "wake_tie", "ready"}
     lines = [f"module {module} ({', '.join(ports)});"]
-    lines += [f"  {'output' if port in outputs else 'input'} {port};" for port in ports]
+    lines += [f"  {'output' if port in driven else 'input'} {port};" for port in ports]
     lines += [f"  wire {wire};" for wire in sorted(wires - set(ports))]
     for cell, name, connections in instances:
         bound = ", ".join(f".{pin}({node})" for pin, node in connections)

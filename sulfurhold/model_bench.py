@@ -19,9 +19,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCK_DECKS = ["benches/model/switch.sp", "benches/model/plates.sp", "benches/model/pedestal.sp"]
 SFDR_DECK = "benches/model/record.sp"
 
-# The record's HD3 still moves with the truncation error: -100.2 dBc at the default trtol, -102.8 at 1,
-# -103.2 at 0.3 and -103.5 at 0.1, with an SNDR of 103.5 dB there. The model is compared with the record at
-# trtol = 0.1, which costs about 1.4 times the CPU time of trtol = 1.
+# The record's HD3 moved with the truncation error on the earlier design (whole macro, top switch still
+# conducting after phi1e): -100.2 dBc at the default trtol, -102.8 at 1, -103.2 at 0.3 and -103.5 at 0.1.
+# The model is compared with the record at trtol = 0.1, which costs about 1.4 times the CPU time of trtol = 1.
 SFDR_OPTIONS = "trtol=0.1"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 FAILURE = re.compile(r"^(error|fatal)|simulation interrupted|aborted|timestep too small", re.IGNORECASE)
