@@ -233,3 +233,6 @@ Record not converged at trtol = 1
 Top plates still following after the sampling edge
    The rest of the gap was physical. The record rerun at a tenth of the input frequency (3 cycles in 64) agreed with the model within 0.4 dB (HD3 -107.35 against -106.97 dBc), and with a 1 ohm source in place of 50 ohm within 1.0 dB (-107.40 against -106.37 dBc), so the missing term is dynamic. When phi1e falls, the top switch's gate drops only to its boost level, about 0.3 to 0.45 V above VCM, and is discharged about 1 ns later. Until then the top plates keep following the bottom plates weakly while the input moves, more so on a plate that swings below VCM and becomes the switch's source. Ramp holds of the sampling network show it: at the full-scale sine's largest slope (16.74 mV/ns a side) the held value of a side holds a term cubic in the slope of about -7.6 uV, and a term in its magnitude that depends on the level. The model now takes a charge against level and slope after the sampling edge from 15 ramp holds in the model bench's pedestal deck (three levels, four slopes and none), each against the hold of its level without slope. Two slips were found on the way. Ramps that started from a level set by their slope carried the memory of the sample before into the slope terms, so the previous sample now sits at the ramp's own level. At trtol = 1 the slope terms gave an HD3 of -100.4 dBc, at 0.1 -102.05 and at 0.03 -102.03 dBc, so the pedestal deck runs at trtol = 0.1. A measure keeps seven digits only, and both plates take a common kick from the next CLK edge just before phi2 falls, so the ramp holds are averaged over 0.5 ns that end 1 ns before phi2 falls. The model reads HD3 -101.8 dBc with the edge charge alone at -102.9 dBc, against -103.5 dBc for the transistors (rerun of the block decks of the CI run of 9a72cf3 with the model bench's new pedestal deck). The model bench then read 1.66 dB, the model 1.66 dB below the transistors (`signoff sim` of the model bench at tt, 2026-12-25).
 
+
+Tight-tolerance rerun of the model record stopped
+   The model bench's record on the sampling network was rerun with reltol 1e-5, abstol 1e-13, vntol 1e-7, chgtol 1e-15 and trtol 0.01 to bound its own error against its HD3 of about -108 dBc. ngspice stopped on "timestep too small" at node vsupply#branch at 3075 ns, after 58 of the 64 samples and 61 CPU minutes, so no spectrum of the difference was read. Not yet fixed; the item stands on the pending list (model_record_tolerance).
