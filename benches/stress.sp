@@ -18,35 +18,25 @@ vinn inn_sine inn_src pwl(0 0.3 100n 0.3 100.1n -0.3 612.45n -0.3 612.55n 0.3
 + 712.45n 0.3 712.55n -0.3 737.45n -0.3 737.55n 0)
 vsinn vcm_b inn_sine sin(0 0.3 9.6875meg 750n)
 
-.elseif (run == 1)
+.else
 
-* pulses shorter than a period: 0.6 ns across a rising clk edge, inside track, inside hold,
-* and 0.6 ns across a falling edge, which clears the synchroniser and starts a wake
+* pd pulses shorter than a period: 0.6 ns across a rising clk edge, inside track, inside hold,
+* and 0.6 ns across a falling edge, which clears the synchroniser and starts a wake; then entry
+* 0.3 ns before a rising edge and release 0.3 ns after the falling edge, entry 0.3 ns before a
+* falling edge and release 0.3 ns after the rising edge, entry 0.3 ns after a rising edge and
+* release 0.3 ns before the next falling edge but one, and entry 0.3 ns after a falling edge and
+* release 0.3 ns before the next rising edge but one
 vpd pd_src 0 pwl(0 {vdd} 212.45n {vdd} 212.55n 0
 + 649.7n 0 649.8n {vdd} 650.3n {vdd} 650.4n 0
 + 709.95n 0 710.05n {vdd} 714.95n {vdd} 715.05n 0
 + 779.95n 0 780.05n {vdd} 789.95n {vdd} 790.05n 0
-+ 824.7n 0 824.8n {vdd} 825.3n {vdd} 825.4n 0)
-vinp inp_src vcm_b 0.2
-vinn vcm_b inn_src 0.2
-
-.elseif (run == 2)
-
-* entry 0.3 ns before a rising edge and release 0.3 ns after the falling edge, then entry
-* 0.3 ns before a falling edge and release 0.3 ns after the rising edge
-vpd pd_src 0 pwl(0 {vdd} 212.45n {vdd} 212.55n 0
-+ 649.7n 0 649.8n {vdd} 675.3n {vdd} 675.4n 0
-+ 1124.7n 0 1124.8n {vdd} 1150.3n {vdd} 1150.4n 0)
-vinp inp_src vcm_b -0.2
-vinn vcm_b inn_src -0.2
-
-.else
-
-* entry 0.3 ns after a rising edge and release 0.3 ns before the next falling edge but one,
-* then entry 0.3 ns after a falling edge and release 0.3 ns before the next rising edge but one
-vpd pd_src 0 pwl(0 {vdd} 212.45n {vdd} 212.55n 0
-+ 650.3n 0 650.4n {vdd} 724.7n {vdd} 724.8n 0
-+ 1175.3n 0 1175.4n {vdd} 1249.7n {vdd} 1249.8n 0)
++ 824.7n 0 824.8n {vdd} 825.3n {vdd} 825.4n 0
++ 1299.7n 0 1299.8n {vdd} 1325.3n {vdd} 1325.4n 0
++ 1774.7n 0 1774.8n {vdd} 1800.3n {vdd} 1800.4n 0
++ 2300.3n 0 2300.4n {vdd} 2374.7n {vdd} 2374.8n 0
++ 2825.3n 0 2825.4n {vdd} 2899.7n {vdd} 2899.8n 0)
+* one input polarity only, since the halves are mirrored and the other polarity repeats the
+* same stress on the other half
 vinp inp_src vcm_b 0.2
 vinn vcm_b inn_src 0.2
 
@@ -73,18 +63,8 @@ write stress.raw
 
 alterparam run=1
 reset
-tran 20p 1255n 0 0.2n
-write stress_pd_pulse.raw
-
-alterparam run=2
-reset
-tran 20p 1555n 0 0.2n
-write stress_pd_early.raw
-
-alterparam run=3
-reset
-tran 20p 1655n 0 0.2n
-write stress_pd_late.raw
+tran 20p 3305n 0 0.2n
+write stress_pd.raw
 
 alterparam run=0
 alterparam preset=1

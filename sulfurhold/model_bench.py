@@ -17,7 +17,7 @@ from sulfurhold.waveform import RecordError, read_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCK_DECKS = ["benches/model/switch.sp", "benches/model/plates.sp", "benches/model/pedestal.sp"]
-SFDR_DECK = "benches/model/record.sp"
+SFDR_DECK = "benches/sfdr.sp"
 
 # The record's HD3 moved with the truncation error on the earlier design (whole macro, top switch still
 # conducting after phi1e): -100.2 dBc at the default trtol, -102.8 at 1, -103.2 at 0.3 and -103.5 at 0.1.
