@@ -87,7 +87,7 @@ The held differential stays still through the hold. The sfdr bench prints its la
 
 With the top switch opening at phi1e, HD3 fell from -91.0 to -110.6 dBc at fast and lies at -100.5 to -110.6 dBc over the corners, near the numerical floor of the transient run. At ngspice's default trtol the sampling edges scatter by about 0.3 ps from one edge to the next, which leaves an SNDR of 92 to 98 dB. `make tolerance` runs the tt sfdr record as signed off and again with reltol, abstol, vntol, chgtol and trtol ten times tighter (benches/blocks/tolerance.toml), and reads the spectrum of the difference of the two sets of held samples with sulfurhold/tolerance.py. Its run of 2026-12-25 on the earlier design gave the largest spur of the difference at -108.6 dBc (the HD3 bin), so the sfdr rows read HD3 below about -105 dBc only to within a few dB. It was not rerun on this design. The model bench runs its own transistor record at trtol = 0.1.
 
-The stress bench reads six runs, each written to its own raw file: the main record (wake, the input moved by full scale in power-down, full-scale steps of both signs in track, a full-scale sine), a wake from bottom plates at VDD with top plates at VSS and the opposite, and three runs of PD timing against CLK with a DC input. These hold PD pulses of 0.6 ns across a rising and a falling CLK edge and pulses inside track and inside hold, PD rising 0.3 ns before and falling 0.3 ns after each edge, and PD rising 0.3 ns after and falling 0.3 ns before each edge. It prints the worst of the hand-written devices and of the kit's standard cells apart, and for each PD case whether READY rose again and the held value came back to the one before the case (sulfurhold/recovery.py).
+The stress bench reads four runs, each written to its own raw file: the main record (wake, the input moved by full scale in power-down, full-scale steps of both signs in track, a full-scale sine), a wake from bottom plates at VDD with top plates at VSS and the opposite, and one run of PD timing against CLK with a DC input, its eight cases one after another. These are PD pulses of 0.6 ns across a rising and a falling CLK edge and pulses inside track and inside hold, PD rising 0.3 ns before and falling 0.3 ns after each edge, and PD rising 0.3 ns after and falling 0.3 ns before each edge. The PD run holds one input polarity, since the halves are mirrored. It prints the worst of the hand-written devices and of the kit's standard cells apart, and for each PD case whether READY rose again and the held value came back to the one before the case (sulfurhold/recovery.py).
 
 | figure | tt | slow | cold | fast |
 |---|---|---|---|---|
@@ -171,7 +171,7 @@ At both crossings every block run met its budget. At ss, 1.08 V and -40 C with b
 
 sulfurhold/model.py computes the held samples from the equations of the sampling network, one function a mechanism: the boosted gate drive against the input (boost loss through the efficiency), Ron(Vin) of the main device with its body effect, the track-mode RC of the source, Ron and the top switch into Cs and the bottom-plate parasitic, the charge redistribution on the nonlinear top-plate load (cmp_input and the switch junctions), the charge left by the top switch against the sampled voltage, the charge that still reaches the top plates after the sampling edge against the input's level and slope, the hold short's residue and the feedthrough of the open switches, kT/C noise (2kT/Cs) and aperture jitter from a fixed seed. Its parameters come from block runs at the same corner, written as `name = value` lines to a parameter file, and a missing, garbled or incomplete file is refused.
 
-The model bench (`model`, a command bench of the macro configuration) writes its block decks (benches/model/) behind signoff's header and netlist, so th_core is its extraction, and runs its own transistor record beside them. That record (benches/model/record.sp) is the sfdr record on the sampling network alone: clock_gen is driven directly as th_ctrl's clk_run would drive it, and th_ctrl is left out, since it only gates the clock and runs the wake and acts on no sample. It runs at trtol = 0.1. The bench then compares the model with that record on the same 64 samples at 31/64 of fs, noise and jitter off (model.sfdr_error_db), and computes a 4096-point record with 200 fs rms of jitter and kT/C noise, the track-and-hold alone with no quantization (model.sndr_jitter_db).
+The model bench (`model`, a command bench of the macro configuration) writes its block decks (benches/model/) behind signoff's header and netlist, so th_core is its extraction, and runs its own transistor record beside them. That record is the sfdr bench's own deck (benches/sfdr.sp, on the sampling network) run again at trtol = 0.1. The bench then compares the model with that record on the same 64 samples at 31/64 of fs, noise and jitter off (model.sfdr_error_db), and computes a 4096-point record with 200 fs rms of jitter and kT/C noise, the track-and-hold alone with no quantization (model.sndr_jitter_db).
 
 With the top switch opening at phi1e, the top plates no longer follow the bottom plates after the sampling edge, and the charge after the sampling edge that the pedestal deck's 15 ramp holds measure fell from an HD3 of -102.9 dBc to -114.6 dBc. The ramp holds (levels of 0 and ±0.275 V a side, slopes of 0, ±8.37 and ±16.74 mV/ns a side, the last being the full-scale sine's largest) still feed a fit of the charge that each hold leaves beyond the model's own equations, taken against the hold of the same level without slope. The fit holds the slope, its square, its cube and its magnitude, each times one, the level and the level squared. Every measure of the pedestal deck now has its own name, since a failed measure keeps the value of an earlier one of the same name.
 
