@@ -201,7 +201,7 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
    * - 26
      - CI took 48 to 62 minutes on 8 cores, and the model bench's 30-minute record started last, since signoff starts runs in the order of the rows.
      - risks CI
-     - The locked rows list the model bench first, then the sfdr records. The model bench's record runs on the sampling network alone (17 minutes in the last CI run), and .ci/run prints the wall and CPU time of the test command. The last CI run took 75 minutes and 438 CPU minutes, so the budget is not met and stands on the pending list (ci_time).
+     - The locked rows list the model bench first, then the sfdr records. The model bench reruns the sfdr deck, on the sampling network, at trtol = 0.1 (18 minutes in the last CI run), and .ci/run prints the wall and CPU time of the test command. The last CI run on 8 cores took 50 minutes and 271 CPU minutes (75 and 438 the run before), and a run on two of the cores 107 minutes, so the budget is not met and stands on the pending list (ci_time).
      - CI wall and CPU time, printed by .ci/run and recorded in the README
    * - 27
      - Grounding the top switch's gate at phi1e while its boost node stays at VCM plus 0.7 VDD would put 1.52 V across the pass and charge devices.
@@ -221,12 +221,12 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
    * - 30
      - With the top switch opening at phi1e, HD3 at tt may fall to -104 to -109 dBc, near the record's own error, and the model bench's record at trtol 0.1 took 30 minutes.
      - risks model agreement, CI
-     - The model bench's record runs on the sampling network alone (clock_gen driven directly, th_ctrl left out, since it acts on no sample) at trtol = 0.1 and reads HD3 -108.2 dBc (model_agreement 2.19 dB). Its rerun at ten times tighter tolerances stopped on "timestep too small" after 58 of 64 samples, so the record's own error is not shown yet (pending model_record_tolerance).
+     - The model bench's record is the sfdr deck on the sampling network (clocked through th_ctrl's clock gate cells, the rest of th_ctrl left out, since it acts on no sample) at trtol = 0.1 and reads HD3 -108.2 dBc (model_agreement 2.18 dB). Its rerun at ten times tighter tolerances stopped on "timestep too small" after 58 of 64 samples, so the record's own error is not shown yet (pending model_record_tolerance).
      - model bench wall time; ``make tolerance``
    * - 31
      - One sfdr record took about 15 CPU minutes with the routed logic, so the twelve took about 180, and the whole run used 200 CPU minutes.
      - risks CI
-     - The time of the sfdr record was traced (see the README, Running): about a third of its time points sit at the 0.2 ns cap in quiet stretches, the rc gap of clock_gen holds few, a 1 ns cap moved HD3 by 4 dB and a 5 ns cap stopped at a CLK rising edge, not in the gap. No cut was taken, and the CPU budget stands on the pending list (ci_time).
+     - Profile runs found the time in device evaluation: th_ctrl's 342 transistors took two thirds of every time step of the whole macro, while a 0.5 ns or 1 ns step cap saved 12 % at most. The sfdr, step and pedestal rows now run on the sampling network, clocked through th_ctrl's clock gate cells, and an sfdr record took about 430 s under full load in place of 1316 s. The stress bench's PD timing cases are one run, and the circuit fault is judged on function_typical. The CPU budget is still missed and stands on the pending list (ci_time).
      - CI wall and CPU time, printed by .ci/run and recorded in the README
 
 Cases from the review of the first step

@@ -236,3 +236,15 @@ Top plates still following after the sampling edge
 
 Tight-tolerance rerun of the model record stopped
    The model bench's record on the sampling network was rerun with reltol 1e-5, abstol 1e-13, vntol 1e-7, chgtol 1e-15 and trtol 0.01 to bound its own error against its HD3 of about -108 dBc. ngspice stopped on "timestep too small" at node vsupply#branch at 3075 ns, after 58 of the 64 samples and 61 CPU minutes, so no spectrum of the difference was read. Not yet fixed; the item stands on the pending list (model_record_tolerance).
+
+CI
+--
+
+CI over its time budget
+   The CI run of 84074c1 took 75 minutes and 438 CPU minutes on 8 cores, against 30 minutes and 180. Its twelve sfdr records of the whole macro took 20 to 22 minutes each and its four stress runs 21 to 26. Profile runs of the tt sfdr deck to 1326 ns (ngspice with `rusage all`, three at once) found the cause in the device count, not in the time points: with th_ctrl the record took 4.4 ms an iteration and without it 1.5 ms, since th_ctrl's 43 kit cells hold 342 of the macro's 504 transistors, and device evaluation is 90 % of the run. The rest of th_ctrl runs the wake and acts on no sample, so the sfdr, step and pedestal benches now run on the sampling network (benches/sampling_network.sp), clocked through th_ctrl's own clock gate cells with the enable high, and the model bench reruns the same sfdr deck at trtol = 0.1. The whole macro stays in the function, wake, power, pd and stress benches. An sfdr record then took 400 to 450 s with eight runs at once.
+
+   The 0.2 ns step cap was measured on the new record at tt (three to five runs at once): 298 s with 40,306 accepted and 12,434 rejected points, 261 s with a 0.5 ns cap and 260 s with a 1 ns cap, each with about 12,300 rejected points. The cap stays, since it gives back 12 % at most and cleared every "timestep too small" of the whole runs.
+
+   The stress bench's three PD timing runs, each with its own power-down and wake before its cases, are one run of 3305 ns in place of 4465 ns, at one input polarity, since the halves are mirrored. Its figures at tt did not move (stress.hand_max_v 1.419 V, stress.kit_max_v 1.592 V, 8 of 8 cases recovered, `signoff sim` stress at tt).
+
+   The CI run of 69ba38e (clean clone, empty HOME, 8 cores) then took 2977 s of wall time and 271 CPU minutes (16139 s user, 104 s system), the macro's spec check 2038 s. The four stress runs (18 to 21 minutes each under load) and the model bench (18 minutes) set the wall time, and the twelve sfdr records (86 CPU minutes) and the stress runs (78) most of the CPU time. With the circuit fault judged on function_typical, one run in place of four, the CI run of a4afa11 on two of the cores (taskset) took 6402 s and 208 CPU minutes, inside CI's 120 minutes by 13 minutes. Both budgets are still missed and stand on the pending list (ci_time).

@@ -56,45 +56,45 @@ th_ctrl's flops have no reset, so no RESET_B switches inside the kit's flops. Th
 
 ## Results
 
-Every figure below comes from the last CI run (`.ci/run` on a clean clone of 84074c1 with an empty HOME, 2026-12-25 and 26), whose `make test` ran `signoff run signoff/th_core.toml` (the drawn core alone), then `signoff run signoff/sulfur_hold.toml` (the whole macro), except where a row names another run. th_core is its extracted layout (capacitance only), th_ctrl is its routed netlist with the wire loads of the flow's extraction, and every other block is schematic with estimated wire loads. signoff labels the macro's rows "on the schematic", because sulfur_hold is a configuration of kind models. A row that spans corners gives its range and the corner of its worst figure. The datasheet (doc/datasheet.md) holds the same figures with the curves.
+Every figure below comes from the last CI run on 8 cores (`.ci/run` on a clean clone of 69ba38e with an empty HOME, 2026-12-26), whose `make test` ran `signoff run signoff/th_core.toml` (the drawn core alone), then `signoff run signoff/sulfur_hold.toml` (the macro), except where a row names another run. The function, wake, power, pd and stress rows run the whole macro. The sfdr, step and pedestal rows run the sampling network (benches/sampling_network.sp): clock_gen, th_core, the sampling capacitors, the comparator and the wake switch held open, clocked through th_ctrl's own clock gate cells (sg13g2_nand2_1 and sg13g2_inv_1) with the enable high. The rest of th_ctrl runs the wake and acts on no sample, and its 342 transistors took two thirds of every time step of the whole macro. th_core is its extracted layout (capacitance only), th_ctrl is its routed netlist with the wire loads of the flow's extraction, and every other block is schematic with estimated wire loads. signoff labels the macro's rows "on the schematic", because sulfur_hold is a configuration of kind models. A row that spans corners gives its range and the corner of its worst figure. The datasheet (doc/datasheet.md) holds the same figures with the curves.
 
 | row | limit | figure | worst at | source | status |
 |---|---|---|---|---|---|
 | core_function, held gain, th_core configuration | 0.9 to 1.0 | 0.9790 to 0.9826 | cold | extracted core | met |
 | function_typical, held gain (held over minus input differential) | 0.9 to 1.0 at tt | 0.9810 | tt | extracted core | met |
 | function, held gain | 0.9 to 1.0 | 0.9790 to 0.9826 | fast | extracted core | met |
-| sfdr, 1.1 Vpp at 31/64 of fs, 64 held samples | 70 dBc or more | 100.5 to 110.6 dBc (HD3 -100.5 dBc at cold, -110.6 dBc at fast) | cold | extracted core | met |
-| sfdr_mismatch, 8 fixed-seed samples at tt | 70 dBc or more | 102.2 to 110.7 dBc | sample 8 | extracted core | met |
+| sfdr, 1.1 Vpp at 31/64 of fs, 64 held samples | 70 dBc or more | 92.4 to 107.6 dBc (HD3 -98.2 dBc at cold, -107.6 dBc at fast) | cold | extracted core, sampling network | met |
+| sfdr_mismatch, 8 fixed-seed samples at tt | 70 dBc or more | 100.0 to 105.0 dBc | sample 2 | extracted core, sampling network | met |
 | noise, across both sampling capacitors at 125 C | 85 uV rms or less | 71.1 to 78.2 uV rms | fast | .noise estimate, extracted core | met |
-| step, full-scale differential step | 146 uV or less | 2.8 to 5.0 uV | fast | extracted core | met |
+| step, full-scale differential step | 146 uV or less | 3.1 to 4.7 uV | fast | extracted core, sampling network | met |
 | wake, third sample after PD falls | 146 uV or less | 0.04 to 0.16 uV | fast | extracted core | met |
 | stress, Vgs, Vgd, Vds and off gate to bulk at 1.32 V | 1.35 V or less | 1.561 to 1.654 V | cold | extracted core and transistors | not met, recorded as out of reach with three attempts (doc/stress_attempts/) |
 | power at 20 MS/s | 150 uW or less at tt | 95.7 uW | tt | extracted core and transistors | met |
 | pd_current, fast at 125 C | 5 uA or less | 3.84 uA | fast, 125 C | transistors, routed th_ctrl | met |
-| model_agreement, model SFDR against the transistors on the same record | 3 dB or less at tt | 2.19 dB (model 110.4 dBc, transistors 108.2 dBc at trtol = 0.1) | tt | model, extracted core | met |
+| model_agreement, model SFDR against the transistors on the same record | 3 dB or less at tt | 2.18 dB (model 110.4 dBc, transistors 108.2 dBc at trtol = 0.1) | tt | model, extracted core | met |
 | logic_bench, failures of the self-checking bench | 0 | 0 in 417540 checks | | Icarus, RTL and routed netlist | met |
 | logic_reset, unknown outputs after the reset window | 0 | 0 | | Icarus, RTL and routed netlist | met |
 | flow_setup, worst setup slack at slow and fast with a 5 % derate | 0 ns or more | 4.49 ns | slow | routed th_ctrl | met |
 | flow_hold, worst hold slack at slow and fast with a 5 % derate | 0 ns or more | 0.113 ns | fast | routed th_ctrl | met |
 | flow_violations, router, antenna, electrical and KLayout violations | 0 | 0 | | routed th_ctrl | met |
-| pedestal, untrimmed, 8 fixed-seed samples at tt | reported only | mean plus three sigma 119.2 uV (mean -5.3 uV, sigma 41.5 uV) | tt | extracted core | reported |
-| sfdr_stretch | 76 dBc or more at tt | 104.2 dBc | tt | extracted core | met |
+| pedestal, untrimmed, 8 fixed-seed samples at tt | reported only | mean plus three sigma 118.8 uV (mean 11.1 uV, sigma 35.9 uV) | tt | extracted core, sampling network | reported |
+| sfdr_stretch | 76 dBc or more at tt | 99.6 dBc | tt | extracted core, sampling network | met |
 | model_sndr_stretch, model SNDR with 200 fs rms jitter | 72 dB or more at tt | 75.7 dB (4096 points, 1983 cycles) | tt | model | met |
 
-signoff prints the pedestal row as mean minus and mean plus three sigma (-129.8 and 119.2 uV). The specification reports mean plus three sigma. The hold common mode of the top plates (function.hold_cm_v) is 0.590 V at tt, 0.592 V at slow, 0.587 V at cold and 0.587 V at fast, and READY rises 363 ns after PD falls at every corner.
+signoff prints the pedestal row as mean minus and mean plus three sigma (-96.7 and 118.8 uV). The specification reports mean plus three sigma. The hold common mode of the top plates (function.hold_cm_v) is 0.590 V at tt, 0.592 V at slow, 0.587 V at cold and 0.587 V at fast, and READY rises 363 ns after PD falls at every corner.
 
-The held differential stays still through the hold. The sfdr bench prints its largest motion over a hold, from 3 ns after phi2 rises to the instant the sample is read (sfdr.hold_drift_uv), and `make budgets` bounds it at 73 uV at every corner. It reads 3.0, 14.1, 17.2 and 3.8 uV at tt, slow, cold and fast, against 174, 289, 465 and 92 uV before each bootstrap switch carried its feedthrough dummy, and 3.2 to 59.0 uV over the eight mismatch samples, where the dummies' mismatch sets what remains.
+The held differential stays still through the hold. The sfdr bench prints its largest motion over a hold, from 3 ns after phi2 rises to the instant the sample is read (sfdr.hold_drift_uv), and `make budgets` bounds it at 73 uV at every corner. It reads 2.9, 14.0, 17.0 and 1.8 uV at tt, slow, cold and fast, against 174, 289, 465 and 92 uV before each bootstrap switch carried its feedthrough dummy, and 4.1 to 82.9 uV over the eight mismatch samples, where the dummies' mismatch sets what remains. One mismatch sample (82.9 uV) lies beyond the 73 uV that the corners are held to, and stands on the pending list (hold_drift_mismatch).
 
-With the top switch opening at phi1e, HD3 fell from -91.0 to -110.6 dBc at fast and lies at -100.5 to -110.6 dBc over the corners, near the numerical floor of the transient run. At ngspice's default trtol the sampling edges scatter by about 0.3 ps from one edge to the next, which leaves an SNDR of 92 to 98 dB. `make tolerance` runs the tt sfdr record as signed off and again with reltol, abstol, vntol, chgtol and trtol ten times tighter (benches/blocks/tolerance.toml), and reads the spectrum of the difference of the two sets of held samples with sulfurhold/tolerance.py. Its run of 2026-12-25 on the earlier design gave the largest spur of the difference at -108.6 dBc (the HD3 bin), so the sfdr rows read HD3 below about -105 dBc only to within a few dB. It was not rerun on this design. The model bench runs its own transistor record at trtol = 0.1.
+With the top switch opening at phi1e, HD3 fell from -91.0 to -107.6 dBc at fast and lies at -98.2 to -107.6 dBc over the corners, near the numerical floor of the transient run. At ngspice's default trtol the sampling edges scatter from one edge to the next, which leaves an SNDR of 84 to 99 dB, and at cold a few held samples stray by 10 to 25 uV, which sets the cold SFDR of 92.4 dBc. The same cold record rerun at trtol = 0.1 (ngspice on the deck of that run) read an SFDR of 100.0 dBc, HD3 -100.0 dBc and an SNDR of 99.9 dB, with the held samples within 2.9 uV of a fitted sine, against 24.6 uV at the default. `make tolerance` runs the tt sfdr record as signed off and again with reltol, abstol, vntol, chgtol and trtol ten times tighter (benches/blocks/tolerance.toml), and reads the spectrum of the difference of the two sets of held samples with sulfurhold/tolerance.py. Its run of 2026-12-25 on the earlier design gave the largest spur of the difference at -108.6 dBc (the HD3 bin), so the sfdr rows read HD3 below about -105 dBc only to within a few dB. It was not rerun on this design. The model bench runs its own transistor record at trtol = 0.1.
 
 The stress bench reads four runs, each written to its own raw file: the main record (wake, the input moved by full scale in power-down, full-scale steps of both signs in track, a full-scale sine), a wake from bottom plates at VDD with top plates at VSS and the opposite, and one run of PD timing against CLK with a DC input, its eight cases one after another. These are PD pulses of 0.6 ns across a rising and a falling CLK edge and pulses inside track and inside hold, PD rising 0.3 ns before and falling 0.3 ns after each edge, and PD rising 0.3 ns after and falling 0.3 ns before each edge. The PD run holds one input polarity, since the halves are mirrored. It prints the worst of the hand-written devices and of the kit's standard cells apart, and for each PD case whether READY rose again and the held value came back to the one before the case (sulfurhold/recovery.py).
 
 | figure | tt | slow | cold | fast |
 |---|---|---|---|---|
 | stress.kit_max_v | 1.592 V | 1.561 V | 1.654 V | 1.600 V |
-| worst kit device | th_ctrl sg13g2_nand2_1 (x_40_), wake run | th_ctrl sg13g2_dlhq_1, PD pulse | th_ctrl sg13g2_nand2_1 (x_40_), wake run | th_ctrl sg13g2_nand2_1 (x_40_), wake run |
+| worst kit device | th_ctrl sg13g2_nand2_1 (x_40_), wake from preset plates | th_ctrl sg13g2_dlhq_1, PD pulse across a rising CLK edge | th_ctrl sg13g2_nand2_1 (x_40_), wake from preset plates | th_ctrl sg13g2_nand2_1 (x_40_), wake from preset plates |
 | stress.hand_max_v | 1.419 V | 1.418 V | 1.441 V | 1.417 V |
-| worst hand-written device | top switch Xlate_n, drain to source, PD pulse | the same | the same, PD rising 0.3 ns before a rising CLK edge | the same, PD pulse |
+| worst hand-written device | top switch Xlate_n, drain to source, PD rising 0.3 ns before a falling CLK edge | the same, PD pulse across a falling CLK edge | the same, PD rising 0.3 ns before a falling CLK edge | the same, falling CLK edge after a PD pulse inside track |
 | worst clock_gen device | xp_track_b 1.385 V | 1.376 V | 1.405 V | 1.385 V |
 | PD cases recovered | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
 | largest held error after recovery | 3.8 uV | 5.8 uV | 5.4 uV | 2.5 uV |
@@ -106,12 +106,12 @@ Planted faults, each a patch applied to a copy by signoff's faults check, whose 
 | fault | slip | caught by | figure with the fault |
 |---|---|---|---|
 | cmp_out_of_reset | the comparator input stage's clock tied to VDD in sulfur_hold.sp | not caught, a listed miss: the dynamic stage has no static load, so it draws no current out of reset and no row moves | 95.70 uW at tt with the fault against 95.70 uW without (faults check of the last CI run) |
-| wake_short_gates_swapped | the NMOS and PMOS gates of the short across each capacitor swapped in wake_switch, so the short stays closed outside the wake phase | function and function_typical | held gain 0.0001 at tt (`signoff sim` function on a patched copy, schematic blocks) |
+| wake_short_gates_swapped | the NMOS and PMOS gates of the short across each capacitor swapped in wake_switch, so the short stays closed outside the wake phase | function_typical | held gain 0.0001 at tt (`signoff sim` function on a patched copy, schematic blocks) |
 | sample_caps_half | both sampling capacitors at half their area | noise | 104.6 uV at tt (`signoff sim` noise on a patched copy), model noise 63.6 to 89.9 uV |
 | sync_one_stage | one stage of th_ctrl's PD synchroniser left out | logic_bench | 15272 failures (`make logic` on a patched copy) |
 | ties_one_half | every substrate tie of one half of th_core left out, ring included | the kit's DRC (LU.b) and layout/rules.py | th_core configuration |
 
-All four were caught in the faults checks of the run above (sulfur_hold 3 of 3, th_core 2 of 2, the layout fault counted once for the kit's DRC and once for layout/rules.py). The th_core configuration ended in SIGNOFF OPEN with the two matching goals open (see Drawn core). The sulfur_hold configuration ended in SIGNOFF OPEN with 15 of its 16 rows met, the stress row and the stress.hand_max_v goal open. model_agreement read 1.66 dB in that run.
+In the faults check of the run above, the macro's configuration caught 3 of its 4 faults, cmp_out_of_reset being the listed miss, and th_core's caught its layout fault, counted once for the kit's DRC and once for layout/rules.py. wake_short_gates_swapped was judged on the function row at the four corners in that run and is judged on function_typical since (the CI run of a4afa11 on two cores caught it there, with a held gain of 0.0002 at tt). The th_core configuration ended in SIGNOFF PASS. The macro's ended in SIGNOFF OPEN with 15 of its 16 rows met, the stress row recorded as out of reach.
 
 ## Drawn core
 
@@ -177,7 +177,7 @@ With the top switch opening at phi1e, the top plates no longer follow the bottom
 
 | figure of the model bench at tt | value |
 |---|---|
-| model.sfdr_error_db | 2.19 dB |
+| model.sfdr_error_db | 2.18 dB |
 | transistor record at trtol = 0.1: SFDR, HD3, SNDR | 108.2 dBc, -108.2 dBc, 108.0 dB |
 | model: SFDR, HD3 | 110.4 dBc, -110.4 dBc |
 | model HD3 of each mechanism alone: top-plate load, charge after the sampling edge, switch, injected charge, feedthrough | -111.4, -114.6, -115.2, -147.2, -224.8 dBc |
@@ -186,7 +186,7 @@ With the top switch opening at phi1e, the top plates no longer follow the bottom
 | held gain, boost efficiency | 0.981, 0.923 |
 | composed Ron against the Ron measured in th_core | within 0.57 % |
 
-These figures are from the model bench of the last CI run, which took 17 minutes of wall time, most of it the transistor record. The model lies 2.19 dB above the transistors' SFDR, within the 3 dB of the row. The record's own error is not yet shown at this HD3. A rerun of the same record at ten times tighter tolerances (reltol 1e-5, abstol 1e-13, vntol 1e-7, chgtol 1e-15, trtol 0.01, ngspice on the deck that the model bench wrote in a `signoff run` before the last CI run) stopped on "timestep too small" at 3075 ns, after 58 of the 64 samples and 61 CPU minutes, so it gave no spectrum of the difference. The item stands on the pending list (model_record_tolerance). The model's SFDR against input frequency (doc/sweep_tt.csv) was written from the earlier design and is not yet rerun.
+These figures are from the model bench of the last CI run, which took 18 minutes of wall time, most of it the transistor record. The model lies 2.18 dB above the transistors' SFDR, within the 3 dB of the row. The record's own error is not yet shown at this HD3. A rerun of the same record at ten times tighter tolerances (reltol 1e-5, abstol 1e-13, vntol 1e-7, chgtol 1e-15, trtol 0.01, ngspice on the deck that the model bench wrote in a `signoff run` before the last CI run) stopped on "timestep too small" at 3075 ns, after 58 of the 64 samples and 61 CPU minutes, so it gave no spectrum of the difference. The item stands on the pending list (model_record_tolerance). The model's SFDR against input frequency (doc/sweep_tt.csv) was written from the earlier design and is not yet rerun.
 
 `make sweep` runs SNDR and SFDR against input frequency on the model at tt from the parameters of the model bench's run, outside CI, and writes doc/sweep_tt.csv, whose first line names its command. `make model` runs the model bench alone at tt with its CPU time.
 
@@ -222,7 +222,7 @@ The script prints one line a rule with its count and, where there are violations
 | rtl/th_ctrl.sv | PD synchroniser, wake and ready count, glitch-free clock gate |
 | flow/ | OpenROAD-flow-scripts configuration, SDC and the timing of th_ctrl at the slow and fast corners |
 | scripts/ | the flow script of th_ctrl (flow_th_ctrl.sh), its report reader, the writer of cells/th_ctrl.sp from the routed netlist, and the datasheet plots (plots.py) |
-| benches/ | ngspice decks of the signoff rows, benches/blocks/ for the block runs and benches/model/ for the model's block runs and its transistor record |
+| benches/ | ngspice decks of the signoff rows, benches/blocks/ for the block runs and benches/model/ for the model's block runs (its transistor record is the sfdr deck); benches/sampling_network.sp is the sampling network of the sfdr, step and pedestal decks |
 | sulfurhold/ | measurement scripts (held samples and the hold drift, FFT and SFDR, overstress with hand-written and kit devices apart, recovery from PD cases, extracted capacitance, bounds on printed figures), the model (model.py), its bench (model_bench.py) and sweep (sweep.py), the comparison of a record with its rerun at tighter tolerances (tolerance.py), the logic bench runner (logic.py) and the sizing-table sweep |
 | tables/ | gm/ID, Ron and inverter-delay tables at the four signoff corners, generated by `make tables` |
 | signoff/ | the two signoff configurations (th_core alone, and the macro), the locked limits and the pending list |
@@ -251,7 +251,7 @@ make layout_drc   # the kit's KLayout deck on one thread, density left out
 make flow         # th_ctrl through the stock OpenROAD flow, about 70 s
 make logic        # th_ctrl's testbench and reset test in Icarus, about 5 s
 make model        # the model bench alone at tt, with its CPU time
-make tolerance    # the tt sfdr record again at ten times tighter tolerances, and the error of the first, about 55 min
+make tolerance    # the tt sfdr record again at ten times tighter tolerances, and the error of the first
 make sweep        # model SNDR and SFDR against input frequency, doc/sweep_tt.csv
 make blocks       # block runs at the four corners, about 10 min
 make crossings    # the same at the crossings of the specification's ranges
@@ -260,9 +260,11 @@ make plots        # the datasheet's curves from the last signoff run, the block 
 
 The GDS is never committed. DRC, LVS and extraction of it are judged by `signoff run signoff/th_core.toml`.
 
-`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints the wall and CPU time of the test command and signoff/pending. The last CI run (clean clone of 84074c1, empty HOME, 8 cores) exited with 0 after 4505 s of wall time (75 minutes) and 26286 s of user CPU time (438 CPU minutes), against the aim of 30 minutes and 180 CPU minutes, so both are missed. For its last 35 minutes the machine also ran `make blocks`, `make crossings` and one tight-tolerance record outside CI. The th_core configuration took 6 minutes and the macro's 69. Under that load each of the twelve sfdr records took 20 to 22 minutes, each of the four stress runs 21 to 26 minutes, and the model bench 17 minutes, started first as the locked rows now ask.
+`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints the wall and CPU time of the test command and signoff/pending. The last CI run on 8 cores (clean clone of 69ba38e, empty HOME, nothing else running) exited with 0 after 2977 s of wall time (50 minutes) and 16139 s of user and 104 s of system CPU time (271 CPU minutes), against the aim of 30 minutes and 180 CPU minutes, so both are still missed (ci_time on the pending list). The run before, of 84074c1, took 75 minutes and 438 CPU minutes. The th_core configuration took 5 minutes, and the macro's spec check 34 minutes, in which each of the twelve sfdr records took 410 to 450 s, each of the four stress runs 18 to 21 minutes and the model bench 18 minutes.
 
-The time of the sfdr record was traced on the tt record (schematic core, `rusage all`): 51,437 time points and 1086 CPU s on a loaded machine. About 200 of its 651 points a period sit at the 0.2 ns step cap in the quiet stretches, the first 3 ns of track take 188 and the start of hold 245, and the rc gap of clock_gen only about 50, so the gap is not what forces the cap. With a 1 ns cap the record took 38,642 accepted and 14,848 rejected points and 929 s, and its HD3 moved by 4 dB, which is the record's own error. With a 5 ns cap it stopped on "timestep too small" at node vdd at a rising CLK edge, the start of track. The cap stays at 0.2 ns until `make tolerance` accepts a longer one. The stress bench grew from three to six runs with the PD timing cases, each of which begins with its own wake. The CPU budget stays open on the pending list (ci_time).
+The next commit, a4afa11, differs from 69ba38e only in the row that judges the wake_short_gates_swapped fault and in the README. Its CI run on two of the machine's cores (`taskset -c 0,1 .ci/run` on a clean clone, empty HOME, so signoff ran two jobs at once) exited with 0 after 6402 s of wall time (107 minutes) and 12400 s of user and 72 s of system CPU time (208 CPU minutes), with every figure equal to those of the 8-core run. The macro's spec check took 5438 s of it, each stress run about 16 minutes and each sfdr record about 280 s. That is inside CI's limit of 120 minutes by 13 minutes. The other six cores were idle but for one ngspice run outside CI in its first 20 minutes, so their share of the cache was free, and a machine of two cores alone may be slower.
+
+Most of the time went to device evaluation. Profile runs of the tt sfdr deck (`rusage all`) took 4.4 ms an iteration with th_ctrl and 1.5 ms without it, since th_ctrl's 43 kit cells hold 342 of the macro's 504 transistors. The sfdr, step and pedestal rows therefore run on the sampling network, which cut an sfdr record from 1316 s to about 430 s under the same load. The 0.2 ns step cap is not the cause: on the new record it holds 13,100 of 40,306 accepted points, and a 0.5 ns or 1 ns cap saved 12 % of its time with the same 12,300 rejected points, so the cap stays. The stress bench's three PD timing runs, each with its own power-down and wake, became one run with the same eight cases, and the wake_short_gates_swapped fault is judged on function_typical, one run in place of four. The cores of this machine slow each other: an sfdr record took 298 s with three to five runs at once and 430 s with eight, so the CPU time depends on how many runs share the machine.
 
 ## Open items
 
