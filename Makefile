@@ -46,9 +46,13 @@ test: build pytest rules match signoff budgets
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core first, then the whole macro with that core extracted
+# the drawn core's configuration beside the whole macro's, which extracts the core itself; the
+# core's lines are printed after the macro's, and each configuration's verdict sets the status
 signoff: setup layout
-	$(ACTIVATE) && signoff run $(CORE_CONFIG) && signoff run $(CONFIG)
+	mkdir -p build
+	$(ACTIVATE) && { signoff run $(CORE_CONFIG) > build/signoff_core.txt 2>&1 & core=$$! ; } && \
+	  { signoff run $(CONFIG) ; macro=$$? ; } ; wait $$core ; core=$$? ; \
+	  cat build/signoff_core.txt ; test $$core = 0 && test $$macro = 0
 
 BLOCK_BENCHES := ron turnoff top_ron top_turnoff hold_ron cmp_cv clock_phases wake_ron kit_cells
 CORE_BENCHES := core_ron
@@ -83,8 +87,8 @@ sfdr_cpu: setup
 	  { time signoff sim $(CONFIG) sfdr --corner tt --samples 0 -j 1 ; } > build/blocks/sfdr_cpu.tt.txt 2>&1 && \
 	  cat build/blocks/sfdr_cpu.tt.txt
 
-# the sfdr record at tt as signed off and again at ten times tighter tolerances, both at
-# once, and the spectrum of their difference
+# the sfdr record at tt as signed off and again at the tighter tolerances of
+# benches/blocks/tolerance.toml, both at once, and the spectrum of their difference
 TOLERANCE_RUNS := build/tolerance/reference/spec/sfdr/tt/wave.txt build/tolerance/tight/spec/sfdr/tt/wave.txt
 
 tolerance: setup layout

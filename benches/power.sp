@@ -9,6 +9,10 @@ vcmb vcm_b 0 {vcm}
 vinp inp_src vcm_b sin(0 0.275 9.6875meg)
 vinn vcm_b inn_src sin(0 0.275 9.6875meg)
 
+* Relative tolerance 1e-3 in place of the configuration's 1e-4: the average supply power
+* moves by 0.1 %, at half the CPU time (design failures, CI).
+.options reltol=1e-3
+
 .control
 save topp topn xdut.phi1e xdut.phi2 ready pd inp_src inn_src vvdd#branch
 * step capped at 0.2 ns, longer steps across the clock_gen rc gap ended runs on "timestep too small"

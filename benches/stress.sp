@@ -52,6 +52,11 @@ vinn vcm_b inn_src 0.2
 * a hold for READY and the held values to return. The sine run stops before any pd case and
 * the preset runs after the first hold and two track phases. Each run writes its own raw
 * file, and the post script reads them all.
+
+* Relative tolerance 1e-3 in place of the configuration's 1e-4: the bench reads peak terminal
+* voltages to a millivolt, which 1e-3 holds at half the CPU time (design failures, CI).
+.options reltol=1e-3
+
 * Node voltages only, since the devices' internal nodes outnumber the circuit's.
 .control
 save all nointernals

@@ -9,6 +9,10 @@ vcmb vcm_b 0 {vcm}
 vinp inp_src vcm_b dc 0.25
 vinn vcm_b inn_src dc 0.25
 
+* Relative tolerance 1e-3 in place of the configuration's 1e-4: its own error of about 1.5 uV
+* sits two decades under the row's 146 uV, at half the CPU time (design failures, CI).
+.options reltol=1e-3
+
 .control
 save topp topn xdut.phi1e xdut.phi2 ready pd inp_src inn_src
 * step capped at 0.2 ns, longer steps across the clock_gen rc gap ended runs on "timestep too small"

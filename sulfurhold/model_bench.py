@@ -21,8 +21,9 @@ SFDR_DECK = "benches/sfdr.sp"
 
 # The record's HD3 moved with the truncation error on the earlier design (whole macro, top switch still
 # conducting after phi1e): -100.2 dBc at the default trtol, -102.8 at 1, -103.2 at 0.3 and -103.5 at 0.1.
-# The model is compared with the record at trtol = 0.1, which costs about 1.4 times the CPU time of trtol = 1.
-SFDR_OPTIONS = "trtol=0.1"
+# The model is compared with the record at trtol = 0.1, which costs about 1.4 times the CPU time of trtol = 1,
+# and at the configuration's reltol of 1e-4, which the sfdr deck loosens for the row's records.
+SFDR_OPTIONS = "trtol=0.1 reltol=1e-4"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 FAILURE = re.compile(r"^(error|fatal)|simulation interrupted|aborted|timestep too small", re.IGNORECASE)
 
@@ -40,17 +41,25 @@ def environment():
 
 
 def write_deck(source, folder, header, netlist, options=None):
-    """The deck behind the header and netlist, its own includes made absolute."""
+    """The deck behind the header and netlist, its own includes made absolute.
+
+    The options go in after the deck's own lines, just ahead of its control section, so that they
+    override any .options of the deck as well as the header's.
+    """
     lines = (ROOT / source).read_text().splitlines()
     body = []
     for line in lines[1:]:
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and not words[1].startswith("/"):
             line = f".include {ROOT / words[1]}"
+        if options and words and words[0].lower() in (".control", ".end"):
+            body.append(f".options {options}")
+            options = None
         body.append(line)
+    if options:
+        raise BenchError(f"{source}: no .control or .end line to place the options before")
     deck = folder / pathlib.Path(source).name
-    extra = [f".options {options}"] if options else []
-    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", *extra, *body]) + "\n")
+    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n")
     return deck
 
 
