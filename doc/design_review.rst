@@ -44,7 +44,7 @@ Review of the plan
      - Thirteen 3.35 us transistor records at 10 CPU minutes each come to 22 to 34 minutes of CI before layout checks.
      - CI time
      - Each sfdr record budgeted near 5 CPU minutes, only the read nodes saved.
-     - make sfdr_cpu (one tt sfdr run: 4.8 CPU minutes on the schematic at the first step, 15.1 CPU minutes with the core extracted and th_ctrl routed, 2026-12-25) and the CI wall time in the README, which misses the 30 minute aim
+     - make sfdr_cpu (one tt sfdr run: 4.8 CPU minutes on the schematic at the first step, 15.1 CPU minutes with the core extracted and th_ctrl routed, 2026-12-25) and the CI wall time in the README (25 minutes in the CI run of e5214ad, within the 30 minute aim)
    * - 7
      - At 1.32 V with the input at 0.9 V, the discharge cascode sees 1.6 to 1.9 V when phi1 falls, before the gate moves.
      - blocks stress
@@ -162,7 +162,7 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
      - The hand-written devices reached 1.366 to 1.368 V on the extracted core, kicked at the start of track when the boosted gate and the input link rose 0.8 V in about 150 ps. About 0.9 pF of cap_cmim edge loads only hid such overshoot, at about 26 uW.
      - risks stress
      - The top switch now starts its track through a weak start device and a weak link and holds its pass gate at VDD through the phi edge, and its edge loads are gone but the one that sets its ground release. Three recorded attempts on the bootstrap switch (design failures) found no ramp that keeps its devices within 1.35 V without the edge loads, so it keeps them. clock_gen keeps edge loads on its input stage only, since loads on its gated sampling path put phi1e 1.8 ns behind CLK at cold.
-     - stress.hand_max_v at every corner, bounded by ``make budgets`` (1.417 to 1.441 V in the last CI run, pending as stress_hand_max); power row (95.7 uW, was 105.0 uW)
+     - stress.hand_max_v at every corner, bounded by ``make budgets`` (1.412 to 1.438 V in the last CI run, pending as stress_hand_max); power row (95.8 uW, was 105.0 uW)
    * - 19
      - PD pulses of 0.6 ns across a falling CLK edge put 1.49 V on clock_gen's three-high hold stack at fast. Every bench had moved PD a quarter period away from CLK.
      - blocks stress
@@ -201,8 +201,8 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
    * - 26
      - CI took 48 to 62 minutes on 8 cores, and the model bench's 30-minute record started last, since signoff starts runs in the order of the rows.
      - risks CI
-     - The locked rows list the model bench first, then the sfdr records. The model bench reruns the sfdr deck, on the sampling network, at trtol = 0.1 (18 minutes in the last CI run), and .ci/run prints the wall and CPU time of the test command. The last CI run on 8 cores took 50 minutes and 271 CPU minutes (75 and 438 the run before), and a run on two of the cores 107 minutes, so the budget is not met and stands on the pending list (ci_time).
-     - CI wall and CPU time, printed by .ci/run and recorded in the README
+     - The locked rows list the model bench first, then the sfdr records. The model bench reruns the sfdr deck, on the sampling network, at trtol = 0.1 and reltol 1e-4 (19 minutes in the last CI run), and .ci/run prints the wall and CPU time of the test command. The last CI run on 8 cores took 25 minutes and 158 CPU minutes, with both signoff configurations at once (50 and 271 the run before, 75 and 438 the one before that), within the budget.
+     - CI wall and CPU time, printed by .ci/run and recorded in the README (CI run of e5214ad)
    * - 27
      - Grounding the top switch's gate at phi1e while its boost node stays at VCM plus 0.7 VDD would put 1.52 V across the pass and charge devices.
      - risks stress
@@ -226,7 +226,7 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
    * - 31
      - One sfdr record took about 15 CPU minutes with the routed logic, so the twelve took about 180, and the whole run used 200 CPU minutes.
      - risks CI
-     - Profile runs found the time in device evaluation: th_ctrl's 342 transistors took two thirds of every time step of the whole macro, while a 0.5 ns or 1 ns step cap saved 12 % at most. The sfdr, step and pedestal rows now run on the sampling network, clocked through th_ctrl's clock gate cells, and an sfdr record took about 430 s under full load in place of 1316 s. The stress bench's PD timing cases are one run, and the circuit fault is judged on function_typical. The CPU budget is still missed and stands on the pending list (ci_time).
+     - Profile runs found the time in device evaluation: th_ctrl's 342 transistors took two thirds of every time step of the whole macro, while a 0.5 ns or 1 ns step cap saved 12 % at most. The sfdr, step and pedestal rows now run on the sampling network, clocked through th_ctrl's clock gate cells, and an sfdr record took about 430 s under full load in place of 1316 s. The stress bench's PD timing cases are one run, and the circuit fault is judged on function_typical. The stress, function, wake, power and sfdr decks run at reltol 1e-3, each figure compared with the configuration's 1e-4 (design failures, CI), and the last CI run took 158 CPU minutes.
      - CI wall and CPU time, printed by .ci/run and recorded in the README
 
 Cases from the review of the first step

@@ -56,20 +56,20 @@ th_ctrl's flops have no reset, so no RESET_B switches inside the kit's flops. Th
 
 ## Results
 
-Every figure below comes from the last CI run on 8 cores (`.ci/run` on a clean clone of 69ba38e with an empty HOME, 2026-12-26), whose `make test` ran `signoff run signoff/th_core.toml` (the drawn core alone), then `signoff run signoff/sulfur_hold.toml` (the macro), except where a row names another run. The function, wake, power, pd and stress rows run the whole macro. The sfdr, step and pedestal rows run the sampling network (benches/sampling_network.sp): clock_gen, th_core, the sampling capacitors, the comparator and the wake switch held open, clocked through th_ctrl's own clock gate cells (sg13g2_nand2_1 and sg13g2_inv_1) with the enable high. The rest of th_ctrl runs the wake and acts on no sample, and its 342 transistors took two thirds of every time step of the whole macro. th_core is its extracted layout (capacitance only), th_ctrl is its routed netlist with the wire loads of the flow's extraction, and every other block is schematic with estimated wire loads. signoff labels the macro's rows "on the schematic", because sulfur_hold is a configuration of kind models. A row that spans corners gives its range and the corner of its worst figure. The datasheet (doc/datasheet.md) holds the same figures with the curves.
+Every figure below comes from the last CI run on 8 cores (`.ci/run` on a clean clone of e5214ad with an empty HOME, 2026-12-26), whose `make test` ran `signoff run signoff/th_core.toml` (the drawn core alone) and `signoff run signoff/sulfur_hold.toml` (the macro) at once, except where a row names another run. The function, wake, power, pd and stress rows run the whole macro. The sfdr, step and pedestal rows run the sampling network (benches/sampling_network.sp): clock_gen, th_core, the sampling capacitors, the comparator and the wake switch held open, clocked through th_ctrl's own clock gate cells (sg13g2_nand2_1 and sg13g2_inv_1) with the enable high. The rest of th_ctrl runs the wake and acts on no sample, and its 342 transistors took two thirds of every time step of the whole macro. th_core is its extracted layout (capacitance only), th_ctrl is its routed netlist with the wire loads of the flow's extraction, and every other block is schematic with estimated wire loads. signoff labels the macro's rows "on the schematic", because sulfur_hold is a configuration of kind models. A row that spans corners gives its range and the corner of its worst figure. The datasheet (doc/datasheet.md) holds the same figures with the curves.
 
 | row | limit | figure | worst at | source | status |
 |---|---|---|---|---|---|
 | core_function, held gain, th_core configuration | 0.9 to 1.0 | 0.9790 to 0.9826 | cold | extracted core | met |
 | function_typical, held gain (held over minus input differential) | 0.9 to 1.0 at tt | 0.9810 | tt | extracted core | met |
-| function, held gain | 0.9 to 1.0 | 0.9790 to 0.9826 | fast | extracted core | met |
-| sfdr, 1.1 Vpp at 31/64 of fs, 64 held samples | 70 dBc or more | 92.4 to 107.6 dBc (HD3 -98.2 dBc at cold, -107.6 dBc at fast) | cold | extracted core, sampling network | met |
-| sfdr_mismatch, 8 fixed-seed samples at tt | 70 dBc or more | 100.0 to 105.0 dBc | sample 2 | extracted core, sampling network | met |
+| function, held gain | 0.9 to 1.0 | 0.9790 to 0.9826 | cold (nearest its limit of 1.0) | extracted core | met |
+| sfdr, 1.1 Vpp at 31/64 of fs, 64 held samples | 70 dBc or more | 91.1 to 109.1 dBc (HD3 -94.0 dBc at slow, -109.1 dBc at tt; SNDR 81.8 to 101.8 dB, the record's own error) | slow | extracted core, sampling network | met |
+| sfdr_mismatch, 8 fixed-seed samples at tt | 70 dBc or more | 95.0 to 108.8 dBc | sample 8 | extracted core, sampling network | met |
 | noise, across both sampling capacitors at 125 C | 85 uV rms or less | 71.1 to 78.2 uV rms | fast | .noise estimate, extracted core | met |
 | step, full-scale differential step | 146 uV or less | 3.1 to 4.7 uV | fast | extracted core, sampling network | met |
-| wake, third sample after PD falls | 146 uV or less | 0.04 to 0.16 uV | fast | extracted core | met |
-| stress, Vgs, Vgd, Vds and off gate to bulk at 1.32 V | 1.35 V or less | 1.561 to 1.654 V | cold | extracted core and transistors | not met, recorded as out of reach with three attempts (doc/stress_attempts/) |
-| power at 20 MS/s | 150 uW or less at tt | 95.7 uW | tt | extracted core and transistors | met |
+| wake, third sample after PD falls | 146 uV or less | 0.17 to 1.44 uV | tt | extracted core | met |
+| stress, Vgs, Vgd, Vds and off gate to bulk at 1.32 V | 1.35 V or less | 1.566 to 1.652 V | cold | extracted core and transistors | not met, recorded as out of reach with three attempts (doc/stress_attempts/) |
+| power at 20 MS/s | 150 uW or less at tt | 95.8 uW | tt | extracted core and transistors | met |
 | pd_current, fast at 125 C | 5 uA or less | 3.84 uA | fast, 125 C | transistors, routed th_ctrl | met |
 | model_agreement, model SFDR against the transistors on the same record | 3 dB or less at tt | 2.18 dB (model 110.4 dBc, transistors 108.2 dBc at trtol = 0.1) | tt | model, extracted core | met |
 | logic_bench, failures of the self-checking bench | 0 | 0 in 417540 checks | | Icarus, RTL and routed netlist | met |
@@ -78,40 +78,40 @@ Every figure below comes from the last CI run on 8 cores (`.ci/run` on a clean c
 | flow_hold, worst hold slack at slow and fast with a 5 % derate | 0 ns or more | 0.113 ns | fast | routed th_ctrl | met |
 | flow_violations, router, antenna, electrical and KLayout violations | 0 | 0 | | routed th_ctrl | met |
 | pedestal, untrimmed, 8 fixed-seed samples at tt | reported only | mean plus three sigma 118.8 uV (mean 11.1 uV, sigma 35.9 uV) | tt | extracted core, sampling network | reported |
-| sfdr_stretch | 76 dBc or more at tt | 99.6 dBc | tt | extracted core, sampling network | met |
+| sfdr_stretch | 76 dBc or more at tt | 109.1 dBc | tt | extracted core, sampling network | met |
 | model_sndr_stretch, model SNDR with 200 fs rms jitter | 72 dB or more at tt | 75.7 dB (4096 points, 1983 cycles) | tt | model | met |
 
 signoff prints the pedestal row as mean minus and mean plus three sigma (-96.7 and 118.8 uV). The specification reports mean plus three sigma. The hold common mode of the top plates (function.hold_cm_v) is 0.590 V at tt, 0.592 V at slow, 0.587 V at cold and 0.587 V at fast, and READY rises 363 ns after PD falls at every corner.
 
-The held differential stays still through the hold. The sfdr bench prints its largest motion over a hold, from 3 ns after phi2 rises to the instant the sample is read (sfdr.hold_drift_uv), and `make budgets` bounds it at 73 uV at every corner. It reads 2.9, 14.0, 17.0 and 1.8 uV at tt, slow, cold and fast, against 174, 289, 465 and 92 uV before each bootstrap switch carried its feedthrough dummy, and 4.1 to 82.9 uV over the eight mismatch samples, where the dummies' mismatch sets what remains. One mismatch sample (82.9 uV) lies beyond the 73 uV that the corners are held to, and stands on the pending list (hold_drift_mismatch).
+The held differential stays still through the hold. The sfdr bench prints its largest motion over a hold, from 3 ns after phi2 rises to the instant the sample is read (sfdr.hold_drift_uv), and `make budgets` bounds it at 73 uV at every corner. It reads 2.9, 17.1, 19.0 and 1.7 uV at tt, slow, cold and fast, against 174, 289, 465 and 92 uV before each bootstrap switch carried its feedthrough dummy, and 4.0 to 83.7 uV over the eight mismatch samples, where the dummies' mismatch sets what remains. One mismatch sample (83.7 uV) lies beyond the 73 uV that the corners are held to, and stands on the pending list (hold_drift_mismatch).
 
-With the top switch opening at phi1e, HD3 fell from -91.0 to -107.6 dBc at fast and lies at -98.2 to -107.6 dBc over the corners, near the numerical floor of the transient run. At ngspice's default trtol the sampling edges scatter from one edge to the next, which leaves an SNDR of 84 to 99 dB, and at cold a few held samples stray by 10 to 25 uV, which sets the cold SFDR of 92.4 dBc. The same cold record rerun at trtol = 0.1 (ngspice on the deck of that run) read an SFDR of 100.0 dBc, HD3 -100.0 dBc and an SNDR of 99.9 dB, with the held samples within 2.9 uV of a fitted sine, against 24.6 uV at the default. `make tolerance` runs the tt sfdr record as signed off and again with reltol, abstol, vntol, chgtol and trtol ten times tighter (benches/blocks/tolerance.toml), and reads the spectrum of the difference of the two sets of held samples with sulfurhold/tolerance.py. Its run of 2026-12-25 on the earlier design gave the largest spur of the difference at -108.6 dBc (the HD3 bin), so the sfdr rows read HD3 below about -105 dBc only to within a few dB. It was not rerun on this design. The model bench runs its own transistor record at trtol = 0.1.
+With the top switch opening at phi1e, HD3 fell from -91.0 to -107.6 dBc at fast (CI run of 69ba38e, reltol 1e-4), near the numerical floor of the transient run. The sfdr deck runs at reltol 1e-3, where the rest of the benches keep the configuration's 1e-4: the record then takes about half the CPU time, and its own error, which the SNDR that it reads bounds in a run with no noise, lies 11.8 dB or more under the row's 70 dBc (SNDR 81.8 dB at slow, 89.2 at cold, 94.4 at fast and 101.8 at tt). At reltol 1e-4 the same records read SNDR 83.8 to 99.0 dB, so neither tolerance resolves an HD3 near -105 dBc, and the corner figures of the table show where the record's scatter lies, not the circuit's HD3. Reruns of the four corner records at reltol 1e-3 and trtol 0.1 (ngspice on copies of the decks of the CI run of 17c25a8, design failures, CI) read SFDR 99.4 dBc at cold, 103.9 at slow, 107.7 at tt and 108.1 dBc at fast, with SNDR 98.1 to 107.6 dB; they cost three times the CPU time and are not run in CI. `make tolerance` runs the tt sfdr record as signed off and again at tighter tolerances (benches/blocks/tolerance.toml: reltol 1e-5, abstol 1e-13, vntol 1e-7, chgtol 1e-15, trtol 0.7, written after the deck's own reltol by sulfurhold/tight_record.py), and reads the spectrum of the difference of the two sets of held samples with sulfurhold/tolerance.py. Its run of 2026-12-25 on the earlier design gave the largest spur of the difference at -108.6 dBc (the HD3 bin). It was not rerun on this design. The model bench runs its own transistor record at reltol 1e-4 and trtol 0.1.
 
 The stress bench reads four runs, each written to its own raw file: the main record (wake, the input moved by full scale in power-down, full-scale steps of both signs in track, a full-scale sine), a wake from bottom plates at VDD with top plates at VSS and the opposite, and one run of PD timing against CLK with a DC input, its eight cases one after another. These are PD pulses of 0.6 ns across a rising and a falling CLK edge and pulses inside track and inside hold, PD rising 0.3 ns before and falling 0.3 ns after each edge, and PD rising 0.3 ns after and falling 0.3 ns before each edge. The PD run holds one input polarity, since the halves are mirrored. It prints the worst of the hand-written devices and of the kit's standard cells apart, and for each PD case whether READY rose again and the held value came back to the one before the case (sulfurhold/recovery.py).
 
 | figure | tt | slow | cold | fast |
 |---|---|---|---|---|
-| stress.kit_max_v | 1.592 V | 1.561 V | 1.654 V | 1.600 V |
-| worst kit device | th_ctrl sg13g2_nand2_1 (x_40_), wake from preset plates | th_ctrl sg13g2_dlhq_1, PD pulse across a rising CLK edge | th_ctrl sg13g2_nand2_1 (x_40_), wake from preset plates | th_ctrl sg13g2_nand2_1 (x_40_), wake from preset plates |
-| stress.hand_max_v | 1.419 V | 1.418 V | 1.441 V | 1.417 V |
-| worst hand-written device | top switch Xlate_n, drain to source, PD rising 0.3 ns before a falling CLK edge | the same, PD pulse across a falling CLK edge | the same, PD rising 0.3 ns before a falling CLK edge | the same, falling CLK edge after a PD pulse inside track |
-| worst clock_gen device | xp_track_b 1.385 V | 1.376 V | 1.405 V | 1.385 V |
+| stress.kit_max_v | 1.593 V | 1.566 V | 1.652 V | 1.594 V |
+| worst kit device | th_ctrl sg13g2_dfrbpq_1 (state_0), wake from preset plates | th_ctrl sg13g2_dfrbpq_1 (state_0), PD run | th_ctrl sg13g2_dfrbpq_1 (state_1), PD run | th_ctrl sg13g2_dlhq_1 (pd_gate), PD pulse inside hold |
+| stress.hand_max_v | 1.416 V | 1.416 V | 1.438 V | 1.412 V |
+| worst hand-written device | top switch Xlate_n, drain to source, PD rising 0.3 ns before a falling CLK edge | the same, PD pulse across a falling CLK edge | the same, PD rising 0.3 ns before a falling CLK edge | the same, PD rising 0.3 ns after a falling CLK edge |
+| worst clock_gen device | xp_track_b 1.381 V | 1.371 V | 1.400 V | 1.382 V |
 | PD cases recovered | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
-| largest held error after recovery | 3.8 uV | 5.8 uV | 5.4 uV | 2.5 uV |
+| largest held error after recovery | 2.3 uV | 4.3 uV | 3.5 uV | 3.6 uV |
 
-The worst hand-written device is now the top switch's late inverter (Xlate_n, 0.3 um), which drives the gate of the 6 um clamp that holds the pass gate at VDD through the phi1e edge. A phi1e pulse that a PD pulse leaves kicks its output past a rail through that gate. Before the clamp the pass device itself reached 1.463 V at every start of track, its gate kicked 50 mV past VDD by the 4.2 fF of extracted phi1e wire beside it. clock_gen's worst is its track_b inverter, whose input is pulled below ground when a PD pulse ends as CLK rises, since the loads that held it moved phi1e 1.8 ns behind CLK at cold. The bootstrap switch keeps its edge loads after three recorded attempts at a ramp without them (design failures). `make budgets` applies the 1.35 V bound to the four stress runs, and the miss stands on the pending list (stress_hand_max) with these figures.
+The worst hand-written device is now the top switch's late inverter (Xlate_n, 0.3 um), which drives the gate of the 6 um clamp that holds the pass gate at VDD through the phi1e edge. A phi1e pulse that a PD pulse leaves kicks its output past a rail through that gate. Before the clamp the pass device itself reached 1.463 V at every start of track, its gate kicked 50 mV past VDD by the 4.2 fF of extracted phi1e wire beside it. clock_gen's worst is its track_b inverter, whose input is pulled below ground when PD rises or falls within 0.35 ns of a rising CLK edge, since the loads that held it moved phi1e 1.8 ns behind CLK at cold. The bootstrap switch keeps its edge loads after three recorded attempts at a ramp without them (design failures). `make budgets` applies the 1.35 V bound to the four stress runs, and the miss stands on the pending list (stress_hand_max) with these figures.
 
 Planted faults, each a patch applied to a copy by signoff's faults check, whose first lines say that it is a deliberate test bug:
 
 | fault | slip | caught by | figure with the fault |
 |---|---|---|---|
-| cmp_out_of_reset | the comparator input stage's clock tied to VDD in sulfur_hold.sp | not caught, a listed miss: the dynamic stage has no static load, so it draws no current out of reset and no row moves | 95.70 uW at tt with the fault against 95.70 uW without (faults check of the last CI run) |
+| cmp_out_of_reset | the comparator input stage's clock tied to VDD in sulfur_hold.sp | not caught, a listed miss: the dynamic stage has no static load, so it draws no current out of reset and no row moves | 95.78 uW at tt with the fault against 95.77 uW without (faults check of the last CI run) |
 | wake_short_gates_swapped | the NMOS and PMOS gates of the short across each capacitor swapped in wake_switch, so the short stays closed outside the wake phase | function_typical | held gain 0.0001 at tt (`signoff sim` function on a patched copy, schematic blocks) |
 | sample_caps_half | both sampling capacitors at half their area | noise | 104.6 uV at tt (`signoff sim` noise on a patched copy), model noise 63.6 to 89.9 uV |
 | sync_one_stage | one stage of th_ctrl's PD synchroniser left out | logic_bench | 15272 failures (`make logic` on a patched copy) |
 | ties_one_half | every substrate tie of one half of th_core left out, ring included | the kit's DRC (LU.b) and layout/rules.py | th_core configuration |
 
-In the faults check of the run above, the macro's configuration caught 3 of its 4 faults, cmp_out_of_reset being the listed miss, and th_core's caught its layout fault, counted once for the kit's DRC and once for layout/rules.py. wake_short_gates_swapped was judged on the function row at the four corners in that run and is judged on function_typical since (the CI run of a4afa11 on two cores caught it there, with a held gain of 0.0002 at tt). The th_core configuration ended in SIGNOFF PASS. The macro's ended in SIGNOFF OPEN with 15 of its 16 rows met, the stress row recorded as out of reach.
+In the faults check of the run above, the macro's configuration caught 3 of its 4 faults, cmp_out_of_reset being the listed miss, and th_core's caught its layout fault, counted once for the kit's DRC and once for layout/rules.py. wake_short_gates_swapped is judged on function_typical, the function bench at tt alone, and was caught there with a held gain of 0.00016. The th_core configuration ended in SIGNOFF PASS. The macro's ended in SIGNOFF OPEN with 15 of its 16 rows met, the stress row recorded as out of reach.
 
 ## Drawn core
 
@@ -186,7 +186,7 @@ With the top switch opening at phi1e, the top plates no longer follow the bottom
 | held gain, boost efficiency | 0.981, 0.923 |
 | composed Ron against the Ron measured in th_core | within 0.57 % |
 
-These figures are from the model bench of the last CI run, which took 18 minutes of wall time, most of it the transistor record. The model lies 2.18 dB above the transistors' SFDR, within the 3 dB of the row. The record's own error is not yet shown at this HD3. A rerun of the same record at ten times tighter tolerances (reltol 1e-5, abstol 1e-13, vntol 1e-7, chgtol 1e-15, trtol 0.01, ngspice on the deck that the model bench wrote in a `signoff run` before the last CI run) stopped on "timestep too small" at 3075 ns, after 58 of the 64 samples and 61 CPU minutes, so it gave no spectrum of the difference. The item stands on the pending list (model_record_tolerance). The model's SFDR against input frequency (doc/sweep_tt.csv) was written from the earlier design and is not yet rerun.
+These figures are from the model bench of the last CI run, which took 19 minutes of wall time, most of it the transistor record. The model lies 2.18 dB above the transistors' SFDR, within the 3 dB of the row. The record's own error is not yet shown at this HD3. A rerun of the same record at ten times tighter tolerances (reltol 1e-5, abstol 1e-13, vntol 1e-7, chgtol 1e-15, trtol 0.01, ngspice on the deck that the model bench wrote in a `signoff run` before the last CI run) stopped on "timestep too small" at 3075 ns, after 58 of the 64 samples and 61 CPU minutes, so it gave no spectrum of the difference. The item stands on the pending list (model_record_tolerance). The model's SFDR against input frequency (doc/sweep_tt.csv) was written from the earlier design and is not yet rerun.
 
 `make sweep` runs SNDR and SFDR against input frequency on the model at tt from the parameters of the model bench's run, outside CI, and writes doc/sweep_tt.csv, whose first line names its command. `make model` runs the model bench alone at tt with its CPU time.
 
@@ -251,7 +251,7 @@ make layout_drc   # the kit's KLayout deck on one thread, density left out
 make flow         # th_ctrl through the stock OpenROAD flow, about 70 s
 make logic        # th_ctrl's testbench and reset test in Icarus, about 5 s
 make model        # the model bench alone at tt, with its CPU time
-make tolerance    # the tt sfdr record again at ten times tighter tolerances, and the error of the first
+make tolerance    # the tt sfdr record again at tighter tolerances, and the error of the first
 make sweep        # model SNDR and SFDR against input frequency, doc/sweep_tt.csv
 make blocks       # block runs at the four corners, about 10 min
 make crossings    # the same at the crossings of the specification's ranges
@@ -260,11 +260,11 @@ make plots        # the datasheet's curves from the last signoff run, the block 
 
 The GDS is never committed. DRC, LVS and extraction of it are judged by `signoff run signoff/th_core.toml`.
 
-`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints the wall and CPU time of the test command and signoff/pending. The last CI run on 8 cores (clean clone of 69ba38e, empty HOME, nothing else running) exited with 0 after 2977 s of wall time (50 minutes) and 16139 s of user and 104 s of system CPU time (271 CPU minutes), against the aim of 30 minutes and 180 CPU minutes, so both are still missed (ci_time on the pending list). The run before, of 84074c1, took 75 minutes and 438 CPU minutes. The th_core configuration took 5 minutes, and the macro's spec check 34 minutes, in which each of the twelve sfdr records took 410 to 450 s, each of the four stress runs 18 to 21 minutes and the model bench 18 minutes.
+`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints the wall and CPU time of the test command and signoff/pending. The last CI run on 8 cores (clean clone of e5214ad, empty HOME, nothing else running) exited with 0 after 1527 s of wall time (25 minutes) and 9416 s of user and 78 s of system CPU time (158 CPU minutes), within the aim of 30 minutes and 180 CPU minutes. The macro's spec check took 1177 s of it and its faults check 147 s, and the th_core configuration ran beside them. Each of the twelve sfdr records took 230 to 310 s, each of the four stress runs 11 to 12.5 minutes, and the model bench 19 minutes, which with the stress runs sets the wall time. The runs before took 50 minutes and 271 CPU minutes (69ba38e) and 75 minutes and 438 CPU minutes (84074c1).
 
-The next commit, a4afa11, differs from 69ba38e only in the row that judges the wake_short_gates_swapped fault and in the README. Its CI run on two of the machine's cores (`taskset -c 0,1 .ci/run` on a clean clone, empty HOME, so signoff ran two jobs at once) exited with 0 after 6402 s of wall time (107 minutes) and 12400 s of user and 72 s of system CPU time (208 CPU minutes), with every figure equal to those of the 8-core run. The macro's spec check took 5438 s of it, each stress run about 16 minutes and each sfdr record about 280 s. That is inside CI's limit of 120 minutes by 13 minutes. The other six cores were idle but for one ngspice run outside CI in its first 20 minutes, so their share of the cache was free, and a machine of two cores alone may be slower.
+A CI run of a4afa11 on two of the machine's cores (`taskset -c 0,1 .ci/run` on a clean clone, empty HOME, so signoff ran two jobs at once) exited with 0 after 6402 s of wall time (107 minutes) and 208 CPU minutes, inside CI's limit of 120 minutes by 13 minutes. That commit still ran every bench at reltol 1e-4 and the two configurations one after the other.
 
-Most of the time went to device evaluation. Profile runs of the tt sfdr deck (`rusage all`) took 4.4 ms an iteration with th_ctrl and 1.5 ms without it, since th_ctrl's 43 kit cells hold 342 of the macro's 504 transistors. The sfdr, step and pedestal rows therefore run on the sampling network, which cut an sfdr record from 1316 s to about 430 s under the same load. The 0.2 ns step cap is not the cause: on the new record it holds 13,100 of 40,306 accepted points, and a 0.5 ns or 1 ns cap saved 12 % of its time with the same 12,300 rejected points, so the cap stays. The stress bench's three PD timing runs, each with its own power-down and wake, became one run with the same eight cases, and the wake_short_gates_swapped fault is judged on function_typical, one run in place of four. The cores of this machine slow each other: an sfdr record took 298 s with three to five runs at once and 430 s with eight, so the CPU time depends on how many runs share the machine.
+Most of the time went to device evaluation. Profile runs of the tt sfdr deck (`rusage all`) took 4.4 ms an iteration with th_ctrl and 1.5 ms without it, since th_ctrl's 43 kit cells hold 342 of the macro's 504 transistors. The sfdr, step and pedestal rows therefore run on the sampling network, which cut an sfdr record from 1316 s to about 430 s under the same load. The stress bench's three PD timing runs, each with its own power-down and wake, became one run with the same eight cases, and the wake_short_gates_swapped fault is judged on function_typical, one run in place of four. The stress, function, wake, power and sfdr decks then set reltol = 1e-3 in place of the configuration's 1e-4, which cut their time points by 40 to 50 % and their CPU time by about half, and moved each figure by far less than its margin to its row (design failures, CI: the comparison of each at tt, and of the sfdr records at every corner). The step and pedestal benches, short runs that read microvolts, keep 1e-4, and so does the model bench's record. The 0.2 ns step cap stays: a 0.5 ns or 1 ns cap saved 12 % of a record, and no cap cost more time at reltol 1e-3. The cores of this machine slow each other, so the CPU time depends on how many runs share the machine: an sfdr record took 259 s with two other runs at once and 370 to 430 s with eight.
 
 ## Open items
 

@@ -40,20 +40,20 @@ READY      _____________________________________________________________________
 
 ## Specification
 
-Every figure below comes from the last CI run on 8 cores (`.ci/run` on a clean clone of 69ba38e, th_core configuration, then the macro configuration), except where the table names another run. SFDR, step settling and pedestal are read on the sampling network (clock_gen, th_core, the sampling capacitors, the comparator and the open wake switch, clocked through th_ctrl's clock gate cells), the other rows on the whole macro. In that run th_core is its extracted layout (capacitance only), and every other block is schematic with estimated wire loads, th_ctrl being written from its routed netlist with the wire loads of its extraction. A range covers the corners of the row: tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C, worst-case passives), cold (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, -40 C, best-case passives).
+Every figure below comes from the last CI run on 8 cores (`.ci/run` on a clean clone of e5214ad, th_core and macro configurations at once), except where the table names another run. SFDR, step settling and pedestal are read on the sampling network (clock_gen, th_core, the sampling capacitors, the comparator and the open wake switch, clocked through th_ctrl's clock gate cells), the other rows on the whole macro. In that run th_core is its extracted layout (capacitance only), and every other block is schematic with estimated wire loads, th_ctrl being written from its routed netlist with the wire loads of its extraction. A range covers the corners of the row: tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C, worst-case passives), cold (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, -40 C, best-case passives).
 
 | parameter | condition | limit | figure | source |
 |---|---|---|---|---|
 | held gain (held over minus input differential) | low-frequency staircase, every corner | 0.9 to 1.0 | 0.9790 to 0.9826 | extracted core |
-| SFDR | 1.1 Vpp at 9.6875 MHz (31/64 of fs), 64 held samples, every corner | 70 dBc or more | 92.4 dBc at cold, 99.6 to 107.6 dBc at the other corners | extracted core |
-| SFDR with mismatch | the same, 8 fixed-seed mismatch samples at tt | 70 dBc or more | 100.0 to 105.0 dBc | extracted core |
-| SFDR, stretch | the same at tt | 76 dBc or more | 99.6 dBc | extracted core |
-| motion of the held differential over a hold | from 3 ns after phi2 rises to the end of hold, the same record, every corner | 73 uV or less | 1.8 to 17.0 uV (4.1 to 82.9 uV over the mismatch samples, one of them beyond 73 uV) | extracted core |
+| SFDR | 1.1 Vpp at 9.6875 MHz (31/64 of fs), 64 held samples, every corner | 70 dBc or more | 91.1 dBc at slow, 94.6 at cold, 104.6 at fast, 109.1 at tt; the record's own error lies under its SNDR of 81.8 to 101.8 dB | extracted core |
+| SFDR with mismatch | the same, 8 fixed-seed mismatch samples at tt | 70 dBc or more | 95.0 to 108.8 dBc | extracted core |
+| SFDR, stretch | the same at tt | 76 dBc or more | 109.1 dBc | extracted core |
+| motion of the held differential over a hold | from 3 ns after phi2 rises to the end of hold, the same record, every corner | 73 uV or less | 1.7 to 19.0 uV (4.0 to 83.7 uV over the mismatch samples, one of them beyond 73 uV) | extracted core |
 | track-mode noise, differential | across both sampling capacitors, 125 C, every corner | 85 uV rms or less | 71.1 to 78.2 uV rms | .noise estimate, extracted core |
 | step settling | held value after a full-scale differential step against its long-track value | 146 uV or less | 3.1 to 4.7 uV | extracted core |
-| wake | third sample after PD falls, 0.5 V differential DC input | 146 uV or less | 0.04 to 0.16 uV | extracted core |
-| overstress | Vgs, Vgd, Vds and off gate to bulk of every device, 1.32 V, every corner | 1.35 V or less | 1.561 to 1.654 V (kit cells of th_ctrl), 1.417 to 1.441 V (hand-written devices) | extracted core, transistors; not met |
-| supply power | 20 MS/s, tt | 150 uW or less | 95.7 uW | extracted core, transistors |
+| wake | third sample after PD falls, 0.5 V differential DC input | 146 uV or less | 0.17 to 1.44 uV | extracted core |
+| overstress | Vgs, Vgd, Vds and off gate to bulk of every device, 1.32 V, every corner | 1.35 V or less | 1.566 to 1.652 V (kit cells of th_ctrl), 1.412 to 1.438 V (hand-written devices) | extracted core, transistors; not met |
+| supply power | 20 MS/s, tt | 150 uW or less | 95.8 uW | extracted core, transistors |
 | power-down current | PD high, CLK running, fast corner at 125 C | 5 uA or less | 3.84 uA | transistors, routed th_ctrl |
 | pedestal, differential, untrimmed | DC input, 8 fixed-seed mismatch samples at tt | reported | mean plus three sigma 118.8 uV (mean 11.1 uV, sigma 35.9 uV) | extracted core |
 | model against transistors | SFDR of the same 64-sample record at tt | 3 dB or less | 2.18 dB (model 110.4 dBc, transistors 108.2 dBc at trtol = 0.1) | model and extracted core |
@@ -61,7 +61,7 @@ Every figure below comes from the last CI run on 8 cores (`.ci/run` on a clean c
 | READY | after PD falls, benches' PD release | | 363 ns | extracted core |
 | hold common mode of the top plates | | | 0.587 to 0.592 V | extracted core |
 
-The overstress row is not met. The kit's standard cells of th_ctrl overshoot inside their stacks by themselves, which is recorded as out of reach, and the hand-written devices reach 1.417 to 1.441 V in the stress deck's PD timing cases, the worst in the top switch's late inverter. Both stand on the project's pending list with their analysis. The macro recovers from every PD case of the stress deck at every corner.
+The overstress row is not met. The kit's standard cells of th_ctrl overshoot inside their stacks by themselves, which is recorded as out of reach, and the hand-written devices reach 1.412 to 1.438 V in the stress deck's PD timing cases, the worst in the top switch's late inverter. Both stand on the project's pending list with their analysis. The macro recovers from every PD case of the stress deck at every corner.
 
 ## Curves
 
@@ -73,7 +73,7 @@ The spectrum of the 64 held samples of the sfdr row at tt, 1.1 Vpp at 9.6875 MHz
 
 ![SFDR and SNDR against input frequency](sweep_tt.png)
 
-SFDR and SNDR of the model at tt against input frequency (`make sweep`), with the transistors' SFDR at 31/64 of fs at the four corners. The model's SNDR includes kT/C noise and 200 fs rms of aperture jitter, with no quantization.
+SFDR and SNDR of the model at tt against input frequency (`make sweep`), with the transistors' SFDR at 31/64 of fs at the four corners from the sfdr records of the run above, whose own error lies under their SNDR of 81.8 to 101.8 dB, so that the spread of the corner points is mostly the records' scatter. The model's SNDR includes kT/C noise and 200 fs rms of aperture jitter, with no quantization.
 
 ![Ron of the bootstrap switch against input](ron_corners.png)
 
