@@ -201,7 +201,7 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
    * - 26
      - CI took 48 to 62 minutes on 8 cores, and the model bench's 30-minute record started last, since signoff starts runs in the order of the rows.
      - risks CI
-     - The locked rows list the model bench first, then the sfdr records. The model bench reruns the sfdr deck, on the sampling network, at trtol = 0.1 and reltol 1e-4 (19 minutes in the last CI run), and .ci/run prints the wall and CPU time of the test command. The last CI run on 8 cores took 25 minutes and 158 CPU minutes, with both signoff configurations at once (50 and 271 the run before, 75 and 438 the one before that), within the budget.
+     - The locked rows list the model bench first, then the sfdr records. The model bench reruns the sfdr deck, on the sampling network, at trtol = 0.1 and reltol 1e-4 (19 minutes in the last CI run), and .ci/run prints the wall and CPU time of the test command. The last CI run on 8 cores took 25 minutes and 158 CPU minutes, with both signoff configurations at once (50 and 271 the run before, 75 and 438 the one before that), within the budget, and a run on two of the cores 65 minutes and 127 CPU minutes (CI run of 667ef0a).
      - CI wall and CPU time, printed by .ci/run and recorded in the README (CI run of e5214ad)
    * - 27
      - Grounding the top switch's gate at phi1e while its boost node stays at VCM plus 0.7 VDD would put 1.52 V across the pass and charge devices.

@@ -262,7 +262,7 @@ The GDS is never committed. DRC, LVS and extraction of it are judged by `signoff
 
 `.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints the wall and CPU time of the test command and signoff/pending. The last CI run on 8 cores (clean clone of e5214ad, empty HOME, nothing else running) exited with 0 after 1527 s of wall time (25 minutes) and 9416 s of user and 78 s of system CPU time (158 CPU minutes), within the aim of 30 minutes and 180 CPU minutes. The macro's spec check took 1177 s of it and its faults check 147 s, and the th_core configuration ran beside them. Each of the twelve sfdr records took 230 to 310 s, each of the four stress runs 11 to 12.5 minutes, and the model bench 19 minutes, which with the stress runs sets the wall time. The runs before took 50 minutes and 271 CPU minutes (69ba38e) and 75 minutes and 438 CPU minutes (84074c1).
 
-A CI run of a4afa11 on two of the machine's cores (`taskset -c 0,1 .ci/run` on a clean clone, empty HOME, so signoff ran two jobs at once) exited with 0 after 6402 s of wall time (107 minutes) and 208 CPU minutes, inside CI's limit of 120 minutes by 13 minutes. That commit still ran every bench at reltol 1e-4 and the two configurations one after the other.
+A CI run of 667ef0a, which differs from e5214ad only in the README, datasheet, design review, design failures, curves, pending list and one comment of the sfdr deck, on two of the machine's cores (`taskset -c 0,1 .ci/run` on a clean clone, empty HOME, so each signoff configuration ran two jobs at once) exited with 0 after 3925 s of wall time (65 minutes) and 7569 s of user and 59 s of system CPU time (127 CPU minutes), inside CI's limit of 120 minutes by 55 minutes, with every figure equal to those of the 8-core run. Its macro spec check took 3553 s. The other six cores were idle, so their share of the cache was free, and a machine of two cores alone may be slower. The same run of a4afa11, at reltol 1e-4 and with the configurations one after the other, had taken 107 minutes and 208 CPU minutes.
 
 Most of the time went to device evaluation. Profile runs of the tt sfdr deck (`rusage all`) took 4.4 ms an iteration with th_ctrl and 1.5 ms without it, since th_ctrl's 43 kit cells hold 342 of the macro's 504 transistors. The sfdr, step and pedestal rows therefore run on the sampling network, which cut an sfdr record from 1316 s to about 430 s under the same load. The stress bench's three PD timing runs, each with its own power-down and wake, became one run with the same eight cases, and the wake_short_gates_swapped fault is judged on function_typical, one run in place of four. The stress, function, wake, power and sfdr decks then set reltol = 1e-3 in place of the configuration's 1e-4, which cut their time points by 40 to 50 % and their CPU time by about half, and moved each figure by far less than its margin to its row (design failures, CI: the comparison of each at tt, and of the sfdr records at every corner). The step and pedestal benches, short runs that read microvolts, keep 1e-4, and so does the model bench's record. The 0.2 ns step cap stays: a 0.5 ns or 1 ns cap saved 12 % of a record, and no cap cost more time at reltol 1e-3. The cores of this machine slow each other, so the CPU time depends on how many runs share the machine: an sfdr record took 259 s with two other runs at once and 370 to 430 s with eight.
 
