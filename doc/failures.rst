@@ -251,3 +251,6 @@ CI over its time budget
 
 Benches held to a tighter tolerance than their figures need
    Every bench ran at the configuration's reltol of 1e-4, which the model's microvolt reads need, while the stress, function, wake, power and sfdr benches read figures that 1e-3 holds. Comparison runs (ngspice on copies of the decks that the CI run of 17c25a8 wrote, one .option line added, three to eight runs at once) gave at tt: stress 484 s of CPU time in place of 917 s, stress.kit_max_v 1.5926 V against 1.5919 V, stress.hand_max_v 1.416 V against 1.419 V, 8 of 8 PD cases recovered in both; function 122 s in place of 271 s (the CI run's own, eight at once), held gain 0.981012 against 0.980999; wake 97 s in place of 207 s, settle error 1.44 uV against 0.04 uV, both two decades under the row's 146 uV; power 154 s in place of 295 s, 95.77 uW against 95.70 uW. The sfdr record took 138 s in place of 259 s at tt and read SFDR 109.1, 91.1, 94.6 and 104.6 dBc at tt, slow, cold and fast against 99.6, 100.9, 92.4 and 107.6 dBc, with SNDR 101.8, 81.8, 89.2 and 94.4 dB against 91.0, 92.0, 83.8 and 99.0 dB, and a hold drift of 2.9, 17.1, 19.0 and 1.7 uV against 2.9, 14.0, 17.0 and 1.8 uV. Both tolerances leave a record whose error, which its SNDR bounds, lies 11.8 dB or more under the row's 70 dBc, and neither resolves an HD3 near -105 dBc: the same records at reltol 1e-3 and trtol 0.1 took 416 to 484 s and read SFDR 99.4 to 108.1 dBc with SNDR 98.1 to 107.6 dB (HD3 -107.7 dBc at tt against the model record's -108.2 dBc at reltol 1e-4), and at trtol 1 took 230 to 260 s with SNDR 84.1 to 99.2 dB. Without the 0.2 ns step cap the record at reltol 1e-3 took 291 s with 70,488 time points, so the cap stays. The five benches now set reltol = 1e-3 in their decks. The step and pedestal benches (sampling network, 45 and 32 s a run) keep 1e-4, since 1e-3 moved their microvolt figures by 2.4 uV. The model bench keeps its record at reltol 1e-4 and trtol 0.1 and writes those options after the deck's own, and make tolerance's tight record does the same with its configuration's options (sulfurhold/tight_record.py), since ngspice keeps the last value of an option. The two signoff configurations now run at once, since the macro's configuration extracts the core itself. The CI run of e5214ad (clean clone, empty HOME, 8 cores) then took 1527 s of wall time and 158 CPU minutes (9416 s user, 78 s system), the macro's spec check 1177 s, within both budgets; each figure of the CI records moved as in the comparison runs (sfdr 91.1 to 109.1 dBc over the corners and 95.0 to 108.8 dBc over the mismatch samples, wake 0.17 to 1.44 uV, stress.hand_max_v 1.412 to 1.438 V), and no row changed its verdict. On two of the cores (taskset, clean clone of 667ef0a, which changes only documents and a comment) CI took 3925 s and 127 CPU minutes, against 6402 s and 208 for a4afa11.
+
+Layout fault's build failing in CI
+   The CI run of 980ba47 on the project's CI machine ended in SIGNOFF FAIL for th_core: the fault ties_one_half_drc was no catch, since its build (`make layout` in signoff's copy) stopped with an error, while the same fault built and was caught in seven clean-clone runs on the 8-core machine. The kit's pcell library writes each preprocessed module to a fixed name in the temporary folder (TMPDIR, /tmp in CI) and removes it after loading, and signoff builds the two layout faults at once, so one KLayout start can lose its module to the other's removal. Six KLayout starts at a time with the kit's library, fifteen times over on one folder, failed 8 times in 90 with "No such file or directory: '/tmp/via_stack_code_pre.py'" (and bondpad_code_pre.py); with a temporary folder each, 0 in 90. layout/kit.py now gives each PCell run a temporary folder of its own, with a test (tests/test_layout_kit.py).
