@@ -133,14 +133,13 @@ layout_drc: layout
 	python3 $(KIT_KLAYOUT)/tech/drc/run_drc.py --path=$(LAYOUT_GDS) --topcell=th_core \
 	  --run_dir=build/layout/drc --mp=1 --no_density
 
-# budgets that signoff's goals check cannot read, since it bounds row figures only:
-# matching of the drawn core's extracted nets
+# budgets that signoff's goals check cannot read, since it bounds row figures only: matching
+# of the drawn core's extracted couplings, aggressor by aggressor, and logic nodes kept off
+# the boosted nodes and plates (net lists and bounds in sulfurhold/extracted.py)
 match: layout
 	$(ACTIVATE) && signoff extract $(CORE_CONFIG) th_core
-	$(PYTHON) -m sulfurhold.extracted build/extracted/th_core.spice --pair bp bn --pair topp topn \
-	  | tee build/extracted/match.txt
-	$(PYTHON) -m sulfurhold.bound build/extracted/match.txt \
-	  --max bp_bn_mismatch_pct=1 --max topp_topn_mismatch_pct=1
+	set -o pipefail && $(PYTHON) -m sulfurhold.extracted build/extracted/th_core.spice \
+	  --pending signoff/pending --key th_core_match | tee build/extracted/match.txt
 
 # bounds on figures of the last signoff run that no row reads, one run a corner: the worst
 # hand-written device of the stress runs and the held differential's motion over each hold of

@@ -151,6 +151,61 @@ def latchup(cell):
     return Outcome("LU.b", far.merged().count(), f"worst {low * cell.dbu:.2f} um from a tie at {cell.at(spot)}")
 
 
+def line_of(edge):
+    """(direction, offset) of the directed line through an edge, and the edge's interval along it."""
+    dx, dy = edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y
+    step = math.gcd(dx, dy) or 1
+    dx, dy = dx // step, dy // step
+    along = sorted(((dx * point.x + dy * point.y, point) for point in (edge.p1, edge.p2)),
+                   key=lambda item: item[0])
+    return ((dx, dy), dy * edge.p1.x - dx * edge.p1.y), along
+
+
+def runs(pairs, jogs):
+    """Groups of edge pairs whose first edges form one run along the wide outline.
+
+    First edges on one line that overlap or touch belong together, and so do parallel pieces
+    joined end to end by a jog of the outline.
+    """
+    parent = list(range(len(pairs)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    def join(first, second):
+        parent[root(first)] = root(second)
+
+    lines, ends = {}, {}
+    for index, pair in enumerate(pairs):
+        key, along = line_of(pair.first)
+        lines.setdefault(key, []).append((along[0][0], along[1][0], index))
+        for _position, point in along:
+            ends.setdefault((point.x, point.y), []).append((key[0], index))
+
+    for members in lines.values():
+        members.sort()
+        reach, last = None, None
+        for start, end, index in members:
+            if reach is not None and start <= reach:
+                join(index, last)
+            if reach is None or end > reach:
+                reach, last = end, index
+
+    for jog in jogs:
+        for direction, index in ends.get((jog.p1.x, jog.p1.y), []):
+            for other_direction, other in ends.get((jog.p2.x, jog.p2.y), []):
+                if direction == other_direction:
+                    join(index, other)
+
+    groups = {}
+    for index in range(len(pairs)):
+        groups.setdefault(root(index), []).append(pairs[index])
+    return list(groups.values())
+
+
 def wide_spacing(cell, rule, metal, tiers):
     edges = metal.edges()
     marks = db.Region()
@@ -160,11 +215,20 @@ def wide_spacing(cell, rule, metal, tiers):
         # metal edge, which also catches notches inside one polygon that the kit's check misses
         half = cell.to_dbu(width / 2)
         wide = metal.sized(-half).sized(half)
-        pairs = wide.edges().separation_check(edges, cell.to_dbu(space), False, db.Edges.Projection,
-                                              None, cell.to_dbu(run) + 1, None)
-        for pair in pairs.each():
-            marks.insert(pair.polygon(1))
-            found.append((space - pair.distance() * cell.dbu, space, pair))
+        outline = wide.edges()
+        pairs = list(outline.separation_check(edges, cell.to_dbu(space), False, db.Edges.Projection,
+                                              None, None, None).each())
+
+        # the run is the length of wide edge within the space, summed along the outline across
+        # jogs shorter than the space, so via pads on the other line or jogs of the wide line
+        # cannot split it into pieces under the run
+        jogs = [edge for edge in outline.each() if edge.length() < cell.to_dbu(space)]
+        for group in runs(pairs, jogs):
+            if db.Edges([pair.first for pair in group]).length() <= cell.to_dbu(run):
+                continue
+            for pair in group:
+                marks.insert(pair.polygon(1))
+                found.append((space - pair.distance() * cell.dbu, space, pair))
 
     marks.merge()
     if marks.is_empty():

@@ -1,16 +1,34 @@
-"""Extracted capacitance of named nets, and the mismatch within pairs of them."""
+"""Matching of the drawn core's extracted couplings between its two halves."""
 
 import argparse
 import pathlib
 import re
 import sys
 
+from sulfurhold.bound import FigureError, listed
 from sulfurhold.netlist import NetlistError, parse
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?(f?)")
 VALUE_KEYS = {"c", "cap", "value"}
+
+# nets of th_core, instance nets flattened as xbsp_gate
+PLATES = ["bp", "bn", "topp", "topn"]
+PHASES = ["phi1", "phi1e", "phi2", "phi2b"]
+INPUTS = ["inp"]
+SWITCHES = ["xbsp", "xbsn", "xtop"]
+BOOSTED = ["boost", "gate", "pass_gate", "link_gate", "bottom"]
+LOGIC = ["phase_b", "delay", "delay1", "delay2", "delay3", "late", "late_b", "nor_mid", "nand_mid",
+         "ground", "drain", "discharge", "link_release"]
+MIRROR = {"bp": "bn", "topp": "topn", "inp": "inn", "xbsp": "xbsn"}
+MIRROR.update({second: first for first, second in MIRROR.items()})
+
+# bounds
+AGGRESSOR_AF = 20.0
+INPUT_AF = 50.0
+TOTAL_PCT = 1.0
+LOGIC_AF = 1000.0
 
 
 def value_of(word):
@@ -43,8 +61,9 @@ def capacitor(words):
     return words[1], words[2], value * multiplier
 
 
-def capacitors(subcircuits, name, prefix="", mapping=None, depth=0):
-    """Every capacitor of a subcircuit, those of its instances included, on the subcircuit's nets."""
+def flatten(subcircuits, name, prefix="", mapping=None, depth=0):
+    """Every capacitor of a subcircuit and the set of nets that a capacitor or device touches,
+    those of its instances included, on the subcircuit's nets."""
     if depth > 20:
         raise NetlistError("subcircuits nest too deep")
     mapping = mapping or {}
@@ -53,22 +72,28 @@ def capacitors(subcircuits, name, prefix="", mapping=None, depth=0):
     def net(node):
         return mapping.get(node, prefix + node)
 
-    found = []
+    found, nets = [], set()
     for words in lines:
         if words[0].startswith("c"):
             first, second, farads = capacitor(words)
             found.append((net(first), net(second), farads))
+            nets.update(found[-1][:2])
         elif words[0].startswith("x"):
             nodes = [word for word in words[1:] if "=" not in word]
-            if not nodes or nodes[-1] not in subcircuits:
+            if not nodes:
+                continue
+            if nodes[-1] not in subcircuits:
+                nets.update(net(node) for node in nodes[:-1])
                 continue
             ports, _body = subcircuits[nodes[-1]]
             pins = nodes[:-1]
             if len(pins) != len(ports):
                 raise NetlistError(f"{words[0]}: {len(pins)} pins for {nodes[-1]} of {len(ports)} ports")
             inner = {port: net(pin) for port, pin in zip(ports, pins)}
-            found += capacitors(subcircuits, nodes[-1], f"{prefix}{words[0]}_", inner, depth + 1)
-    return found
+            below, below_nets = flatten(subcircuits, nodes[-1], f"{prefix}{words[0]}_", inner, depth + 1)
+            found += below
+            nets |= below_nets
+    return found, nets
 
 
 def read(paths, name):
@@ -87,46 +112,116 @@ def read(paths, name):
     return subcircuits
 
 
-def net_capacitance(found, nets):
-    totals = {}
-    for name in nets:
-        touching = [farads for first, second, farads in found
-                    if name in (first, second) and first != second]
-        if not touching:
-            raise NetlistError(f"net {name} has no capacitor")
-        totals[name] = sum(touching)
-        if totals[name] <= 0:
-            raise NetlistError(f"net {name} sums to {totals[name]:g} F")
-    return totals
+class Couplings:
+    def __init__(self, found, nets):
+        if not found:
+            raise NetlistError("no capacitor in the netlist")
+        self.nets = nets
+        self.pairs = {}
+        self.totals = {}
+        for first, second, farads in found:
+            if first == second:
+                continue
+            key = frozenset((first, second))
+            self.pairs[key] = self.pairs.get(key, 0.0) + farads
+            for net in key:
+                self.totals[net] = self.totals.get(net, 0.0) + farads
+
+    def check(self, *names):
+        for name in names:
+            if name not in self.nets:
+                raise NetlistError(f"net {name} is not in the netlist")
+
+    def between(self, first, second):
+        self.check(first, second)
+        return self.pairs.get(frozenset((first, second)), 0.0)
+
+    def total(self, name):
+        self.check(name)
+        return self.totals.get(name, 0.0)
+
+
+def mirror(net):
+    head, underscore, tail = net.partition("_")
+    return MIRROR.get(head, head) + underscore + tail
 
 
 def mismatch_pct(first, second):
     return abs(first - second) / ((first + second) / 2) * 100
 
 
+def bounds(couplings):
+    """(ratio to its bound, figures, bound) of every bound, the worst first."""
+    rows = []
+
+    def pair(aggressor, victim, limit):
+        first = couplings.between(aggressor, victim) * 1e18
+        second = couplings.between(mirror(aggressor), mirror(victim)) * 1e18
+        rows.append((abs(first - second) / limit,
+                     f"C({aggressor},{victim}) {first:.1f} aF against "
+                     f"C({mirror(aggressor)},{mirror(victim)}) {second:.1f} aF, "
+                     f"difference {abs(first - second):.1f} aF", f"at most {limit:g} aF"))
+
+    # each aggressor into the plates of its own side and of the other; a shared net is its own mirror
+    aggressors = PHASES + [f"{switch}_{net}" for switch in ("xtop", "xbsp") for net in BOOSTED]
+    for aggressor in aggressors + INPUTS:
+        limit = INPUT_AF if aggressor in INPUTS else AGGRESSOR_AF
+        victims = ["bp", "topp"] if mirror(aggressor) == aggressor else PLATES
+        for victim in victims:
+            pair(aggressor, victim, limit)
+
+    for first, second in (("bp", "bn"), ("topp", "topn")):
+        first_af, second_af = couplings.total(first) * 1e18, couplings.total(second) * 1e18
+        if first_af + second_af <= 0:
+            raise NetlistError(f"nets {first} and {second} have no capacitor")
+        difference = mismatch_pct(first_af, second_af)
+        rows.append((difference / TOTAL_PCT,
+                     f"C({first}) {first_af:.1f} aF against C({second}) {second_af:.1f} aF, "
+                     f"difference {difference:.3f} %", f"at most {TOTAL_PCT:g} %"))
+
+    # logic nodes that a switch lacks are left out; each is shown with its largest coupling
+    victims = PLATES + [f"{switch}_{net}" for switch in SWITCHES for net in BOOSTED]
+    for node in [f"{switch}_{net}" for switch in SWITCHES for net in LOGIC]:
+        if node in couplings.nets:
+            worst = max(victims, key=lambda victim: couplings.between(node, victim))
+            farads = couplings.between(node, worst) * 1e18
+            rows.append((farads / LOGIC_AF, f"C({node},{worst}) {farads:.1f} aF",
+                         f"at most {LOGIC_AF:g} aF"))
+
+    return sorted(rows, key=lambda row: -row[0])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlists", nargs="+", metavar="NETLIST")
-    parser.add_argument("--pair", nargs=2, action="append", required=True, metavar=("NET", "NET"))
     parser.add_argument("--subckt", default="th_core")
+    parser.add_argument("--pending", help="pending list that may hold the key of these bounds")
+    parser.add_argument("--key", help="the key of these bounds in the pending list")
     args = parser.parse_args(argv)
-    pairs = [(first.lower(), second.lower()) for first, second in args.pair]
-    nets = list(dict.fromkeys(net for pair in pairs for net in pair))
+    if (args.pending is None) != (args.key is None):
+        parser.error("--pending and --key go together")
     try:
         subcircuits = read(args.netlists, args.subckt.lower())
-        totals = net_capacitance(capacitors(subcircuits, args.subckt.lower()), nets)
-    except NetlistError as error:
+        rows = bounds(Couplings(*flatten(subcircuits, args.subckt.lower())))
+        open_item = args.key is not None and listed(args.pending, args.key)
+    except (NetlistError, FigureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    printed = set()
-    for first, second in pairs:
-        for net in (first, second):
-            if net not in printed:
-                print(f"{net}_ff = {totals[net] * 1e15:.6g}")
-                printed.add(net)
-        print(f"{first}_{second}_mismatch_pct = {mismatch_pct(totals[first], totals[second]):.6g}")
-    return 0
+    for ratio, figures, limit in rows:
+        print(f"{'missed' if ratio > 1 else 'met':6}  {figures} ({limit})")
+    missed = sum(ratio > 1 for ratio, _figures, _limit in rows)
+    _ratio, worst, limit = rows[0]
+    if missed:
+        print(f"match: {missed} of {len(rows)} bounds missed, worst {worst} ({limit})")
+    else:
+        print(f"match: all {len(rows)} bounds met, closest {worst} ({limit})")
+
+    # a miss passes while the pending list holds its key, as in make budgets
+    if open_item:
+        print(f"{args.key} is {'open' if missed else 'met but still stands'} in {args.pending}")
+        return 0 if missed else 1
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":

@@ -10,28 +10,50 @@ from sulfurhold.netlist import NetlistError
 CASES = pathlib.Path(__file__).parent / "cases"
 ROOT = pathlib.Path(__file__).parent.parent
 KNOWN = {"bp": 12.45, "bn": 12.0, "topp": 1.9, "topn": 2.0}
+PORTS = "inp inn vcm phi1e phi1 phi2 phi2b bp bn topp topn vdd vss"
+SWITCH_NETS = [f"{switch}_{net}" for switch in extracted.SWITCHES
+               for net in extracted.BOOSTED + extracted.LOGIC]
 
 
-def run_cli(netlists, *pairs):
-    words = [str(CASES / name) for name in netlists]
-    for pair in pairs:
-        words += ["--pair", *pair]
-    return subprocess.run([sys.executable, "-m", "sulfurhold.extracted", *words],
+def core(folder, couplings=(), leave_out=()):
+    """A th_core whose every net is a device terminal, each plate with 1 pF to vss, and the given
+    couplings (first, second, aF) on top."""
+    nets = [net for net in PORTS.split() + SWITCH_NETS if net not in leave_out]
+    lines = [f".subckt th_core {PORTS}"]
+    lines += [f"X{index} {net} vss cap_cmim w=1u l=1u" for index, net in enumerate(nets)]
+    lines += [f"Cplate{index} {plate} vss 1p" for index, plate in enumerate(extracted.PLATES)
+              if plate not in leave_out]
+    lines += [f"C{index} {first} {second} {attofarads}a" for index, (first, second, attofarads)
+              in enumerate(couplings)]
+    path = pathlib.Path(folder) / "th_core.spice"
+    path.write_text("\n".join(lines + [".ends th_core", ""]))
+    return path
+
+
+def run_cli(*netlists):
+    return subprocess.run([sys.executable, "-m", "sulfurhold.extracted", *map(str, netlists)],
                           cwd=ROOT, capture_output=True, text=True)
 
 
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"unparsed line: {line}"
-        found[name] = float(value)
-    return found
+def rows(stdout):
+    """(verdict, figures) of each bound line, and the closing verdict line."""
+    lines = stdout.splitlines()
+    found = []
+    for line in lines[:-1]:
+        verdict, figures = line.split(None, 1)
+        assert verdict in ("met", "missed"), f"unparsed line: {line}"
+        found.append((verdict, figures))
+    assert lines[-1].startswith("match: ")
+    return found, lines[-1]
 
 
-def mismatch(first, second):
-    return abs(first - second) / ((first + second) / 2) * 100
+def row(found, start):
+    matches = [item for item in found if item[1].startswith(start)]
+    assert len(matches) == 1, start
+    return matches[0]
 
+
+# reading
 
 @pytest.mark.parametrize("word, farads", [
     ("1.5f", 1.5e-15), ("1.5fF", 1.5e-15), ("1.5F", 1.5e-15), ("2p", 2e-12), ("300a", 3e-16),
@@ -48,41 +70,30 @@ def test_garbled_values_are_refused(word):
         extracted.value_of(word)
 
 
-def test_known_answer():
-    result = run_cli(["extracted_known.spice"], ("bp", "bn"), ("topp", "topn"))
-    assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
-    assert list(found) == ["bp_ff", "bn_ff", "bp_bn_mismatch_pct",
-                           "topp_ff", "topn_ff", "topp_topn_mismatch_pct"]
+@pytest.mark.parametrize("netlists", [["extracted_known.spice"],
+                                      ["extracted_split_cells.spice", "extracted_split_core.spice"]])
+def test_known_totals(netlists):
+    paths = [CASES / name for name in netlists]
+    couplings = extracted.Couplings(*extracted.flatten(extracted.read(paths, "th_core"), "th_core"))
     for net, femtofarads in KNOWN.items():
-        assert found[f"{net}_ff"] == pytest.approx(femtofarads, rel=1e-5)
-    assert found["bp_bn_mismatch_pct"] == pytest.approx(mismatch(12.45, 12.0), rel=1e-5)
-    assert found["topp_topn_mismatch_pct"] == pytest.approx(mismatch(1.9, 2.0), rel=1e-5)
-
-
-@pytest.mark.parametrize("pair", [("bp", "bn"), ("bn", "bp"), ("BN", "BP")])
-def test_unequal_pair_in_both_orders(pair):
-    result = run_cli(["extracted_known.spice"], pair)
-    assert result.returncode == 0, result.stderr
-    first, second = (net.lower() for net in pair)
-    found = figures(result.stdout)
-    assert found[f"{first}_{second}_mismatch_pct"] == pytest.approx(3.680982, rel=1e-5)
-    assert found[f"{first}_ff"] == pytest.approx(KNOWN[first], rel=1e-5)
-
-
-def test_several_files():
-    result = run_cli(["extracted_split_cells.spice", "extracted_split_core.spice"], ("topn", "topp"), ("bp", "bn"))
-    assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
-    assert found["bn_ff"] == pytest.approx(KNOWN["bn"], rel=1e-5)
-    assert found["topn_topp_mismatch_pct"] == pytest.approx(mismatch(2.0, 1.9), rel=1e-5)
+        assert couplings.total(net) == pytest.approx(femtofarads * 1e-15, rel=1e-9)
+    assert couplings.between("bp", "bn") == pytest.approx(0.25e-15, rel=1e-9)
+    assert couplings.between("x1_boost", "bp") == pytest.approx(0.2e-15, rel=1e-9)
 
 
 def test_capacitors_outside_th_core_do_not_count():
     subcircuits = extracted.read([CASES / "extracted_known.spice"], "th_core")
-    found = extracted.capacitors(subcircuits, "th_core")
+    found, _nets = extracted.flatten(subcircuits, "th_core")
     assert len(found) == 12
     assert ("bn", "vsubs", pytest.approx(0.35e-15)) in found
+
+
+def test_device_terminal_is_a_net_without_coupling():
+    couplings = extracted.Couplings(*extracted.flatten(
+        extracted.read([CASES / "extracted_known.spice"], "th_core"), "th_core"))
+    assert couplings.between("inp", "bp") == 0.0
+    with pytest.raises(NetlistError, match="net phi1e is not in the netlist"):
+        couplings.between("phi1e", "bp")
 
 
 @pytest.mark.parametrize("netlists, message", [
@@ -92,17 +103,134 @@ def test_capacitors_outside_th_core_do_not_count():
     (["extracted_truncated.spice"], "has no .ends"),
     (["extracted_split_cells.spice"], "no .subckt th_core"),
     (["extracted_known.spice", "extracted_split_core.spice"], "th_core is defined twice"),
+    (["extracted_known.spice"], "is not in the netlist"),
 ])
 def test_bad_netlists_are_refused(netlists, message):
-    result = run_cli(netlists, ("bp", "bn"))
-    assert result.returncode != 0
+    result = run_cli(*(CASES / name for name in netlists))
+    assert result.returncode == 2
     assert message in result.stderr
     assert result.stdout == ""
 
 
-def test_net_without_capacitor_is_refused():
-    result = run_cli(["extracted_known.spice"], ("bp", "inp"))
-    assert result.returncode != 0
-    assert "net inp has no capacitor" in result.stderr
+# matching
+
+def test_symmetric_core_meets_every_bound(tmp_path):
+    result = run_cli(core(tmp_path, [("phi1", "bp", 150), ("phi1", "bn", 150)]))
+    assert result.returncode == 0, result.stderr
+    found, verdict = rows(result.stdout)
+    assert all(item[0] == "met" for item in found)
+    assert verdict.startswith(f"match: all {len(found)} bounds met")
+    assert row(found, "C(phi1,bp) 150.0 aF against C(phi1,bn) 150.0 aF, difference 0.0 aF")
+
+
+@pytest.mark.parametrize("difference, verdict, status", [(19.5, "met", 0), (20.5, "missed", 1)])
+def test_aggressor_pair_at_20_af(tmp_path, difference, verdict, status):
+    path = core(tmp_path, [("xbsp_gate", "bp", 300), ("xbsn_gate", "bn", 300 + difference)])
+    result = run_cli(path)
+    assert result.returncode == status, result.stderr
+    found, _verdict = rows(result.stdout)
+    assert row(found, "C(xbsp_gate,bp)") == (
+        verdict, f"C(xbsp_gate,bp) 300.0 aF against C(xbsn_gate,bn) {300 + difference:.1f} aF, "
+                 f"difference {difference:.1f} aF (at most 20 aF)")
+
+
+@pytest.mark.parametrize("couplings, line", [
+    ([("xtop_gate", "topn", 25)], "C(xtop_gate,topp) 0.0 aF against C(xtop_gate,topn) 25.0 aF"),
+    ([("xbsp_boost", "bn", 25)], "C(xbsp_boost,bn) 25.0 aF against C(xbsn_boost,bp) 0.0 aF"),
+    ([("xbsn_bottom", "topn", 25)], "C(xbsp_bottom,topp) 0.0 aF against C(xbsn_bottom,topn) 25.0 aF"),
+    ([("phi2b", "bp", 25)], "C(phi2b,bp) 25.0 aF against C(phi2b,bn) 0.0 aF"),
+])
+def test_each_side_against_its_mirror(tmp_path, couplings, line):
+    result = run_cli(core(tmp_path, couplings))
+    assert result.returncode == 1
+    found, _verdict = rows(result.stdout)
+    assert found[0] == ("missed", f"{line}, difference 25.0 aF (at most 20 aF)")
+
+
+@pytest.mark.parametrize("couplings", [
+    [("phi1e", "topp", 30), ("xtop_link_gate", "bn", 40)],
+    [("xtop_link_gate", "bn", 40), ("phi1e", "topp", 30)],
+])
+def test_worst_pair_first_in_both_orders(tmp_path, couplings):
+    result = run_cli(core(tmp_path, couplings))
+    assert result.returncode == 1
+    found, verdict = rows(result.stdout)
+    worst = "C(xtop_link_gate,bp) 0.0 aF against C(xtop_link_gate,bn) 40.0 aF, difference 40.0 aF"
+    assert found[0] == ("missed", f"{worst} (at most 20 aF)")
+    assert found[1][1].startswith("C(phi1e,topp) 30.0 aF")
+    assert verdict == f"match: 2 of {len(found)} bounds missed, worst {worst} (at most 20 aF)"
+
+
+@pytest.mark.parametrize("difference, status", [(49.5, 0), (50.5, 1)])
+@pytest.mark.parametrize("first, second", [("bp", "bn"), ("bn", "bp"), ("topp", "topn"), ("topn", "topp")])
+def test_input_pairs_at_50_af(tmp_path, first, second, difference, status):
+    path = core(tmp_path, [("inp", first, 12000), ("inn", second, 12000 + difference)])
+    result = run_cli(path)
+    assert result.returncode == status, result.stdout
+    found, _verdict = rows(result.stdout)
+    verdict, figures = row(found, f"C(inp,{first})")
+    assert verdict == ("met" if status == 0 else "missed")
+    assert figures.endswith(f"difference {difference:.1f} aF (at most 50 aF)")
+
+
+@pytest.mark.parametrize("attofarads, status", [(990, 0), (1010, 1)])
+@pytest.mark.parametrize("node, victim", [("xbsp_late_b", "xbsp_pass_gate"), ("xtop_delay", "topn"),
+                                          ("xbsn_link_release", "xtop_gate")])
+def test_logic_node_at_1_ff(tmp_path, node, victim, attofarads, status):
+    # a smaller coupling into bp beside it, so the row must show the largest
+    path = core(tmp_path, [(node, victim, attofarads), (node, "bp", 10), ("bn", "vss", 10)])
+    result = run_cli(path)
+    assert result.returncode == status, result.stdout
+    found, _verdict = rows(result.stdout)
+    assert row(found, f"C({node},") == (
+        "met" if status == 0 else "missed", f"C({node},{victim}) {attofarads:.1f} aF (at most 1000 aF)")
+
+
+def test_logic_node_that_a_switch_lacks_is_left_out(tmp_path):
+    result = run_cli(core(tmp_path, leave_out=["xtop_drain", "xtop_delay1", "xbsp_delay"]))
+    assert result.returncode == 0, result.stderr
+    found, _verdict = rows(result.stdout)
+    assert not [item for item in found if item[1].startswith(("C(xtop_drain,", "C(xbsp_delay,"))]
+    assert row(found, "C(xbsn_delay,")
+
+
+@pytest.mark.parametrize("leave_out", ["phi1e", "xbsn_pass_gate", "xtop_bottom", "inn", "topn"])
+def test_missing_net_is_refused(tmp_path, leave_out):
+    result = run_cli(core(tmp_path, leave_out=[leave_out]))
+    assert result.returncode == 2
+    assert f"net {leave_out} is not in the netlist" in result.stderr
     assert result.stdout == ""
 
+
+@pytest.mark.parametrize("extra, status", [(9900, 0), (10100, 1)])
+def test_plate_totals_at_1_percent(tmp_path, extra, status):
+    # 1 pF and 1.0099 pF differ by 0.985 % of their mean, 1.0101 pF by 1.005 %
+    result = run_cli(core(tmp_path, [("topn", "vdd", extra)]))
+    assert result.returncode == status, result.stdout
+    found, _verdict = rows(result.stdout)
+    verdict, figures = row(found, "C(topp) ")
+    assert verdict == ("met" if status == 0 else "missed")
+    assert figures.endswith("(at most 1 %)")
+
+
+# pending list
+
+@pytest.mark.parametrize("attofarads, listed, status, last", [
+    (25, True, 0, "th_core_match is open in"),
+    (25, False, 1, "match: 1 of"),
+    (5, True, 1, "th_core_match is met but still stands in"),
+    (5, False, 0, "match: all"),
+])
+def test_miss_passes_only_while_pending(tmp_path, attofarads, listed, status, last):
+    pending = tmp_path / "pending"
+    pending.write_text("th_core_match  reason\n" if listed else "other_key  reason\n")
+    path = core(tmp_path, [("phi2", "topp", attofarads)])
+    result = run_cli(path, "--pending", pending, "--key", "th_core_match")
+    assert result.returncode == status, result.stderr
+    assert result.stdout.splitlines()[-1].startswith(last)
+
+
+def test_missing_pending_list_is_refused(tmp_path):
+    result = run_cli(core(tmp_path), "--pending", tmp_path / "none", "--key", "th_core_match")
+    assert result.returncode == 2
+    assert "no such pending list" in result.stderr

@@ -86,6 +86,31 @@ def test_pplus_in_nwell_is_no_tie(tmp_path, capsys):
     assert "no substrate tie in th_core" in found["LU.b"]["line"]
 
 
+def test_nplus_without_any_tie_fails(tmp_path, capsys):
+    result = only(check(cases.no_tie(tmp_path), capsys), "LU.b")
+    assert result["count"] == 1
+    assert "no substrate tie in th_core" in result["line"]
+
+
+# an N+ strip reaching 39 um from its tie, and a box of one layer over part of it
+@pytest.mark.parametrize("layer, x0, x1, count", [
+    ("PWell:block", 15.0, 41.0, 0),
+    ("PWell:block", 2.0, 15.0, 1),
+    ("nSD:block", 15.0, 41.0, 0),
+    ("nSD:block", 2.0, 15.0, 1),
+    ("DigiSub", -1.0, 41.0, 1),
+    ("DigiSub", 25.0, 41.0, 2),
+])
+def test_layers_that_remove_or_keep_nplus(tmp_path, capsys, layer, x0, x1, count):
+    # DigiSub takes only its rim out of the pwell, so N+ inside it stays checked, and its
+    # edge at 25 um cuts the far part of the strip in two
+    found = check(cases.nplus_under(tmp_path, layer, x0, x1), capsys)
+    result = only(found, "LU.b")
+    assert result["count"] == count
+    if count:
+        assert result["worst"] == pytest.approx(39.0, abs=0.005)
+
+
 # wide-metal spacing: (rule, metal, width above, run above, space, narrow line)
 TIERS = [("M1.wide", "Metal1", 0.3, 1.0, 0.22, 0.2), ("M1.wide", "Metal1", 10.0, 10.0, 0.6, 0.2)]
 TIERS += [(f"M{n}.wide", f"Metal{n}", width, run, space, 0.2)
@@ -158,6 +183,28 @@ def test_two_wide_lines_count_once(tmp_path, capsys):
 def test_cell_is_flattened(tmp_path, capsys):
     result = only(check(cases.in_subcell(tmp_path, "Metal2", 1.0, 0.2, 2.0), capsys), "M2.wide")
     assert result["count"] == 2
+
+
+# pads every 0.9 um leave no piece of the narrow line's edge as long as the 1 um run
+@pytest.mark.parametrize("pad, worst", [(None, 0.23), (0.29, 0.185)])
+def test_via_pads_do_not_split_the_run(tmp_path, capsys, pad, worst):
+    path = cases.wide_beside_pads(tmp_path, "Metal2", 0.5, 0.23, 10.0, pad=pad)
+    result = only(check(path, capsys), "M2.wide")
+    assert result["count"] == 1
+    assert result["worst"] == pytest.approx(worst, abs=0.006)
+
+
+def test_jogs_do_not_split_the_run(tmp_path, capsys):
+    path = cases.jogged_wide(tmp_path, "Metal2", 0.5, 0.05, 0.8, 0.23, 10.0)
+    result = only(check(path, capsys), "M2.wide")
+    assert result["count"] == 1
+    assert result["worst"] == pytest.approx(0.18, abs=0.001)
+
+
+def test_jogs_do_not_join_pieces_outside_the_space(tmp_path, capsys):
+    # every other step lies 0.25 um from the narrow line, so each piece within the space is 0.8 um
+    path = cases.jogged_wide(tmp_path, "Metal2", 0.5, 0.05, 0.8, 0.25, 10.0)
+    assert check(path, capsys)["M2.wide"]["count"] == 0
 
 
 # refusals, through the command line

@@ -11,8 +11,11 @@ import gdstk
 
 ACTIV = (1, 0)
 NSD = (7, 0)
+NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
+DIGISUB = (60, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
@@ -78,6 +81,13 @@ def tie_in_nwell(folder, far_edge):
     return write(folder, "tie_in_nwell", shapes + [box(METAL1, 0, -110, 10, -109.5)], corner=False)
 
 
+def nplus_under(folder, layer, x0, x1, far_edge=40.0):
+    """An N+ strip from 3 um to far_edge with a box of the given layer from x0 to x1 over its height."""
+    layers = {"PWell:block": PWELL_BLOCK, "nSD:block": NSD_BLOCK, "DigiSub": DIGISUB}
+    shapes = [*tie(0, 0, 1, 10), *nplus(3, 2, far_edge, 8), box(layers[layer], x0, -1, x1, 11)]
+    return write(folder, "nplus_under", shapes)
+
+
 def no_tie(folder):
     return write(folder, "no_tie", [*nplus(3, 2, 8, 8), box(METAL1, 0, -10, 10, -9.5)], corner=False)
 
@@ -98,6 +108,34 @@ def wide_pair(folder, metal, width, space, run, narrow=0.2):
     wide = box(layer, 0, -1, width, run + 1)
     other = box(layer, width + space, 0, width + space + narrow, run)
     return write(folder, f"wide_pair_{metal}", [wide, other])
+
+
+def wide_beside_pads(folder, metal, width, space, run, narrow=0.2, pad=None, pitch=0.9):
+    """wide_pair with square via pads of side pad centred on the narrow line every pitch along it."""
+    layer = METALS[metal]
+    x = width + space + narrow / 2
+    shapes = [box(layer, 0, -1, width, run + 1), box(layer, x - narrow / 2, 0, x + narrow / 2, run)]
+    if pad:
+        count = int((run - pad) / pitch) + 1
+        shapes += [box(layer, x - pad / 2, k * pitch, x + pad / 2, k * pitch + pad) for k in range(count)]
+    return write(folder, f"wide_beside_pads_{metal}", shapes)
+
+
+def jogged_wide(folder, metal, width, jog, step, space, run, narrow=0.2):
+    """A wide line whose right edge steps out by jog and back every step, with a narrow line at
+    the given space from the inner steps, so the outer steps lie space - jog from it."""
+    layer = METALS[metal]
+    outline = [(0, -1), (width, -1)]
+    y, out = 0.0, False
+    while y < run:
+        edge = width + (jog if out else 0.0)
+        outline += [(edge, y), (edge, min(y + step, run))]
+        y, out = y + step, not out
+    outline += [(width, run), (width, run + 1), (0, run + 1)]
+    cleaned = [point for index, point in enumerate(outline) if point != outline[index - 1]]
+    shapes = [gdstk.Polygon(cleaned, layer=layer[0], datatype=layer[1]),
+              box(layer, width + space, 0, width + space + narrow, run)]
+    return write(folder, f"jogged_wide_{metal}", shapes)
 
 
 def wide_between(folder, metal, width, spaces, run=2.0, narrow=0.2):

@@ -208,11 +208,21 @@ scripts/flow_th_ctrl.sh runs the kit's stock OpenROAD flow (OpenROAD-flow-script
 | M1.wide to M5.wide | space beside a line wider than 10 um, parallel run above 10 um | 0.6 um |
 | TM2.wide | space beside TopMetal2 wider than 5 um, parallel run above 50 um | 5 um |
 
-N+ area and substrate tie are derived as in the kit's deck (nact_fet and ptap). The kit's LU.b passes an N+ shape of which any part lies within 20 um of a tie, whereas this script fails every part beyond. A notch inside one polygon counts as a space, which the kit's wide-metal checks leave out. Metal1 beside lines wider than 10 um is held to 0.6 um as in the kit's M1.f.
+N+ area and substrate tie are derived as in the kit's deck (nact_fet and ptap). The kit's LU.b passes an N+ shape of which any part lies within 20 um of a tie, whereas this script fails every part beyond. A notch inside one polygon counts as a space, which the kit's wide-metal checks leave out. The parallel run is the length of the wide line's edge that lies within the space of other metal, summed along the edge across jogs of the wide line shorter than the space, so neither via pads on the other line nor jogs of the wide line split it into short pieces. Metal1 beside lines wider than 10 um is held to 0.6 um as in the kit's M1.f.
 
 The script prints one line a rule with its count and, where there are violations, the worst with its location in um, then `rules: N violations`. It exits with 0 when clean, 1 on any violation and 2 when it cannot measure (a missing or unreadable GDS, a missing cell, no Activ or no metal in the cell).
 
-`python3 -m sulfurhold.extracted NETLIST ... --pair bp bn --pair topp topn` reads Magic's flat extraction, sums every capacitor that touches each named net inside the subcircuit th_core, and prints `bp_ff`, `bn_ff` and `bp_bn_mismatch_pct`, the difference in percent of the pair's mean, for each pair. A missing or garbled netlist, a missing th_core or a net without any capacitor is refused with exit 2.
+`make match` runs `python3 -m sulfurhold.extracted NETLIST ...` on Magic's flat extraction of th_core (build/extracted/th_core.spice, written by `signoff extract signoff/th_core.toml th_core`). It sums the capacitors between each pair of nets inside the subcircuit th_core, with instance nets named as xbsp_gate, and holds the two halves to these bounds:
+
+| aggressor | coupling compared | bound |
+|---|---|---|
+| phi1, phi1e, phi2, phi2b, and boost, gate, pass_gate, link_gate and bottom of xtop | into BP against into BN, into TOPP against into TOPN | 20 aF |
+| boost, gate, pass_gate, link_gate and bottom of xbsp | into each plate against its xbsn mirror into the mirrored plate (xbsp_gate into BP against xbsn_gate into BN, into BN against into BP) | 20 aF |
+| INP | into each plate against INN into the mirrored plate | 50 aF |
+| every capacitor | total of BP against BN, of TOPP against TOPN, in percent of the pair's mean | 1 % |
+| phase_b, delay, delay1 to delay3, late, late_b, nor_mid, nand_mid, ground, drain, discharge and link_release of each switch that has them | into any boosted net of the three switches or any plate | 1 fF |
+
+Every bound is printed on its own line with both values and their difference, the worst first in proportion to its bound, and a last line gives the verdict. The exit status is 0 when every bound is met and 1 on a miss. As in `make budgets`, a miss passes as open while signoff/pending holds the key th_core_match, and the key left there once every bound is met fails the check. A net that a device or capacitor touches is present even with no coupling, while a missing or garbled netlist, a missing th_core or a net absent from the netlist is refused with exit 2.
 
 ## Files
 
