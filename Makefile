@@ -11,7 +11,7 @@ CORE_CONFIG := signoff/th_core.toml
 CORNERS := tt slow cold fast
 SFDR_CORNER_LOGS := $(foreach corner,$(CORNERS),build/signoff/sulfur_hold/spec/sfdr/$(corner)/post.log)
 
-.PHONY: all setup build netlist flow logic tables test pytest signoff blocks crossings sfdr_cpu tolerance model sweep layout layout_png layout_drc rules match budgets plots clean
+.PHONY: all setup build netlist flow logic tables test pytest signoff blocks crossings sfdr_cpu tolerance model sweep layout layout_caps layout_png layout_drc rules match budgets plots clean
 
 all: build blocks signoff budgets
 
@@ -117,15 +117,22 @@ sweep: setup
 	$(PYTHON) -m sulfurhold.sweep $(SWEEP_PARAMETERS) --table build/sweep/sweep_tt.csv \
 	  --summary doc/sweep_tt.csv --command "make sweep SWEEP_PARAMETERS=$(SWEEP_PARAMETERS)"
 
-# drawn core: pcells from the kit, placed and wired by gdstk
+# drawn core and sampling capacitors: pcells from the kit, placed and wired by gdstk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_GDS := build/layout/th_core.gds
+CAPS_GDS := build/layout/sample_caps.gds
 
 layout: setup
 	$(PYTHON) layout/th_core.py
+	$(PYTHON) layout/sample_caps.py
+
+# the capacitors alone, for the planted fault that redraws them
+layout_caps: setup
+	$(PYTHON) layout/sample_caps.py
 
 layout_png: layout
 	LAYOUT_GDS=$(LAYOUT_GDS) klayout -zz -r layout/png.py
+	LAYOUT_GDS=$(CAPS_GDS) LAYOUT_PNG=doc/sample_caps_layout.png LAYOUT_PNG_WIDTH=600 klayout -zz -r layout/png.py
 
 # the kit's deck on one thread, density left to the chip level
 layout_drc: layout

@@ -30,9 +30,11 @@ sforce_bn xcore.xbsn.gate force_bn force_ctl 0 force_switch
 vforce_top force_top 0 dc 0
 sforce_top xcore.xtop.gate force_top force_ctl 0 force_switch
 
-* The kit's cap_cmim puts 55 mohm in series with its top plate. Its white noise, integrated
-* to 1 thz at the terminals, adds about 35 uv that no sample holds, so the noise is read
-* across the dielectric (internal node 1 to the bottom plate), where the held charge sits.
+* The kit's cap_cmim puts 55 mohm in series with the top plate of every unit, 14 mohm for the
+* four units of a side in parallel. The noise is read at the plates, which the extracted netlist
+* names, and that white noise is in no held sample, so the band ends at 100 ghz, 250 times the
+* loop pole. There it adds 5.5 uv a side at 125 c (0.4 uv to the total in power), and the loop's
+* own noise past 100 ghz is below 0.1 uv.
 .control
 tran 50p 100n
 meas tran gate_bp find v(xcore.xbsp.gate) at=100n
@@ -43,10 +45,10 @@ alter vforce_bn dc = gate_bn
 alter vforce_top dc = gate_top
 alter vforce_ctl dc = 1
 
-noise v(xcaps.xcp.1,bp) vinp dec 10 1 1e12
+noise v(topp,bp) vinp dec 10 1 1e11
 let half_uv = onoise_total * 1e6
 set noise_bp = "$&half_uv"
-noise v(xcaps.xcn.1,bn) vinp dec 10 1 1e12
+noise v(topn,bn) vinp dec 10 1 1e11
 let half_uv = onoise_total * 1e6
 set noise_bn = "$&half_uv"
 let noise_uv = sqrt($noise_bp^2 + $noise_bn^2)
