@@ -8,6 +8,7 @@ PYTHON := $(VENV)/bin/python
 ACTIVATE := source $(VENV)/bin/activate
 CONFIG := signoff/sulfur_hold.toml
 CORE_CONFIG := signoff/th_core.toml
+CAPS_CONFIG := signoff/sample_caps.toml
 CORNERS := tt slow cold fast
 SFDR_CORNER_LOGS := $(foreach corner,$(CORNERS),build/signoff/sulfur_hold/spec/sfdr/$(corner)/post.log)
 
@@ -46,13 +47,14 @@ test: build pytest rules match signoff budgets
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core's configuration beside the whole macro's, which extracts the core itself; the
-# core's lines are printed after the macro's, and each configuration's verdict sets the status
+# the drawn blocks' configurations beside the whole macro's, which extracts them itself; their
+# lines are printed after the macro's, and each configuration's verdict sets the status
 signoff: setup layout
 	mkdir -p build
 	$(ACTIVATE) && { signoff run $(CORE_CONFIG) > build/signoff_core.txt 2>&1 & core=$$! ; } && \
-	  { signoff run $(CONFIG) ; macro=$$? ; } ; wait $$core ; core=$$? ; \
-	  cat build/signoff_core.txt ; test $$core = 0 && test $$macro = 0
+	  { signoff run $(CAPS_CONFIG) > build/signoff_caps.txt 2>&1 & caps=$$! ; } && \
+	  { signoff run $(CONFIG) ; macro=$$? ; } ; wait $$core ; core=$$? ; wait $$caps ; caps=$$? ; \
+	  cat build/signoff_core.txt build/signoff_caps.txt ; test $$core = 0 && test $$caps = 0 && test $$macro = 0
 
 BLOCK_BENCHES := ron turnoff top_ron top_turnoff hold_ron cmp_cv clock_phases wake_ron kit_cells
 CORE_BENCHES := core_ron
@@ -144,9 +146,11 @@ layout_drc: layout
 # of the drawn core's extracted couplings, aggressor by aggressor, and logic nodes kept off
 # the boosted nodes and plates (net lists and bounds in sulfurhold/extracted.py)
 match: layout
-	$(ACTIVATE) && signoff extract $(CORE_CONFIG) th_core
+	$(ACTIVATE) && signoff extract $(CORE_CONFIG) th_core && signoff extract $(CAPS_CONFIG) sample_caps
 	set -o pipefail && $(PYTHON) -m sulfurhold.extracted build/extracted/th_core.spice \
 	  --pending signoff/pending --key th_core_match | tee build/extracted/match.txt
+	set -o pipefail && $(PYTHON) -m sulfurhold.extracted build/extracted/sample_caps.spice --subckt sample_caps \
+	  | tee build/extracted/match_caps.txt
 
 # bounds on figures of the last signoff run that no row reads, one run a corner: the worst
 # hand-written device of the stress runs and the held differential's motion over each hold of
@@ -164,6 +168,7 @@ plots: setup layout_png
 # the project's own LU.b and wide-metal spacing on the built core
 rules: layout
 	$(PYTHON) layout/rules.py build/layout/th_core.gds --cell th_core
+	$(PYTHON) layout/rules.py build/layout/sample_caps.gds --cell sample_caps
 
 clean:
 	rm -rf build

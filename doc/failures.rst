@@ -218,6 +218,24 @@ Hand-written devices over 1.35 V on the extracted core
 Comparator fault not caught by the power row
    The planted fault ties the comparator input stage's clock to VDD, out of reset. The plan expected its tail current in the power row, but cmp_input holds no DC load: the reset devices are off, and the latch is represented by its input capacitance. The pair pulls its drains down and then carries no current, so supply power stayed at 102.9 uW, as in the clean run (faults check of the signoff run of 2026-12-25). The input stage now has the diode-connected PMOS loads of a static preamplifier ahead of the latch. In reset the drains sit at VDD and the loads carry no current, so the clean macro still draws 102.92 uW and the pair's gate capacitance still moves 0.54 fF over 0.3 to 0.9 V (cmp_cv at tt). Out of reset the tail draws about 210 uA, and the faulty copy reads 354.6 uW at tt (`signoff sim` power, 2026-12-25). That load turned the comparator's dynamic input stage into a preamplifier that would draw about 250 uW out of reset, shaped to catch a fault, so it was removed again. cmp_input is the dynamic stage, the fault is a listed miss, and the swapped gates of the wake short are the circuit fault that the function rows catch.
 
+sample_caps layout
+------------------
+
+Top plates coupled across a 4 x 4 array
+   The first drawing placed 250 fF units of both capacitors in a 4 x 4 common-centroid array (ABBA, BAAB). Each row's TopMetal2 bus crossed units of the other capacitor and the Metal5 straps ran side by side, so the extraction gave 25 to 27 fF from top plate to top plate and 25 fF from bottom plate to bottom plate, and the held gain of caps_function fell to 0.942 to 0.952. The units are now 500 fF, four a side in one row (pnnpnppn) inside a ring of dummies, with each capacitor's strap and bus on its own side of the row, which gave 2.8 fF and 3.8 fF and a held gain of 0.968 to 0.974 (`signoff run` of the sample_caps configuration). The row takes 19,700 um2 against 11,200 um2 for the array.
+
+TopVia2 enclosure in the plate (TV2.c)
+   The kit's cap_cmim draws its TopMetal1 plate 0.125 to 0.28 um inside the MIM, depending on its size, so a TopVia2 placed 1.2 um from the MIM's edge lost its 0.5 um enclosure. The vias sit 1.6 um or more inside the edge.
+
+Noise probe lost in the extraction
+   The noise bench read the noise across the dielectric at the kit model's inner node (xcaps.xcp.1), which the extracted netlist does not hold. An ngspice expression on that name gave no error and created a new floating node, which read 188 uV. The bench now reads the plates themselves (topp to bp, topn to bn). There the 55 mohm in series with each unit adds its white noise, which no sample holds, and read to 1 THz the row gave 77.93 uV at tt against 74.32 uV to 100 GHz. The band ends at 100 GHz, 250 times the loop pole, where the series resistance adds 0.4 uV in power and the loop's own noise beyond it is below 0.1 uV; the same design with the old probe gave 74.36 uV.
+
+Layout rules
+------------
+
+Wide-metal runs split by via pads and jogs
+   layout/rules.py measured the wide-metal run on one pair of facing edges at a time, with the run bound applied to each pair. Via pads every 0.9 um on the narrow line, or 0.05 um jogs of the wide line, split a 10 um run into pieces under 1 um, and nothing was reported. The run is now the length of the wide line's edge that lies within the space of other metal, joined along the edge across jogs shorter than the space, with a test for each case.
+
 Model
 -----
 

@@ -1,4 +1,5 @@
-"""Matching of the drawn core's extracted couplings between its two halves."""
+"""Matching of the drawn blocks' extracted netlists: the core's couplings between its two halves,
+and the two sampling capacitors."""
 
 import argparse
 import pathlib
@@ -24,7 +25,12 @@ LOGIC = ["phase_b", "delay", "delay1", "delay2", "delay3", "late", "late_b", "no
 MIRROR = {"bp": "bn", "topp": "topn", "inp": "inn", "xbsp": "xbsn"}
 MIRROR.update({second: first for first, second in MIRROR.items()})
 
+# the kit's cap_cmim at typical: area and fringe capacitance
+MIM_AREA = 1.5e-15
+MIM_FRINGE = 40e-18
+
 # bounds
+CAPACITOR_PCT = 0.1
 AGGRESSOR_AF = 20.0
 INPUT_AF = 50.0
 TOTAL_PCT = 1.0
@@ -191,10 +197,53 @@ def bounds(couplings):
     return sorted(rows, key=lambda row: -row[0])
 
 
+def mim(words):
+    """(plus, minus, farads) of an instance line of the kit's cap_cmim, None of another line."""
+    nodes = [word for word in words[1:] if "=" not in word]
+    if not words[0].startswith("x") or not nodes or nodes[-1] != "cap_cmim":
+        return None
+    params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    if len(nodes) != 3 or set(params) != {"w", "l"}:
+        raise NetlistError(f"unparsed cap_cmim line: {' '.join(words)}")
+    width, length = value_of(params["w"]) * 1e6, value_of(params["l"]) * 1e6
+    return nodes[0], nodes[1], MIM_AREA * width * length + MIM_FRINGE * 2 * (width + length)
+
+
+def capacitor_bounds(subcircuits, name):
+    """The two sampling capacitors, each its mim units and the wiring between its plates, within
+    0.1 %; the plates' parasitics are printed beside them."""
+    _ports, lines = subcircuits[name]
+    units = [unit for unit in map(mim, lines) if unit]
+    couplings = Couplings(*flatten(subcircuits, name))
+    sides = {}
+    for top, bottom in (("topp", "bp"), ("topn", "bn")):
+        drawn = [farads for plus, minus, farads in units if {plus, minus} == {top, bottom}]
+        if not drawn:
+            raise NetlistError(f"no cap_cmim between {top} and {bottom}")
+        sides[top] = sum(drawn) + couplings.between(top, bottom)
+    difference = mismatch_pct(sides["topp"], sides["topn"])
+    rows = [(difference / CAPACITOR_PCT,
+             f"C(topp,bp) {sides['topp'] * 1e15:.3f} fF against C(topn,bn) {sides['topn'] * 1e15:.3f} fF, "
+             f"difference {difference:.4f} %", f"at most {CAPACITOR_PCT:g} %")]
+    notes = []
+    for top, bottom in (("topp", "bp"), ("topn", "bn")):
+        between = couplings.between(top, bottom)
+        notes.append(f"{top} parasitic {(couplings.total(top) - between) * 1e15:.3f} fF, "
+                     f"{bottom} parasitic {(couplings.total(bottom) - between) * 1e15:.3f} fF")
+    return rows, notes
+
+
+def core_bounds(subcircuits, name):
+    return bounds(Couplings(*flatten(subcircuits, name))), []
+
+
+BLOCKS = {"th_core": core_bounds, "sample_caps": capacitor_bounds}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlists", nargs="+", metavar="NETLIST")
-    parser.add_argument("--subckt", default="th_core")
+    parser.add_argument("--subckt", default="th_core", choices=sorted(BLOCKS))
     parser.add_argument("--pending", help="pending list that may hold the key of these bounds")
     parser.add_argument("--key", help="the key of these bounds in the pending list")
     args = parser.parse_args(argv)
@@ -202,16 +251,18 @@ def main(argv=None):
         parser.error("--pending and --key go together")
     try:
         subcircuits = read(args.netlists, args.subckt.lower())
-        rows = bounds(Couplings(*flatten(subcircuits, args.subckt.lower())))
+        rows, notes = BLOCKS[args.subckt](subcircuits, args.subckt)
         open_item = args.key is not None and listed(args.pending, args.key)
     except (NetlistError, FigureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    for ratio, figures, limit in rows:
+    for ratio, figures, limit in sorted(rows, key=lambda row: -row[0]):
         print(f"{'missed' if ratio > 1 else 'met':6}  {figures} ({limit})")
+    for note in notes:
+        print(f"{'note':6}  {note}")
     missed = sum(ratio > 1 for ratio, _figures, _limit in rows)
-    _ratio, worst, limit = rows[0]
+    _ratio, worst, limit = max(rows, key=lambda row: row[0])
     if missed:
         print(f"match: {missed} of {len(rows)} bounds missed, worst {worst} ({limit})")
     else:

@@ -234,3 +234,58 @@ def test_missing_pending_list_is_refused(tmp_path):
     result = run_cli(core(tmp_path), "--pending", tmp_path / "none", "--key", "th_core_match")
     assert result.returncode == 2
     assert "no such pending list" in result.stderr
+
+
+# sampling capacitors
+
+def capacitors(folder, units=4, extra=(), unit="10u"):
+    """Two capacitors of equal cap_cmim units, a dummy on vss, and the given wiring (first, second, aF)."""
+    lines = [".subckt sample_caps bp bn topp topn vss"]
+    for index in range(units):
+        lines += [f"X{2 * index} topp bp cap_cmim l={unit} w={unit}", f"X{2 * index + 1} topn bn cap_cmim l={unit} w={unit}"]
+    lines += [f"X{2 * units} vss vss cap_cmim l={unit} w={unit}", "Cw0 topp vss 20f", "Cw1 topn vss 20f"]
+    lines += [f"Cx{index} {first} {second} {attofarads}a" for index, (first, second, attofarads) in enumerate(extra)]
+    path = pathlib.Path(folder) / "sample_caps.spice"
+    path.write_text("\n".join(lines + [".ends sample_caps", ""]))
+    return path
+
+
+def run_capacitors(path):
+    return subprocess.run([sys.executable, "-m", "sulfurhold.extracted", str(path), "--subckt", "sample_caps"],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_unit_capacitance_from_area_and_fringe(tmp_path):
+    # 4 units of 10 um: 4 x (150 fF + 1.6 fF) a side
+    done = run_capacitors(capacitors(tmp_path))
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "C(topp,bp) 606.400 fF against C(topn,bn) 606.400 fF" in done.stdout
+    assert "topp parasitic 20.000 fF" in done.stdout
+
+
+# 0.1 % of 606.4 fF is 606.4 aF
+@pytest.mark.parametrize("attofarads, status", [(600, 0), (612, 1)])
+def test_capacitors_at_a_tenth_of_a_percent(tmp_path, attofarads, status):
+    done = run_capacitors(capacitors(tmp_path, extra=[("topp", "bp", attofarads)]))
+    assert done.returncode == status, done.stdout + done.stderr
+    assert done.stdout.splitlines()[0].startswith("missed" if status else "met")
+
+
+def test_wiring_to_other_nets_is_parasitic_not_capacitor(tmp_path):
+    done = run_capacitors(capacitors(tmp_path, extra=[("topp", "vss", 5000), ("topp", "bn", 700)]))
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "topp parasitic 25.700 fF" in done.stdout
+
+
+def test_capacitor_without_units_is_refused(tmp_path):
+    path = capacitors(tmp_path)
+    path.write_text(path.read_text().replace("topn bn cap_cmim", "topn vss cap_cmim"))
+    done = run_capacitors(path)
+    assert done.returncode == 2 and "no cap_cmim between topn and bn" in done.stderr
+
+
+def test_unit_without_size_is_refused(tmp_path):
+    path = capacitors(tmp_path)
+    path.write_text(path.read_text().replace("X0 topp bp cap_cmim l=10u w=10u", "X0 topp bp cap_cmim w=10u"))
+    done = run_capacitors(path)
+    assert done.returncode == 2 and "unparsed cap_cmim line" in done.stderr
