@@ -1,29 +1,18 @@
-import dataclasses
 import math
 
 import gdstk
 
 from kit import (ACTIV, BUILD, CONT, GATPOLY, LABEL_METAL3, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1,
-                 TOPVIA1, VIA1, VIA2, VIA3, VIA4, cap_variant, flatten, generate_pcells, micron_text, microns, mos_variant,
-                 parse_subcircuits,
-                 tap_variant)
+                 TOPVIA1, VIA1, VIA2, VIA3, VIA4, cap_variant, flatten, generate_pcells, micron_text, microns,
+                 mos_variant, parse_subcircuits, tap_variant)
 
 SCHEMATICS = ["cells/th_core.sp", "cells/bootstrap_switch.sp", "cells/top_switch.sp", "cells/hold_switch.sp"]
 
-# routing grid
-TRACK_PITCH = 1.2
-TRACK_WIDTH = 0.3
-TRACK_GAP = 0.6
-STRAP_DROP = 0.5
-STRAP_WIDTH = 0.3
-STUB_WIDTH = 0.2
-STUB_LENGTH = 0.76
 VIA = 0.19
-ROW_GAP = 0.5
-GROUP_GAP = 1.0
-CAP_GAP = 2.0
+STUB = 0.29
+LANE = 0.2
+TRACK = 0.3
 WELL_MARGIN = 0.4
-WELL_GAP = 2.0
 
 
 def boxes(cell, layer):
@@ -34,541 +23,600 @@ def boxes(cell, layer):
     return sorted(found)
 
 
-# placed items
+class Drawing:
+    """Shapes and pcell references of one half or of the axis, in um."""
 
-@dataclasses.dataclass
-class Item:
-    kind: str                      # n, p, ntap, ptap, cap, gap
-    x0: float
-    x1: float
-    top: float
-    cell: str = None
-    shapes: list = dataclasses.field(default_factory=list)    # (layer, x0, y0, x1, y1)
-    terminals: list = dataclasses.field(default_factory=list)  # (net, x, y)
-    well: str = None
-    tall: bool = False
-    offset: float = 0.0
-    base: float = 0.0
-    mirrored: bool = False
-    parts: list = dataclasses.field(default_factory=list)     # (cell, x, y) placed beside the main cell
-
-    def moved(self, dx):
-        return dataclasses.replace(
-            self, x0=self.x0 + dx, x1=self.x1 + dx, offset=self.offset + dx,
-            shapes=[(layer, x0 + dx, y0, x1 + dx, y1) for layer, x0, y0, x1, y1 in self.shapes],
-            terminals=[(net, x + dx, y) for net, x, y in self.terminals])
-
-    def raised(self, dy):
-        return dataclasses.replace(
-            self, top=self.top + dy, base=self.base + dy,
-            shapes=[(layer, x0, y0 + dy, x1, y1 + dy) for layer, x0, y0, x1, y1 in self.shapes],
-            terminals=[(net, x, y + dy) for net, x, y in self.terminals])
-
-    def reflected(self, rename):
-        return dataclasses.replace(
-            self, x0=-self.x1, x1=-self.x0, offset=-self.offset, mirrored=not self.mirrored,
-            shapes=[(layer, -x1, y0, -x0, y1) for layer, x0, y0, x1, y1 in self.shapes],
-            terminals=[(rename(net), -x, y) for net, x, y in self.terminals],
-            well=rename(self.well) if self.well else None)
-
-
-def via_pad(x, y, lower, via, upper, lower_half=0.145, upper_half=0.145):
-    return [(lower, x - lower_half, y - lower_half, x + lower_half, y + lower_half),
-            (via, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2),
-            (upper, x - upper_half, y - upper_half, x + upper_half, y + upper_half)]
-
-
-def mos_item(cell, nets, strapped=False):
-    """A transistor with a via on top of each source and drain strip and its gate contacted beside it.
-
-    Strapped, the drain strips are joined by Metal1 below the device and the source strips by Metal2
-    across their vias, each with one stub, so the two nets share no comb of stubs."""
-    (active,) = [box for box in boxes(cell, ACTIV) if box[2] - box[0] > 0.31 or box[3] - box[1] > 0.31]
-    strips = [box for box in boxes(cell, METAL1) if abs(box[3] - box[1] - (active[3] - active[1])) < 1e-3]
-    fingers = boxes(cell, GATPOLY)
-    height = active[3]
-    drain, gate, source, bulk = nets
-    shapes, terminals = [], []
-    via_y = max(height - 0.155, 0.155)
-    centres = [(strip[0] + strip[2]) / 2 for strip in strips]
-    if strapped:
-        if len(strips) < 3 or len(strips) % 2 == 0:
-            raise SystemExit(f"{cell.name}: a strapped device needs drain strips at both ends")
-        for strip in strips[::2]:
-            shapes.append((METAL1, strip[0], -STRAP_DROP, strip[2], active[1]))
-        shapes.append((METAL1, strips[0][0], -STRAP_DROP - STRAP_WIDTH, strips[-1][2], -STRAP_DROP))
-        shapes += via_pad(centres[0], via_y, METAL1, VIA1, METAL2, lower_half=0.155)
-        terminals.append((drain, centres[0], via_y))
-        for x in centres[1::2]:
-            shapes += via_pad(x, via_y, METAL1, VIA1, METAL2, lower_half=0.155)
-        shapes.append((METAL2, centres[1] - 0.145, via_y - 0.145, centres[-2] + 0.145, via_y + 0.145))
-        middle = len(centres) // 2
-        terminals.append((source, centres[middle if middle % 2 else middle + 1], via_y))
-    else:
-        for index, x in enumerate(centres):
-            shapes += via_pad(x, via_y, METAL1, VIA1, METAL2, lower_half=0.155)
-            terminals.append((drain if index % 2 == 0 else source, x, via_y))
-    pad_x, pad_y = active[2] + 0.35, height + 0.3
-    shapes.append((GATPOLY, fingers[0][0], height + 0.15, pad_x + 0.15, height + 0.45))
-    top = height + 0.45
-    shapes.append((CONT, pad_x - 0.08, pad_y - 0.08, pad_x + 0.08, pad_y + 0.08))
-    shapes += via_pad(pad_x, pad_y, METAL1, VIA1, METAL2, lower_half=0.155)
-    terminals.append((gate, pad_x, pad_y))
-    (x0, _), (x1, _) = cell.bounding_box()
-    kind = "p" if cell.name.startswith("pmos") else "n"
-    return Item(kind, x0, max(x1, pad_x + 0.155), top, cell=cell.name, shapes=shapes, terminals=terminals,
-                well=bulk if kind == "p" else None)
-
-
-def stack(x, y, top_layer):
-    """Vias from top_layer (Metal5 or Metal3) down to a Metal2 stub start."""
-    layers = [METAL5, VIA4, METAL4, VIA3, METAL3, VIA2]
-    start = layers.index(top_layer)
-    shapes = []
-    for metal, via in zip(layers[start::2], layers[start + 1::2]):
-        shapes.append((metal, x - 0.19, y - 0.19, x + 0.19, y + 0.19))
-        shapes.append((via, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
-    return shapes
-
-
-def cap_item(cell, nets):
-    """A cap_cmim with its top plate led out on TopMetal1 to a Metal5 island, both plates dropped to Metal2."""
-    plus, minus = nets
-    (mim,) = boxes(cell, (36, 0))
-    (plate,) = boxes(cell, TOPMETAL1)
-    width, length = mim[2], mim[3]
-    low = plate[1]
-    island = (width + 1.2, low, width + 2.84, low + 1.64)
-    shapes = [(TOPMETAL1, plate[2] - 1.0, low, island[2], low + 1.64), (METAL5, *island)]
-    middle_x, middle_y = (island[0] + island[2]) / 2, (island[1] + island[3]) / 2
-    shapes.append((TOPVIA1, middle_x - 0.21, middle_y - 0.21, middle_x + 0.21, middle_y + 0.21))
-    plus_x, plus_y = island[2] - 0.3, low + 0.3
-    minus_x, minus_y = width + 0.3, low + 2.4
-    shapes += stack(plus_x, plus_y, METAL5) + stack(minus_x, minus_y, METAL5)
-    terminals = [(plus, plus_x, plus_y), (minus, minus_x, minus_y)]
-    return Item("cap", -0.6, island[2], length + 0.6, cell=cell.name, shapes=shapes, terminals=terminals)
-
-
-def tap_item(cell, kind, net):
-    (active,) = boxes(cell, ACTIV)
-    x, y = (active[0] + active[2]) / 2, (active[1] + active[3]) / 2
-    (x0, _), (x1, y1) = cell.bounding_box()
-    return Item(kind, x0, x1, y1, cell=cell.name, shapes=via_pad(x, y, METAL1, VIA1, METAL2),
-                terminals=[(net, x, y)], well=net if kind == "ntap" else None)
-
-
-def gap_item(width):
-    return Item("gap", 0.0, width, 0.0)
-
-
-def spacing(left, right):
-    kinds = (left.kind, right.kind)
-    if kinds == ("cap", "cap"):
-        return CAP_GAP
-    if "gap" in kinds or "cap" in kinds:
-        return 1.0
-    if "centre" in kinds:
-        return GROUP_GAP
-    wells = [item.well for item in (left, right) if item.kind in ("p", "ntap")]
-    if len(wells) == 2:
-        return ROW_GAP if wells[0] == wells[1] else 2 * WELL_MARGIN + WELL_GAP
-    if len(wells) == 1:
-        return WELL_MARGIN + GROUP_GAP
-    return ROW_GAP
-
-
-def place_leftward(items, right_edge):
-    """Items listed outer first, placed from right_edge towards -x."""
-    placed, edge, previous = [], right_edge, None
-    for item in reversed(items):
-        if previous is not None:
-            edge -= spacing(item, previous)
-        moved = item.moved(edge - item.x1)
-        placed.append(moved)
-        edge, previous = moved.x0, item
-    return list(reversed(placed))
-
-
-def place_rightward(items, left_edge):
-    placed, edge, previous = [], left_edge, None
-    for item in items:
-        if previous is not None:
-            edge += spacing(previous, item)
-        moved = item.moved(edge - item.x0)
-        placed.append(moved)
-        edge, previous = moved.x1, item
-    return placed
-
-
-def wells(items):
-    """One NWell over each run of PMOS and ntaps on the same bulk net."""
-    runs, current = [], []
-    for item in sorted(items, key=lambda item: item.x0):
-        if item.kind in ("p", "ntap") and current and current[-1].well == item.well:
-            current.append(item)
-            continue
-        if current:
-            runs.append(current)
-        current = [item] if item.kind in ("p", "ntap") else []
-    if current:
-        runs.append(current)
-    shapes = []
-    for run in runs:
-        if not any(item.kind == "ntap" for item in run):
-            raise SystemExit(f"the well of {run[0].well} has no tap")
-        x0 = min(item.x0 for item in run) - WELL_MARGIN
-        x1 = max(item.x1 for item in run) + WELL_MARGIN
-        top = max(item.top for item in run) + WELL_MARGIN
-        shapes.append((NWELL, x0, run[0].base - 0.31 - WELL_MARGIN, x1, top))
-    return shapes
-
-
-# channels
-
-@dataclasses.dataclass
-class Channel:
-    tracks: dict        # net: (y, x0, x1)
-
-    def y(self, net):
-        return self.tracks[net][0]
-
-    @property
-    def top(self):
-        return max(y for y, _, _ in self.tracks.values())
-
-
-def left_edge(intervals):
-    """Pack (net, x0, x1) onto the fewest tracks; returns {net: index}."""
-    ends, chosen = [], {}
-    for net, x0, x1 in sorted(intervals, key=lambda interval: interval[1]):
-        for index, end in enumerate(ends):
-            if end + TRACK_GAP + TRACK_WIDTH < x0:
-                ends[index] = x1
-                chosen[net] = index
-                break
-        else:
-            ends.append(x1)
-            chosen[net] = len(ends) - 1
-    return chosen
-
-
-def spans(points):
-    found = {}
-    for net, x in points:
-        x0, x1 = found.get(net, (x, x))
-        found[net] = (min(x0, x), max(x1, x))
-    return found
-
-
-def low_track(net, span, heights, placed, obstacles, ceiling):
-    """The lowest free height at or above the median of the net's terminals."""
-    heights = sorted(heights)
-    y = max(heights[len(heights) // 2], 1.0)
-    reach = TRACK_WIDTH / 2 + 0.145 + 0.21
-    for _ in range(400):
-        blocked = [other for other, (other_y, x0, x1) in placed.items()
-                   if x0 - reach < span[1] and span[0] < x1 + reach and abs(other_y - y) < TRACK_PITCH]
-        blocked += [other for other, x, pad_y in obstacles if other != net and span[0] - reach < x < span[1] + reach
-                    and abs(pad_y - y) < 0.19 + 0.21 + TRACK_WIDTH / 2]
-        if not blocked:
-            break
-        y += 0.05
-    else:
-        raise SystemExit(f"no room for the low track of {net}")
-    if y > ceiling:
-        raise SystemExit(f"the low track of {net} would enter the channel")
-    return round(y, 3)
-
-
-def assign_tracks(terminals, anchors, base, top_nets=(), low_nets=(), obstacles=(), mirror=None):
-    """Tracks for the terminals (net, x, y) and anchors (net, x) of a band.
-
-    Low nets run over the row near their own terminals, the others in the channel from base up,
-    top_nets last. With mirror, nets right of the axis copy their left twins."""
-    found = spans([(net, x) for net, x, _ in terminals] + list(anchors))
-    if mirror:
-        left = {net: span for net, span in found.items() if span[1] < 0}
-        crossing = {net: span for net, span in found.items() if span[0] < 0 < span[1]}
-        # each input reaches its own main switch and the other side's dummy, so the pair crosses together
-        crossed_pairs = {net for net in crossing if mirror(net) != net and mirror(net) in crossing}
-        for net, (x0, x1) in crossing.items():
-            twin = crossing.get(mirror(net))
-            if net in crossed_pairs and abs(x0 + twin[1]) < 1e-6 and abs(x1 + twin[0]) < 1e-6:
-                continue
-            if mirror(net) != net or abs(x0 + x1) > 1e-6:
-                raise SystemExit(f"net {net} crosses the axis but is not its own mirror")
-        chosen = {**left, **crossing}
-    else:
-        chosen, crossed_pairs = found, set()
-    tracks = {}
-    for net in low_nets:
-        heights = [y for other, _, y in terminals if other == net]
-        tracks[net] = (low_track(net, found[net], heights, tracks, obstacles, base - TRACK_PITCH), *found[net])
-    packed = left_edge([(net, x0, x1) for net, (x0, x1) in chosen.items() if net not in top_nets + tuple(low_nets)])
-    count = max(packed.values(), default=-1) + 1
-    for index, net in enumerate(top_nets):
-        packed[net] = count + index
-    # a free track either side of each quiet track
-    quiet = {packed[net] for net in QUIET if net in packed}
-    for net, index in packed.items():
-        position = index + sum((index >= other) + (index > other) for other in quiet)
-        tracks[net] = (base + position * TRACK_PITCH, *found[net])
-    if mirror:
-        for net, (y, x0, x1) in list(tracks.items()):
-            if mirror(net) != net and net not in crossed_pairs:
-                tracks[mirror(net)] = (y, -x1, -x0)
-    missing = set(found) - set(tracks)
-    if missing:
-        raise SystemExit(f"no track for {sorted(missing)}")
-    return Channel(tracks)
-
-
-def channel_shapes(channel, terminals, anchors=()):
-    """Metal3 tracks, Metal2 stubs from each terminal to its track, and Via2 where they meet."""
-    shapes = []
-    for net, (y, x0, x1) in channel.tracks.items():
-        shapes.append((METAL3, x0 - 0.145, y - TRACK_WIDTH / 2, x1 + 0.145, y + TRACK_WIDTH / 2))
-    for net, x, y in terminals:
-        track = channel.y(net)
-        low, high = min(y, track) - 0.145, max(y, track) + 0.145
-        short = max(0.0, STUB_LENGTH - (high - low)) / 2
-        shapes.append((METAL2, x - STUB_WIDTH / 2, low - short, x + STUB_WIDTH / 2, high + short))
-        shapes.append((VIA2, x - VIA / 2, track - VIA / 2, x + VIA / 2, track + VIA / 2))
-    for net, x in anchors:
-        track = channel.y(net)
-        shapes.append((VIA2, x - VIA / 2, track - VIA / 2, x + VIA / 2, track + VIA / 2))
-    return shapes
-
-
-def riser(x, y0, y1):
-    return (METAL2, x - STUB_WIDTH / 2, y0 - 0.145, x + STUB_WIDTH / 2, y1 + 0.145)
-
-
-def check_columns(terminals, columns):
-    """Risers must keep clear of every stub."""
-    for net, x, _ in terminals:
-        for column_net, column_x in columns:
-            if abs(x - column_x) < STUB_WIDTH + 0.21:
-                raise SystemExit(f"the stub of {net} at x={x:.3f} meets the riser of {column_net}")
-
-
-# floorplan
-
-class Floorplan:
-    def __init__(self, blocks, cells):
-        self.blocks = blocks
+    def __init__(self, cells):
         self.cells = cells
+        self.shapes = []
+        self.references = []
+        self.pins = {}
+        self.taps = {}
 
-    def device(self, block, name):
-        model, nets, params = self.blocks[block][name]
-        if model == "cap_cmim":
-            return cap_item(self.cells[cap_variant(params).name], nets)
-        return mos_item(self.cells[mos_variant(model, params).name], nets, strapped=name in STRAPPED)
+    def box(self, layer, x0, y0, x1, y1):
+        self.shapes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-    def tap(self, pcell, net):
-        return tap_item(self.cells[tap_variant(pcell, 1, 1).name], pcell[:4], net)
+    def place(self, name, x, y):
+        self.references.append((name, x, y, False))
 
+    def via1(self, x, y, tall=False):
+        """tall: a Metal2 pad long enough to stand alone."""
+        self.box(METAL1, x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+        self.box(VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        reach = 0.25 if tall else 0.145
+        self.box(METAL2, x - 0.145, y - reach, x + 0.145, y + reach)
+
+    def column(self, x, y, top=METAL4, narrow=False):
+        """Vias from Metal1 up to Metal3 or Metal4, with pads large enough to stand alone (narrow:
+        a Metal2 pad as narrow as a stub's, where Metal2 continues anyway)."""
+        self.box(METAL1, x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+        for via, metal in ((VIA1, METAL2), (VIA2, METAL3), (VIA3, METAL4)):
+            self.box(via, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+            half = 0.145 if narrow and metal == METAL2 else 0.19
+            self.box(metal, x - half, y - half, x + half, y + half)
+            if metal == top:
+                break
+
+    def via2(self, x, y):
+        self.box(METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.box(VIA2, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        self.box(METAL3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def via3(self, x, y):
+        self.box(METAL3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.box(VIA3, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        self.box(METAL4, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def wire(self, layer, points, width):
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            half = width / 2
+            self.box(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+    def lane(self, y, pins, reach=()):
+        """An M1 link at height y, with an M2 stub and a via from each pin (x, y) to it."""
+        xs = [x for x, _ in pins] + list(reach)
+        for x, pin_y in pins:
+            if abs(pin_y - y) > 1e-6:
+                self.wire(METAL2, [(x, pin_y), (x, y)], STUB)
+            self.via1(x, y)
+        self.box(METAL1, min(xs) - 0.1, y - LANE / 2, max(xs) + 0.1, y + LANE / 2)
+
+    def track(self, y, x0, x1):
+        self.box(METAL3, x0 - 0.15, y - TRACK / 2, x1 + 0.15, y + TRACK / 2)
+
+    def drop(self, x, pin_y, y):
+        """An M2 stub from a pin up or down to an M3 track."""
+        self.wire(METAL2, [(x, pin_y), (x, y)], STUB)
+        self.via2(x, y)
+
+    def stack(self, x, y, top):
+        """Vias from Metal5 or Metal3 down to a Metal2 pad."""
+        layers = [METAL5, VIA4, METAL4, VIA3, METAL3, VIA2]
+        start = layers.index(top)
+        for metal, via in zip(layers[start::2], layers[start + 1::2]):
+            self.box(metal, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+            self.box(via, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        self.box(METAL2, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+
+    def tap(self, kind, x, y, width=1.0, height=1.0, rail=True):
+        """A tap pcell with its lower left corner at (x, y); its metal is drawn apart so that it
+        stays when the tap is left out."""
+        variant = tap_variant(kind, round(width, 3), round(height, 3))
+        self.taps[variant.name] = variant
+        self.place(variant.name, x, y)
+        if rail:
+            self.box(METAL1, x + 0.08, y + 0.08, x + width - 0.08, y + height - 0.08)
+        return variant
+
+    def mos(self, device, x, y, ends, gate="top", side="right"):
+        """A transistor with its active's lower left corner at (x, y).
+
+        ends gives each of d and s one of: "top" or "bottom" (a via on that end of each strip, strips
+        of one terminal joined on Metal2), a height (each strip drawn on in Metal1 to that height), or
+        None. The gate is contacted beside the active, above or below it."""
+        cell, nets = device
+        (active,) = [box for box in boxes(cell, ACTIV) if box[2] - box[0] > 0.31 or box[3] - box[1] > 0.31]
+        strips = [box for box in boxes(cell, METAL1) if abs(box[3] - box[1] - (active[3] - active[1])) < 1e-3]
+        fingers = boxes(cell, GATPOLY)
+        height = active[3]
+        self.place(cell.name, x, y)
+        pins = {}
+        for term, first in (("d", 0), ("s", 1)):
+            chosen = strips[first::2]
+            end = ends.get(term)
+            centres = [x + (strip[0] + strip[2]) / 2 for strip in chosen]
+            if end in ("top", "bottom"):
+                pad_y = y + height - 0.155 if end == "top" else y + 0.155
+                if height < 0.62:
+                    pad_y = y + height / 2
+                for centre in centres:
+                    self.via1(centre, pad_y)
+                if len(centres) > 1:
+                    self.box(METAL2, centres[0] - 0.145, pad_y - 0.145, centres[-1] + 0.145, pad_y + 0.145)
+                pins[term] = (centres[len(centres) // 2], pad_y)
+            elif end is not None:
+                for strip in chosen:
+                    self.box(METAL1, x + strip[0], y + (height if end > y else 0), x + strip[2], end)
+        right = x + active[2]
+        pins["right"] = right
+        pins["top"] = y + height
+        if gate is None:
+            return pins
+        pad_x = right + 0.35 if side == "right" else x - 0.35
+        pad_y = y + height + 0.3 if gate == "top" else y - 0.3
+        bar_x0 = x + fingers[0][0] if side == "right" else pad_x - 0.15
+        bar_x1 = pad_x + 0.15 if side == "right" else x + fingers[-1][2]
+        self.box(GATPOLY, bar_x0, pad_y - 0.15, bar_x1, pad_y + 0.15)
+        self.box(CONT, pad_x - 0.08, pad_y - 0.08, pad_x + 0.08, pad_y + 0.08)
+        self.box(METAL1, pad_x - 0.155, pad_y - 0.155, pad_x + 0.155, pad_y + 0.155)
+        self.via1(pad_x, pad_y)
+        pins["g"] = (pad_x, pad_y)
+        pins["right"] = right
+        pins["top"] = y + height
+        return pins
+
+    def cap(self, device, x, y, plus_at=None, minus_at=None, island="right"):
+        """A cap_cmim with its MIM's lower left corner at (x, y), its top plate led out on TopMetal1
+        to a Metal5 island beside it (right at plus_at above y, or below or above it), and its plates
+        dropped to Metal2 pads; the bottom plate's drop sits just inside its right edge at minus_at."""
+        cell, _ = device
+        (mim,) = boxes(cell, (36, 0))
+        (plate,) = boxes(cell, TOPMETAL1)
+        width, length = mim[2], mim[3]
+        self.place(cell.name, x, y)
+        if island == "right":
+            low = y + plus_at
+            box = (x + width + 1.2, low, x + width + 2.84, low + 1.64)
+            self.box(TOPMETAL1, x + plate[2] - 1.0, low, box[2], low + 1.64)
+            plus = (box[2] - 0.3, low + 0.3)
+        elif island == "below":
+            box = (x + plate[2] - 1.64, y - 2.84, x + plate[2], y - 1.2)
+            self.box(TOPMETAL1, box[0], box[1], box[2], y + plate[1] + 1.0)
+            plus = (box[2] - 0.3, box[1] + 0.3)
+        else:
+            box = (x + plate[2] - 1.64, y + length + 1.2, x + plate[2], y + length + 2.84)
+            self.box(TOPMETAL1, box[0], y + plate[3] - 1.0, box[2], box[3])
+            plus = (box[0] + 0.3, box[1] + 0.3)
+        self.box(METAL5, *box)
+        middle_x, middle_y = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+        self.box(TOPVIA1, middle_x - 0.21, middle_y - 0.21, middle_x + 0.21, middle_y + 0.21)
+        self.stack(*plus, METAL5)
+        found = {"plus": plus, "top": y + length + 0.6}
+        if minus_at is not None:
+            found["minus"] = (x + width + 0.3, y + minus_at)
+            self.stack(*found["minus"], METAL5)
+        return found
+
+    def mirrored(self):
+        """The same drawing reflected about x = 0."""
+        other = Drawing(self.cells)
+        other.shapes = [(layer, -x1, y0, -x0, y1) for layer, x0, y0, x1, y1 in self.shapes]
+        other.references = [(name, -x, y, not mirrored) for name, x, y, mirrored in self.references]
+        other.taps = self.taps
+        return other
+
+
+# heights of the bands, shared by both halves
+INP_Y, INN_Y = 1.4, 2.2
+MAIN_Y = 3.8
+MAIN_TOP = MAIN_Y + 5.0
+STRAP_Y = MAIN_TOP - 0.155
+MAIN_GATE_Y = MAIN_TOP + 0.45
+BOOSTED_TOP = 23.8
+LOGIC_N_TOP = 30.8
+LOGIC_P_Y = 35.1
+SWITCH_TIE_Y = 27.8
+LOGIC_RAIL_Y = 37.6
+CAP_ROW_Y = 43.4
+VDD_Y = 12.9
+PHI1_Y = 33.0
+RING_X = -72.0
+TOP_TIE_Y = 57.0
+TOP_N_Y = 58.2
+
+
+def main_switch(drawing, device, x, tap_x):
+    """Xmain or Xdummy: drains combed on Metal1 below, sources on the bottom-plate strap above, the
+    gate contacted on a bar above the strap. Returns the comb's via and the gate pad."""
+    cell, _ = device
+    (active,) = [box for box in boxes(cell, ACTIV) if box[2] - box[0] > 0.31]
+    strips = [box for box in boxes(cell, METAL1) if abs(box[3] - box[1] - active[3]) < 1e-3]
+    fingers = boxes(cell, GATPOLY)
+    y = MAIN_Y
+    drawing.place(cell.name, x, y)
+    for strip in strips[::2]:
+        drawing.box(METAL1, x + strip[0], y - 0.5, x + strip[2], y)
+    drawing.box(METAL1, x + strips[0][0], y - 0.8, x + strips[-1][2], y - 0.5)
+    for strip in strips[1::2]:
+        drawing.via1(x + (strip[0] + strip[2]) / 2, STRAP_Y)
+    for finger in fingers:
+        drawing.box(GATPOLY, x + finger[0], MAIN_TOP, x + finger[2], MAIN_TOP + 0.6)
+    drawing.box(GATPOLY, x + fingers[0][0], MAIN_TOP + 0.3, x + fingers[-1][2], MAIN_TOP + 0.6)
+    gate_x = x + tap_x
+    drawing.box(CONT, gate_x - 0.08, MAIN_GATE_Y - 0.08, gate_x + 0.08, MAIN_GATE_Y + 0.08)
+    drawing.box(METAL1, gate_x - 0.155, MAIN_GATE_Y - 0.155, gate_x + 0.155, MAIN_GATE_Y + 0.155)
+    drawing.via1(gate_x, MAIN_GATE_Y, tall=True)
+    drawing.via1(gate_x, y - 0.65)
+    return (gate_x, y - 0.65), (gate_x, MAIN_GATE_Y), x + strips[0][0], x + strips[-1][2]
+
+
+def bootstrap_half(drawing, device):
+    """The P bootstrap switch left of the axis; the N one is its mirror image."""
+    d = drawing
+
+    # boost capacitor, outermost, with its plates led out beside row b
+    boost_cap = d.cap(device("Xboost"), -69.0, 4.0, plus_at=17.7, minus_at=7.7)
+    pass_load = d.cap(device("Xpass_gate_load"), -32.6, 4.0, minus_at=3.5, island="above")
+
+    # row a: main switch and its dummy on the bottom-plate strap
+    comb_main, gate_main, main_x0, _ = main_switch(d, device("Xmain"), -26.0, 2.19)
+    comb_dummy, gate_dummy, _, _ = main_switch(d, device("Xdummy"), -20.6, 2.19)
+    d.box(METAL2, main_x0 - 0.07, STRAP_Y - 0.145, -0.295, STRAP_Y + 0.145)
+    d.drop(*comb_main, INP_Y)
+    d.drop(*comb_dummy, INN_Y)
+    d.track(INP_Y, -27.14, -0.8)
+    d.track(INN_Y, comb_dummy[0], -0.8)
+    # dummy gate to the tie strip below on Metal1, clear of the strap
+    d.wire(METAL1, [gate_dummy, (-15.7, MAIN_GATE_Y), (-15.7, 0.3)], 0.2)
+
+    # row b: boosted devices, top aligned; boosted terminals below, logic ones above
+    top = BOOSTED_TOP
+    d.tap("ntap1", -32.2, top - 2.4)
+    link_feed = d.mos(device("Xlink_feed"), -30.6, top - 1.0, {"d": "top", "s": "bottom"}, gate="bottom")
+    charge = d.mos(device("Xcharge"), -28.9, top - 2.0, {"d": "bottom", "s": "top"}, gate="bottom")
+    pass_device = d.mos(device("Xpass"), -27.2, top - 6.0, {"d": "top", "s": "bottom"}, gate="bottom")
+    d.box(NWELL, -32.5, top - 7.3 + 0.1, -25.5, top + 0.4)
+    cascode = d.mos(device("Xcascode"), -25.0, top - 4.0, {"d": "bottom", "s": "top"}, gate="bottom")
+    pass_on = d.mos(device("Xpass_on"), -23.3, top - 1.0, {"d": "bottom", "s": "bottom"}, gate="bottom")
+    link = d.mos(device("Xlink"), -21.6, top - 6.0, {"d": "bottom", "s": "bottom"}, gate="bottom")
+    link_cascode = d.mos(device("Xlink_cascode"), -19.9, top - 3.0, {"d": "bottom", "s": "top"}, gate="bottom")
+    link_release = d.mos(device("Xlink_release"), -18.2, top - 3.0, {"d": "top", "s": "bottom"})
+    pass_start = d.mos(device("Xpass_start"), -16.5, top - 1.0, {"d": "bottom", "s": "bottom"})
+    pass_off = d.mos(device("Xpass_off"), -14.9, top - 1.0, {"d": "top", "s": "bottom"})
+    link_hold = d.mos(device("Xlink_hold"), -13.2, top - 1.0, {"d": "top", "s": "top"})
+    discharge_hold = d.mos(device("Xdischarge_hold"), -11.5, top - 2.0, {"d": "top", "s": "top"})
+    d.tap("ntap1", -9.9, top - 1.2)
+    d.box(NWELL, -15.3, top - 2.4, -8.6, top + 0.4)
+    discharge = d.mos(device("Xdischarge"), -8.1, top - 6.0, {"d": "top", "s": "top"})
+    ground = d.mos(device("Xground"), -6.4, top - 10.0, {"d": "bottom", "s": "top"})
+
+    # links below row b
+    d.lane(9.9, [gate_main, pass_device["s"], cascode["d"], charge["g"]])
+    d.lane(10.5, [(-27.14, 10.5), link["d"]])
+    d.drop(-27.14, 10.5, INP_Y)
+    d.lane(11.1, [pass_load["plus"], pass_device["g"], link_feed["g"], pass_on["d"], pass_start["d"], pass_off["s"]])
+    d.lane(11.7, [boost_cap["minus"], pass_load["minus"], pass_on["s"], link["s"], link_release["s"],
+                  pass_start["s"], ground["d"]])
+    d.lane(12.3, [link_feed["s"], pass_on["g"], link["g"], link_cascode["d"]])
+    for x, y in (charge["d"], cascode["g"], link_cascode["g"]):
+        d.drop(x, y, VDD_Y)
+    d.track(VDD_Y, -29.2, 0.0)
+
+    # boost node on Metal2 along the top of row b, from the capacitor's island to the well tie
+    boost_y = top - 0.155
+    d.wire(METAL2, [boost_cap["plus"], (boost_cap["plus"][0], boost_y), (link_feed["d"][0], boost_y)], 0.29)
+    d.wire(METAL2, [charge["s"], pass_device["d"]], 0.29)
+    d.wire(METAL2, [(link_feed["d"][0], boost_y), charge["s"]], 0.29)
+    d.wire(METAL2, [(-31.7, top - 1.9), (-31.7, boost_y)], 0.29)
+    d.via1(-31.7, top - 1.9)
+
+    # links above row b, up to the switch's tie strip
+    d.lane(24.8, [pass_off["d"], link_hold["d"], discharge_hold["d"], (-9.4, top - 0.7)])
+    d.via1(-9.4, top - 0.7)
+    d.drop(-9.4, top - 0.7, VDD_Y)
+    d.lane(25.4, [link_cascode["s"], link_release["d"], link_hold["s"]])
+    d.lane(26.0, [cascode["s"], discharge_hold["s"], discharge["d"]])
+    for x, y in (discharge["s"], ground["s"]):
+        d.wire(METAL2, [(x, y), (x, SWITCH_TIE_Y + 0.3)], STUB)
+        d.via1(x, SWITCH_TIE_Y + 0.3)
+    d.tap("ptap1", -31.0, SWITCH_TIE_Y, width=26.5, height=0.6)
+    d.box(METAL1, RING_X - 0.3, SWITCH_TIE_Y + 0.1, -30.5, SWITCH_TIE_Y + 0.5)
+
+    # row c: logic nmos, top aligned, sources down on the tie strip
+    rail = SWITCH_TIE_Y + 0.3
+    n = {}
+    for name, x, width, ends in (("Xinv_n", -24.0, 1.0, None), ("Xdelay1_n", -22.4, 0.6, None),
+                                 ("Xdelay2_n", -20.8, 0.3, None), ("Xdelay3_n", -19.2, 1.0, None),
+                                 ("Xnor_na", -17.6, 0.5, None), ("Xnor_nb", -16.0, 1.0, None),
+                                 ("Xlate_n", -14.4, 1.0, None), ("Xdrain_n", -12.8, 1.0, None),
+                                 ("Xnand_nb", -11.2, 2.0, None), ("Xnand_na", -9.6, 2.0, {"d": "top", "s": "top"})):
+        n[name] = d.mos(device(name), x, LOGIC_N_TOP - width, ends or {"d": "top", "s": rail})
+
+    # row d: logic pmos, bottom aligned, sources up on the supply rail
+    p = {}
+    rail = LOGIC_RAIL_Y + 0.5
+    for name, x, ends in (("Xinv_p", -24.0, None), ("Xdelay1_p", -22.4, None), ("Xdelay2_p", -20.8, None),
+                          ("Xdelay3_p", -19.2, None), ("Xnor_pa", -17.6, None),
+                          ("Xnor_pb", -16.0, {"d": "bottom", "s": "bottom"}), ("Xlate_p", -14.4, None),
+                          ("Xdrain_p", -12.8, None), ("Xnand_pa", -11.2, None), ("Xnand_pb", -9.6, None)):
+        p[name] = d.mos(device(name), x, LOGIC_P_Y, ends or {"d": "bottom", "s": rail}, gate="bottom")
+    d.tap("ntap1", -24.0, LOGIC_RAIL_Y, width=15.2, height=1.0)
+    d.box(NWELL, -24.4, LOGIC_P_Y - 0.4, -8.0, LOGIC_RAIL_Y + 1.3)
+
+    # logic links between rows c and d
+    d.lane(31.8, [n["Xdelay1_n"]["d"], p["Xdelay1_p"]["d"], n["Xdelay2_n"]["g"], p["Xdelay2_p"]["g"]])
+    d.lane(31.8, [n["Xnor_na"]["d"], n["Xnor_nb"]["d"], p["Xnor_pb"]["d"], n["Xlate_n"]["g"], p["Xlate_p"]["g"]])
+    d.lane(31.8, [n["Xdrain_n"]["d"], p["Xdrain_p"]["d"], (-12.14, 31.8)])
+    d.lane(32.4, [n["Xinv_n"]["d"], p["Xinv_p"]["d"], n["Xdelay1_n"]["g"], p["Xdelay1_p"]["g"], (-23.34, 32.4)])
+    d.lane(32.4, [n["Xdelay2_n"]["d"], p["Xdelay2_p"]["d"], n["Xdelay3_n"]["g"], p["Xdelay3_p"]["g"]])
+    d.lane(32.4, [n["Xlate_n"]["d"], p["Xlate_p"]["d"], n["Xdrain_n"]["g"], p["Xdrain_p"]["g"], (-13.74, 32.4)])
+    d.lane(32.4, [n["Xnand_nb"]["d"], n["Xnand_na"]["s"]])
+    d.lane(33.6, [n["Xdelay3_n"]["d"], p["Xdelay3_p"]["d"], n["Xnor_nb"]["g"], p["Xnor_pb"]["g"],
+                  n["Xnand_na"]["g"], p["Xnand_pb"]["g"]])
+    d.lane(34.2, [p["Xnor_pa"]["d"], p["Xnor_pb"]["s"]])
+    d.lane(34.2, [n["Xnand_na"]["d"], p["Xnand_pa"]["d"], p["Xnand_pb"]["d"], ground["g"]])
+    for name in ("Xinv_n", "Xnor_na", "Xnand_nb"):
+        d.drop(*n[name]["g"], PHI1_Y)
+    for name in ("Xinv_p", "Xnor_pa", "Xnand_pa"):
+        d.drop(*p[name]["g"], PHI1_Y)
+    d.track(PHI1_Y, n["Xinv_n"]["g"][0], 0.0)
+
+    # logic nets down to row b, along the sources of row c
+    d.lane(26.6, [(-23.34, 32.4), link_release["g"], link_hold["g"]])
+    d.lane(27.2, [(-13.74, 32.4), pass_start["g"], pass_off["g"]])
+    d.lane(27.2, [(-12.14, 31.8), discharge_hold["g"], discharge["g"]])
+    d.lane(24.8, [(-21.74, LOGIC_RAIL_Y + 0.5)], reach=[-14.75])
+    d.via1(-21.74, LOGIC_RAIL_Y + 0.5)
+
+    # the first two logic loads left of rows c and d, on the switch's tie strip
+    load = d.cap(device("Xdelay1_load"), -33.3, 25.6, plus_at=3.3, minus_at=2.5)
+    d.via1(*load["minus"])
+    d.lane(31.8, [load["plus"], n["Xdelay1_n"]["d"]])
+    load = d.cap(device("Xphase_b_load"), -31.9, 32.4, plus_at=0.54)
+    d.lane(32.4, [load["plus"], n["Xinv_n"]["d"]])
+    d.box(METAL5, -33.0, 31.0, -32.0, 32.0)
+
+    # the others above row d, their top plates down on the drains of row d
+    loads = [("Xdelay3_load", -44.0, "Xdelay3_p"), ("Xlate_b_load", -36.6, "Xlate_p"),
+             ("Xground_load", -30.2, "Xnand_pa"), ("Xnor_mid_load", -25.0, "Xnor_pa"),
+             ("Xlate_load", -18.06, "Xnor_pb"), ("Xdrain_load", -13.0, "Xdrain_p")]
+    lane_y = {"Xdelay3_load": 39.5, "Xlate_b_load": 40.1, "Xground_load": 40.7, "Xnor_mid_load": 41.3,
+              "Xlate_load": 41.3, "Xdrain_load": 41.3}
+    for name, x, drain in loads:
+        plates = d.cap(device(name), x, CAP_ROW_Y, island="below")
+        d.lane(lane_y[name], [plates["plus"], p[drain]["d"]])
+    # bottom plates of the loads joined on Metal5 and taken down to the ring
+    d.box(METAL5, -44.6, CAP_ROW_Y - 0.6, -8.8, CAP_ROW_Y - 0.2)
+    d.stack(-44.3, CAP_ROW_Y - 0.4, METAL5)
+    d.via1(-44.3, CAP_ROW_Y - 0.4, tall=True)
+    d.wire(METAL1, [(-44.3, CAP_ROW_Y - 0.4), (RING_X - 0.3, CAP_ROW_Y - 0.4)], 0.3)
+
+
+def axis(drawing, device):
+    """The hold switch on the axis between the bottom-plate straps, the input crossover below it,
+    and the tie strip of the main switches."""
+    d = drawing
+    d.tap("ptap1", -27.5, 0.0, width=55.0, height=0.6)
+    d.box(METAL1, RING_X - 0.3, 0.1, -RING_X + 0.3, 0.5)
+
+    # inputs cross under the axis: inp on Metal3 with a jog, inn on Metal2 beneath it
+    d.box(METAL3, -0.8, INP_Y - TRACK / 2, 0.15, INP_Y + TRACK / 2)
+    d.box(METAL3, -0.15, INP_Y - TRACK / 2, 0.15, INN_Y + TRACK / 2)
+    d.box(METAL3, -0.15, INN_Y - TRACK / 2, 0.8, INN_Y + TRACK / 2)
+    d.via2(-0.8, INN_Y)
+    d.via2(0.8, INP_Y)
+    d.wire(METAL2, [(-0.8, INN_Y), (-0.8, 1.8), (0.8, 1.8), (0.8, INP_Y)], STUB)
+
+    # bottom-plate short: nmos below on the strap, pmos above, each one finger on the axis
+    short_n = d.mos(device("xns"), -0.59, MAIN_TOP - 4.0, {"d": "top", "s": "top"}, gate=None)
+    d.box(GATPOLY, -0.25, MAIN_TOP - 4.45, 0.25, MAIN_TOP - 4.15)
+    d.box(CONT, -0.08, MAIN_TOP - 4.38, 0.08, MAIN_TOP - 4.22)
+    d.via1(0.0, MAIN_TOP - 4.3, tall=True)
+    short_p = d.mos(device("xps"), -0.47, 9.6, {"d": "bottom", "s": "bottom"}, gate=None)
+    d.box(GATPOLY, -0.15, 15.78, 0.15, 16.15)
+    d.box(CONT, -0.08, 15.92, 0.08, 16.08)
+    d.via1(0.0, 16.0, tall=True)
+    for sign in (-1, 1):
+        d.wire(METAL2, [(sign * 0.44, STRAP_Y), (sign * 0.44, 9.2), (sign * 0.32, 9.2), (sign * 0.32, 9.755)], STUB)
+
+    # vcm ties either side, mirror images
+    for sign, side_n, side_p in ((-1, "xnp", "xpp"), (1, "xnn", "xpn")):
+        part = Drawing(d.cells)
+        tie_n = part.mos(device(side_n), -3.2, MAIN_TOP - 0.5, {"d": "top", "s": 7.0}, gate="bottom")
+        part.via1(-2.17, 7.0, tall=True)
+        tie_p = part.mos(device(side_p), -2.6, 9.6, {"d": "bottom", "s": "top"})
+        part.wire(METAL2, [tie_p["d"], (tie_p["d"][0], STRAP_Y)], STUB)
+        part.lane(MAIN_TOP - 4.3, [tie_n["g"], (0.0, MAIN_TOP - 4.3)])
+        part.lane(16.0, [tie_p["g"], (0.0, 16.0)])
+        part.wire(METAL1, [(-2.17, 7.0), (-3.9, 7.0), (-3.9, 11.45), (-1.81, 11.45)], 0.2)
+        part.via1(-1.81, 11.45)
+        part.wire(METAL2, [tie_p["s"], (-1.81, 16.8)], STUB)
+        part.lane(16.8, [(-1.81, 16.8), (0.0, 16.8)])
+        part.tap("ntap1", -3.0, 12.0)
+        part.via1(-2.5, 12.5)
+        part.drop(-2.5, 12.5, VDD_Y)
+        if sign > 0:
+            part = part.mirrored()
+        d.shapes += part.shapes
+        d.references += part.references
+    d.box(NWELL, -3.3, 9.2, 3.3, 16.3)
+
+    # vcm up the axis on Metal4 to the top switch
+    d.column(0.0, 16.8)
+    return {"short_n": short_n, "short_p": short_p}
+
+
+def top_switch(drawing, device, pair_device):
+    """The top-plate switch above the input switches: its helpers left of the axis in a row of nmos
+    between a row of logic pmos below and a row of boosted pmos above, and the two plate switches
+    interdigitated on the axis under their shared gate."""
+    d = drawing
+    cap = d.cap(device("Xboost"), -58.0, 61.8, plus_at=9.0, minus_at=1.1)
+    load = d.cap(device("Xdelay_load"), -13.5, 50.6, minus_at=0.4, island="above")
+
+    # logic pmos, sources down on the supply rail
+    rail = 50.5
+    low = {}
+    for name, x, ends in (("Xinv_p", -25.5, None), ("Xdelay_p", -23.8, None), ("Xlate_p", -22.1, None),
+                          ("Xnand_pa", -20.4, None), ("Xnand_pb", -18.7, None)):
+        low[name] = d.mos(device(name), x, 51.5, ends or {"d": "top", "s": rail})
+    d.tap("ntap1", -30.0, 50.0, width=15.5, height=1.0)
+    d.box(NWELL, -30.3, 49.7, -14.2, 53.0)
+
+    # the top switch's own tie strip, a link of vss between the logic rows
+    d.tap("ptap1", -42.0, TOP_TIE_Y, width=28.0, height=0.6)
+    d.box(METAL1, RING_X - 0.3, TOP_TIE_Y + 0.1, -41.5, TOP_TIE_Y + 0.5)
+    tie = TOP_TIE_Y + 0.3
+
+    # nmos row: boosted terminals up, logic and vss terminals down
+    y = TOP_N_Y
+    n = {}
+    rows = (("Xground", -41.0, {"d": "top", "s": "bottom"}, "bottom"),
+            ("Xlink", -38.5, {"d": "top", "s": "top"}, "top"),
+            ("Xpass_start", -36.9, {"d": "top", "s": "top"}, "bottom"),
+            ("Xlink_cascode", -34.8, {"d": "top", "s": "bottom"}, "top"),
+            ("Xcascode", -33.1, {"d": "top", "s": "bottom"}, "bottom"),
+            ("Xlink_release", -31.4, {"d": "bottom", "s": "top"}, "bottom"),
+            ("Xlink_park", -28.9, {"d": "bottom", "s": "bottom"}, "bottom"),
+            ("Xdischarge_park", -27.2, {"d": "bottom", "s": "bottom"}, "bottom"),
+            ("Xinv_n", -25.5, {"d": "bottom", "s": "bottom"}, "bottom"),
+            ("Xdelay_n", -23.8, {"d": "bottom", "s": "bottom"}, "bottom"),
+            ("Xlate_n", -22.1, {"d": "bottom", "s": "bottom"}, "bottom"),
+            ("Xnand_nb", -20.4, {"d": "bottom", "s": "bottom"}, "bottom"),
+            ("Xnand_na", -18.7, {"d": "bottom", "s": "bottom"}, "bottom"),
+            ("Xdischarge", -17.0, {"d": "bottom", "s": "bottom"}, "bottom"))
+    for name, x, ends, gate in rows:
+        n[name] = d.mos(device(name), x, y, ends, gate=gate)
+    for name in ("Xground", "Xinv_n", "Xdelay_n", "Xlate_n", "Xnand_nb", "Xdischarge"):
+        x, pin_y = n[name]["s"]
+        d.wire(METAL2, [(x, pin_y), (x, tie)], STUB)
+        d.via1(x, tie)
+
+    # logic links below the nmos row
+    d.lane(53.5, [n["Xground"]["g"], n["Xnand_na"]["d"], low["Xnand_pa"]["d"], low["Xnand_pb"]["d"]])
+    d.lane(54.1, [n["Xlink_park"]["d"], n["Xdischarge_park"]["d"], (-24.84, rail)])
+    d.via1(-24.84, rail)
+    d.lane(54.1, [n["Xdelay_n"]["d"], low["Xdelay_p"]["d"], n["Xnand_na"]["g"], low["Xnand_pb"]["g"],
+                  load["plus"]])
+    d.lane(54.7, [n["Xlink_cascode"]["s"], n["Xlink_release"]["d"], n["Xlink_park"]["s"]])
+    d.lane(54.7, [n["Xnand_nb"]["d"], n["Xnand_na"]["s"]])
+    late_x = -29.6
+    d.lane(55.3, [n["Xlate_n"]["d"], low["Xlate_p"]["d"], (late_x, 55.3)])
+    d.lane(55.9, [n["Xlink_release"]["g"], n["Xinv_n"]["d"], n["Xdelay_n"]["g"], n["Xlate_n"]["g"],
+                  n["Xdischarge"]["g"], low["Xinv_p"]["d"], low["Xdelay_p"]["g"], low["Xlate_p"]["g"]])
+    d.lane(56.5, [n["Xcascode"]["s"], n["Xdischarge_park"]["s"], n["Xdischarge"]["d"]])
+    phi_y = 54.7
+    for pin in (n["Xpass_start"]["g"], n["Xlink_park"]["g"], n["Xdischarge_park"]["g"], n["Xinv_n"]["g"],
+                n["Xnand_nb"]["g"], low["Xinv_p"]["g"], low["Xnand_pa"]["g"]):
+        d.drop(*pin, phi_y)
+    d.track(phi_y, n["Xpass_start"]["g"][0], n["Xnand_nb"]["g"][0])
+    d.wire(METAL2, [load["minus"], (load["minus"][0], tie)], STUB)
+    d.via1(load["minus"][0], tie)
+    d.box(METAL1, -14.3, TOP_TIE_Y + 0.1, load["minus"][0] + 0.2, TOP_TIE_Y + 0.5)
+
+    # boosted pmos above: the boost well, then the vdd well of the pass gate's pull-ups
+    top_y = 66.2
+    d.tap("ntap1", -44.4, top_y + 1.0)
+    link_feed = d.mos(device("Xlink_feed"), -42.8, top_y, {"d": "top", "s": "bottom"}, gate="bottom")
+    pass_device = d.mos(device("Xpass"), -41.1, top_y, {"d": "top", "s": "bottom"}, gate="bottom")
+    charge = d.mos(device("Xcharge"), -39.0, top_y, {"d": "bottom", "s": "top"}, gate="bottom")
+    d.box(NWELL, -44.7, top_y - 0.4, -37.8, top_y + 4.4)
+    hold_rail = top_y + 4.5
+    pass_hold = d.mos(device("Xpass_hold"), -35.2, top_y, {"d": hold_rail, "s": "bottom"}, gate="top")
+    pass_off = d.mos(device("Xpass_off"), -33.1, top_y, {"d": hold_rail, "s": "bottom"}, gate="top")
+    d.tap("ntap1", -35.2, hold_rail - 0.5, width=4.0, height=1.0)
+    d.box(METAL1, -31.4, hold_rail - 0.4, -28.8, hold_rail + 0.4)
+    d.box(NWELL, -35.6, top_y - 0.4, -30.9, hold_rail + 0.8)
+
+    # boosted links between the nmos row and the pmos above
+    d.lane(62.9, [cap["minus"], n["Xground"]["d"], n["Xlink"]["s"], n["Xpass_start"]["s"], n["Xlink_release"]["s"]])
+    d.lane(63.5, [n["Xlink"]["g"], n["Xlink_cascode"]["d"], link_feed["s"]])
+    d.lane(64.1, [n["Xpass_start"]["d"], link_feed["g"], pass_device["g"], pass_hold["s"], pass_off["s"]])
+    d.lane(64.7, [n["Xcascode"]["d"], pass_device["s"], charge["g"], (0.0, 64.7)])
+    d.lane(65.3, [n["Xlink"]["d"], (1.02, 65.3)])
+    d.column(1.02, 65.3)
+    for pin in (n["Xlink_cascode"]["g"], n["Xcascode"]["g"], charge["d"]):
+        d.drop(*pin, 61.7)
+    d.track(61.7, charge["d"][0], -29.0)
+
+    # supply of the top switch, up from the vdd track of the input switches on Metal4
+    d.box(METAL4, -29.15, VDD_Y, -28.85, hold_rail)
+    d.via3(-29.0, VDD_Y)
+    d.via3(-29.0, 61.7)
+    for y in (rail, hold_rail):
+        d.column(-29.0, y)
+
+    # boost node along the top of the boost well
+    boost_y = top_y + 4.0 - 0.155
+    d.wire(METAL2, [cap["plus"], (cap["plus"][0], boost_y)], 0.29)
+    d.wire(METAL2, [(-43.9, boost_y), (charge["s"][0], boost_y)], 0.29)
+    d.wire(METAL2, [link_feed["d"], (link_feed["d"][0], boost_y)], 0.29)
+    d.wire(METAL2, [charge["s"], (charge["s"][0], boost_y)], 0.29)
+    d.via1(-43.9, top_y + 1.5)
+    d.wire(METAL2, [(-43.9, top_y + 1.5), (-43.9, boost_y)], 0.29)
+
+    # late and phi on the gates of the pull-ups, from above
+    d.lane(71.6, [pass_hold["g"], (late_x, 71.6)])
+    d.wire(METAL2, [(late_x, 55.3), (late_x, 71.6)], STUB)
+    d.drop(*pass_off["g"], 72.1)
+    d.track(72.1, pass_off["g"][0], -14.0)
+    d.box(METAL3, -14.15, phi_y - 0.15, -13.85, 72.1 + 0.15)
+    d.box(METAL3, n["Xnand_nb"]["g"][0], phi_y - 0.15, -14.0, phi_y + 0.15)
+
+    # the two plate switches, strips vcm, topp, vcm, topn, ... so that the mirror swaps topp and topn
+    cell, _ = pair_device
+    (active,) = [box for box in boxes(cell, ACTIV) if box[2] - box[0] > 0.31]
+    strips = [box for box in boxes(cell, METAL1) if abs(box[3] - box[1] - active[3]) < 1e-3]
+    fingers = boxes(cell, GATPOLY)
+    offset = -(active[0] + active[2]) / 2
+    base = 66.2
+    height = active[3]
+    d.place(cell.name, offset, base)
+    d.box(GATPOLY, fingers[0][0] + offset, base - 0.6, fingers[-1][2] + offset, base - 0.15)
+    d.box(CONT, -0.08, base - 0.53, 0.08, base - 0.37)
+    d.box(METAL1, -0.155, base - 0.605, 0.155, base - 0.295)
+    d.via1(0.0, base - 0.45)
+    d.wire(METAL2, [(0.0, base - 0.45), (0.0, 64.7)], STUB)
+    xs = [(strip[0] + strip[2]) / 2 + offset for strip in strips]
+    nets = [("vcm", "topp", "vcm", "topn")[index % 4] for index in range(len(strips))]
+    via_y = base + height - 0.155
+    lanes = [base + height + 0.7 + index * 0.6 for index in range(4)]
+    spans = [(xs[0], xs[-1]), (xs[0] - 1.5, max(x for x, net in zip(xs, nets) if net == "topp")),
+             (min(x for x, net in zip(xs, nets) if net == "topn"), xs[-1] + 1.5), (xs[0], xs[-1])]
+    for lane_y, (x0, x1) in zip(lanes, spans):
+        d.box(METAL1, x0 - 0.1, lane_y - LANE / 2, x1 + 0.1, lane_y + LANE / 2)
+    for x, net in zip(xs, nets):
+        d.via1(x, via_y)
+        climb = lanes[3] if net == "vcm" else lanes[2]
+        d.wire(METAL2, [(x, via_y), (x, climb)], STUB)
+        for index in {"vcm": (0, 3), "topp": (1,), "topn": (2,)}[net]:
+            d.via1(x, lanes[index])
+    pins = {"topp": (spans[1][0], lanes[1]), "topn": (spans[2][1], lanes[2])}
+
+    # vcm up the axis on Metal4, stepping aside below the pair
+    d.wire(METAL4, [(0.0, 16.8), (0.0, 60.0), (1.02, 60.0), (1.02, lanes[0])], 0.3)
+    d.column(1.02, lanes[0], narrow=True)
+    return {"pins": pins, "vcm_lane": lanes[0], "pair_x": xs[-1]}
+
+
+LABEL_METAL1 = (8, 25)
+LABEL_METAL2 = (10, 25)
 
 # the two top-plate switches drawn as one interdigitated device
 INTERDIGITATED = ("Xmain_p", "Xmain_n")
 
-# input and bottom plate of the main switch, kept apart so that an input step reaches a floating plate only weakly
-STRAPPED = ("Xmain", "Xdummy")
-
-# nodes that their channel neighbours kicked past a rail (late_b between the pass gate and the boost
-# capacitor's bottom, phase_b between the ground and delay2 nodes, the top switch's pass gate between
-# its phase_b and late_b)
-QUIET = ("xbsp/late_b", "xbsp/phase_b", "xtop/pass_gate")
-
-# boosted nodes, routed low over their own devices to keep their stubs short
-BOOSTED = {block: (f"{block}/boost", f"{block}/gate") for block in ("xbsp", "xtop")}
-
-SWITCH_FRONT = ["Xground", "Xlink", "Xlink_cascode", "Xlink_release", "Xpass_on", "Xpass_start"]
-SWITCH_LOGIC_P = ["Xdischarge_hold", "Xlink_hold", "Xpass_off", "Xpass_hold", "Xinv_p", "Xdelay_p", "Xdelay1_p", "Xdelay2_p", "Xdelay3_p",
-                  "Xnor_pa", "Xnor_pb", "Xlate_p", "Xdrain_p", "Xdrain_pa", "Xdrain_pb", "Xnand_pa", "Xnand_pb"]
-SWITCH_LOGIC_N = ["Xdischarge_park", "Xlink_park", "Xinv_n", "Xdelay_n", "Xdelay1_n", "Xdelay2_n", "Xdelay3_n", "Xnor_na", "Xnor_nb",
-                  "Xlate_n", "Xdrain_n", "Xdrain_na", "Xdrain_nb", "Xnand_na", "Xnand_nb"]
-SWITCH_LOADS = ["Xdelay_load", "Xdelay1_load", "Xphase_b_load", "Xdelay3_load", "Xlate_load", "Xlate_b_load", "Xdrain_load", "Xpass_gate_load", "Xnor_mid_load", "Xground_load"]
-
 
 def variants_needed(blocks):
-    found = [tap_variant("ptap1", 1, 1), tap_variant("ntap1", 1, 1)]
+    found = []
     for block, devices in blocks.items():
-        for name, (model, nets, params) in devices.items():
+        for name, (model, _, params) in devices.items():
             if model == "cap_cmim":
                 found.append(cap_variant(params))
-            elif name not in INTERDIGITATED or block != "xtop":
+            elif not (block == "xtop" and name in INTERDIGITATED):
                 found.append(mos_variant(model, params))
     return found
 
 
-def present(blocks, block, names):
-    """The two switches differ in their turn-off logic."""
-    return [name for name in names if name in blocks[block]]
-
-
-def drawn_devices(blocks):
-    """Every schematic device must be placed by one of the row lists below."""
-    listed = {("xtop", name) for name in INTERDIGITATED}
-    for block in ("xbsp", "xbsn", "xtop"):
-        listed |= {(block, name) for name in ["Xboost", "Xlink_feed", "Xcharge", "Xpass", "Xcascode", "Xdischarge"]
-                   + present(blocks, block, SWITCH_FRONT + SWITCH_LOGIC_P + SWITCH_LOGIC_N + SWITCH_LOADS)}
-    listed |= {(block, name) for block in ("xbsp", "xbsn") for name in ("Xmain", "Xdummy")}
-    listed |= {("xhold", name) for name in ("xns", "xnp", "xnn", "xps", "xpp", "xpn")}
-    schematic = {(block, name) for block, devices in blocks.items() for name in devices}
-    if schematic != listed:
-        raise SystemExit(f"devices drawn and in the schematic differ: {sorted(schematic ^ listed)}")
-
-
-def bootstrap_row(plan, block):
-    """The bootstrap switch left of the axis, outer end first."""
-    device = lambda name: plan.device(block, name)
-    boost = f"{block}/boost"
-    items = [dataclasses.replace(device("Xboost"), tall=True), plan.tap("ptap1", "vss"),
-             plan.tap("ntap1", boost), device("Xlink_feed"), device("Xcharge"), device("Xpass"),
-             device("Xdummy"), device("Xmain"), device("Xcascode"), device("Xdischarge")]
-    items += [device(name) for name in SWITCH_FRONT] + [plan.tap("ptap1", "vss")]
-    logic_p, logic_n, loads = (present(plan.blocks, block, names)
-                               for names in (SWITCH_LOGIC_P, SWITCH_LOGIC_N, SWITCH_LOADS))
-    items += [plan.tap("ntap1", "vdd")] + [device(name) for name in logic_p] + [plan.tap("ntap1", "vdd")]
-    items += [device(name) for name in logic_n] + [plan.tap("ptap1", "vss")] + [device(name) for name in loads]
-    return items
-
-
-def hold_row(plan):
-    """The vcm ties of the hold switch left of the axis, outer end first."""
-    return [plan.tap("ntap1", "vdd"), plan.device("xhold", "xpp"), plan.tap("ptap1", "vss"),
-            plan.device("xhold", "xnp")]
-
-
-def hold_centre(plan):
-    """The bottom-plate short on the axis: xns below, xps above in its own well.
-
-    Each is one finger centred on the axis, so it is its own mirror. The xns strips are led out
-    sideways on Metal1 and its gate is contacted at both ends of a bar below it, so that its stubs
-    climb past xps."""
-    cells, blocks = plan.cells, plan.blocks
-    low_model, (low_drain, low_gate, low_source, _), low_params = blocks["xhold"]["xns"]
-    high_model, (high_drain, high_gate, high_source, high_bulk), high_params = blocks["xhold"]["xps"]
-    low = cells[mos_variant(low_model, low_params).name]
-    high = cells[mos_variant(high_model, high_params).name]
-    shapes, terminals, references = [], [], []
-    lead_x, low_gate_x, high_gate_x, tap_x = 1.5, 2.0, 0.95, 2.9
-
-    (active,) = [box for box in boxes(low, ACTIV) if box[3] - box[1] > 0.31]
-    (strip_left, strip_right) = [box for box in boxes(low, METAL1) if abs(box[3] - active[3]) < 1e-3]
-    offset = -(active[0] + active[2]) / 2
-    height = active[3]
-    references.append((low.name, offset, 0.0))
-    shapes.append((GATPOLY, -low_gate_x - 0.15, -0.6, low_gate_x + 0.15, -0.15))
-    for sign, strip, net in ((-1, strip_left, low_drain), (1, strip_right, low_source)):
-        inner, outer = sorted((strip[0] + offset, strip[2] + offset), key=abs)
-        x0, x1 = sorted((inner, sign * (lead_x + 0.145)))
-        shapes.append((METAL1, x0, height - 0.29, x1, height))
-        shapes += via_pad(sign * lead_x, height - 0.145, METAL1, VIA1, METAL2)
-        terminals.append((net, sign * lead_x, height - 0.145))
-        x = sign * low_gate_x
-        shapes.append((CONT, x - 0.08, -0.455, x + 0.08, -0.295))
-        shapes += via_pad(x, -0.375, METAL1, VIA1, METAL2, lower_half=0.155)
-        terminals.append((low_gate, x, -0.375))
-
-    (active,) = [box for box in boxes(high, ACTIV) if box[3] - box[1] > 0.31]
-    strips = [box for box in boxes(high, METAL1) if abs(box[3] - box[1] - active[3]) < 1e-3]
-    (x_left, _, x_right, _) = active
-    offset = -(x_left + x_right) / 2
-    base = height + 1.3
-    top = base + active[3]
-    references.append((high.name, offset, base))
-    shapes.append((GATPOLY, -high_gate_x - 0.15, top + 0.15, high_gate_x + 0.15, top + 0.45))
-    for strip, net in zip(sorted(strips), (high_drain, high_source)):
-        x = (strip[0] + strip[2]) / 2 + offset
-        shapes += via_pad(x, top - 0.145, METAL1, VIA1, METAL2)
-        terminals.append((net, x, top - 0.145))
-    tap = cells[tap_variant("ntap1", 1, 1).name]
-    for sign in (-1, 1):
-        x = sign * high_gate_x
-        shapes.append((CONT, x - 0.08, top + 0.22, x + 0.08, top + 0.38))
-        shapes += via_pad(x, top + 0.3, METAL1, VIA1, METAL2, lower_half=0.155)
-        terminals.append((high_gate, x, top + 0.3))
-        references.append((tap.name, sign * tap_x - 0.5, base))
-        shapes += via_pad(sign * tap_x, base + 0.5, METAL1, VIA1, METAL2)
-        terminals.append((high_bulk, sign * tap_x, base + 0.5))
-    reach = tap_x + 0.74 + WELL_MARGIN
-    shapes.append((NWELL, -reach, base - 0.31 - WELL_MARGIN, reach, top + 0.45 + WELL_MARGIN))
-    return Item("centre", -reach, reach, top + 0.45, shapes=shapes, terminals=terminals, parts=references)
-
-
-def top_rows(plan):
-    """The top switch helpers: left of its gate riser, outer end first, and right of it, inner end first."""
-    device = lambda name: plan.device("xtop", name)
-    left = [dataclasses.replace(device("Xboost"), tall=True), plan.tap("ptap1", "vss")]
-    left += [device(name) for name in present(plan.blocks, "xtop", SWITCH_FRONT)] + [plan.tap("ptap1", "vss")]
-    left += [plan.tap("ntap1", "xtop/boost"), device("Xlink_feed"), device("Xpass"), device("Xcharge")]
-    right = [device("Xcascode"), device("Xdischarge"), plan.tap("ptap1", "vss"), plan.tap("ntap1", "vdd")]
-    right += [device(name) for name in present(plan.blocks, "xtop", SWITCH_LOGIC_P)] + [plan.tap("ntap1", "vdd")]
-    right += [device(name) for name in present(plan.blocks, "xtop", SWITCH_LOGIC_N)] + [plan.tap("ptap1", "vss")]
-    right += [device(name) for name in present(plan.blocks, "xtop", SWITCH_LOADS)]
-    return left, right
-
-
-def mirror_net(net):
-    pairs = {"inp": "inn", "bp": "bn", "topp": "topn"}
-    pairs.update({value: key for key, value in pairs.items()})
-    if net in pairs:
-        return pairs[net]
-    if net.startswith("xbsp/"):
-        return "xbsn/" + net[5:]
-    if net.startswith("xbsn/"):
-        return "xbsp/" + net[5:]
-    return net
-
-
-def top_plate_switches(cell, base):
-    """Strips vcm, topp, vcm, topn, ... so that the mirror about x = 0 swaps topp and topn.
-
-    Both drains climb to the upper of their two tracks, so each crosses the other's track once per
-    strip and the pair stays balanced although the tracks cannot be mirrors."""
-    (active,) = [box for box in boxes(cell, ACTIV) if box[2] - box[0] > 0.31]
-    strips = [box for box in boxes(cell, METAL1) if abs(box[3] - box[1] - (active[3] - active[1])) < 1e-3]
-    fingers = boxes(cell, GATPOLY)
-    if len(strips) % 4 != 1:
-        raise SystemExit("the interdigitated switch needs a multiple of four fingers")
-    offset = -(active[0] + active[2]) / 2
-    height = active[3]
-    xs = [(strip[0] + strip[2]) / 2 + offset for strip in strips]
-    nets = [("vcm", "topp", "vcm", "topn")[index % 4] for index in range(len(strips))]
-    shapes = []
-
-    # gate bar below the fingers, contacted on the axis
-    shapes.append((GATPOLY, fingers[0][0] + offset, base - 0.6, fingers[-1][2] + offset, base - 0.15))
-    shapes.append((CONT, -0.08, base - 0.53, 0.08, base - 0.37))
-    shapes += via_pad(0.0, base - 0.45, METAL1, VIA1, METAL2, lower_half=0.155)
-
-    # tracks from the bottom: vcm, topp, topn, vcm
-    via_y = base + height - 0.145
-    track_y = [base + height + 0.9 + index * TRACK_PITCH for index in range(4)]
-    reach = 2.0
-    spans_x = [(xs[0], xs[-1]), (xs[0] - reach, max(x for x, net in zip(xs, nets) if net == "topp")),
-               (min(x for x, net in zip(xs, nets) if net == "topn"), xs[-1] + reach), (xs[0], xs[-1])]
-    for y, (x0, x1) in zip(track_y, spans_x):
-        shapes.append((METAL3, x0 - 0.145, y - TRACK_WIDTH / 2, x1 + 0.145, y + TRACK_WIDTH / 2))
-    for x, net in zip(xs, nets):
-        shapes += via_pad(x, via_y, METAL1, VIA1, METAL2)
-        climb = track_y[3] if net == "vcm" else track_y[2]
-        shapes.append((METAL2, x - STUB_WIDTH / 2, via_y - 0.145, x + STUB_WIDTH / 2, climb + 0.145))
-        for index in {"vcm": (0, 3), "topp": (1,), "topn": (2,)}[net]:
-            y = track_y[index]
-            shapes.append((VIA2, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
-    pins = {"topp": (spans_x[1][0], track_y[1]), "topn": (spans_x[2][1], track_y[2])}
-    return shapes, offset, track_y, pins, xs[-1]
-
-
-def extent_of(shapes, references, cells):
+def extent(drawing, cells):
+    """The drawing's box, leaving out the supply links that run into the ring."""
+    shapes = [shape for shape in drawing.shapes if shape[1] > RING_X and shape[3] < -RING_X]
     x0 = min(shape[1] for shape in shapes)
     y0 = min(shape[2] for shape in shapes)
     x1 = max(shape[3] for shape in shapes)
     y1 = max(shape[4] for shape in shapes)
-    for name, x, y, mirrored in references:
+    for name, x, y, mirrored in drawing.references:
+        if name not in cells:
+            continue
         (cx0, cy0), (cx1, cy1) = cells[name].bounding_box()
         if mirrored:
             cx0, cx1 = -cx1, -cx0
@@ -579,124 +627,93 @@ def extent_of(shapes, references, cells):
 def build():
     subcircuits = parse_subcircuits(SCHEMATICS)
     blocks = flatten(subcircuits, "th_core")
-    drawn_devices(blocks)
     ports = subcircuits["th_core"]["ports"]
     _, pair_nets, pair_params = blocks["xtop"][INTERDIGITATED[0]]
     twin = blocks["xtop"][INTERDIGITATED[1]]
     if twin[2] != pair_params or twin[1][:2] != pair_nets[:2] or twin[1][3] != pair_nets[3]:
         raise SystemExit("the two top-plate switches must share their size, source, gate and bulk")
     paired = dict(pair_params, w=micron_text(2 * microns(pair_params["w"])), ng=str(2 * int(pair_params["ng"])))
-    cells = generate_pcells(variants_needed(blocks) + [mos_variant("sg13_lv_nmos", paired)])
-    plan = Floorplan(blocks, cells)
-    shapes = []
+    pair_variant = mos_variant("sg13_lv_nmos", paired)
+    cells = generate_pcells(variants_needed(blocks) + [pair_variant])
 
-    # band a: bootstrap switches and hold switch, mirrored about x = 0
-    centre = hold_centre(plan)
-    hold = place_leftward(hold_row(plan), centre.x0 - ROW_GAP)
-    riser_gap = place_leftward([gap_item(2.6)], hold[0].x0 - spacing(gap_item(0), hold[0]))
-    switch = place_leftward(bootstrap_row(plan, "xbsp"), riser_gap[0].x0 - 1.0)
-    left = switch + riser_gap + hold
-    band_a = left + [centre] + [item.reflected(mirror_net) for item in left]
-    gap_x = riser_gap[0].x0
-    risers = [("vdd", gap_x + 0.7), ("vss", gap_x + 1.3), ("vcm", gap_x + 1.9)]
-    risers += [(net, -x) for net, x in risers]
+    def devices_of(block):
+        def device(name):
+            model, nets, params = blocks[block][name]
+            variant = cap_variant(params) if model == "cap_cmim" else mos_variant(model, params)
+            return cells[variant.name], nets
+        return device
 
-    terminals_a = [terminal for item in band_a for terminal in item.terminals]
-    obstacles_a = [terminal for item in band_a if item.kind == "cap" for terminal in item.terminals]
-    channel_a = assign_tracks(terminals_a, risers, max(item.top for item in band_a if not item.tall) + 0.8,
-                              top_nets=("vdd", "vss", "vcm"), low_nets=BOOSTED["xbsp"], obstacles=obstacles_a,
-                              mirror=mirror_net)
-    check_columns(terminals_a, risers)
-    shapes += wells(band_a) + channel_shapes(channel_a, terminals_a, risers)
+    drawn = set()
 
-    # band b: top switch helpers either side of the column that carries risers
-    keepout = max(abs(x) for _, x in risers) + 0.8
-    band_b_base = channel_a.top + 2.0
-    helpers_left, helpers_right = top_rows(plan)
-    band_b = [item.raised(band_b_base) for item in
-              place_leftward(helpers_left, -keepout) + place_rightward(helpers_right, keepout)]
-    terminals_b = [terminal for item in band_b for terminal in item.terminals]
-    anchors_b = risers + [("xtop/gate", 0.0)]
-    obstacles_b = [terminal for item in band_b if item.kind == "cap" for terminal in item.terminals]
-    channel_b = assign_tracks(terminals_b, anchors_b, max(item.top for item in band_b if not item.tall) + 0.8,
-                              low_nets=BOOSTED["xtop"], obstacles=obstacles_b)
-    check_columns(terminals_b, anchors_b)
-    shapes += wells(band_b) + channel_shapes(channel_b, terminals_b, anchors_b)
-    for net, x in risers:
-        if net != "vcm":
-            shapes.append(riser(x, channel_a.y(net), channel_b.y(net)))
+    def tracked(block):
+        inner = devices_of(block)
 
-    # band c: the two top-plate switches on their shared gate
-    band_c_base = channel_b.top + 2.0
-    pair_cell = cells[mos_variant("sg13_lv_nmos", paired).name]
-    pair_shapes, pair_offset, track_y, pins, half_width = top_plate_switches(pair_cell, band_c_base)
-    shapes += pair_shapes
-    shapes.append(riser(0.0, channel_b.y("xtop/gate"), band_c_base - 0.45))
-    for net, x in risers:
-        if net == "vcm":
-            shapes.append(riser(x, channel_a.y("vcm"), track_y[3]))
-            shapes.append((VIA2, x - VIA / 2, track_y[3] - VIA / 2, x + VIA / 2, track_y[3] + VIA / 2))
-    # both vcm tracks reach the risers, so that topp and topn see the same neighbours
-    reach = max(abs(x) for net, x in risers if net == "vcm")
-    for y in (track_y[0], track_y[3]):
-        shapes.append((METAL3, -reach - 0.145, y - TRACK_WIDTH / 2, reach + 0.145, y + TRACK_WIDTH / 2))
-    tie = tap_variant("ptap1", 1, 1).name
-    tie_x = [half_width + 3.0, -half_width - 4.0]
+        def device(name):
+            drawn.add((block, name))
+            return inner(name)
+        return device
 
-    references = [(item.cell, item.offset, item.base, item.mirrored) for item in band_a + band_b if item.cell]
-    references += [(cell, x, y, False) for item in band_a for cell, x, y in item.parts]
-    references.append((pair_cell.name, pair_offset, band_c_base, False))
-    references += [(tie, x, band_c_base, False) for x in tie_x]
-    for item in band_a + band_b:
-        shapes += item.shapes
+    # left half, mirrored into the right one
+    left = Drawing(cells)
+    bootstrap_half(left, tracked("xbsp"))
+    for name in blocks["xbsn"]:
+        drawn.add(("xbsn", name))
+    whole = Drawing(cells)
+    for part in (left, left.mirrored()):
+        whole.shapes += part.shapes
+        whole.references += part.references
+        whole.taps.update(part.taps)
+    axis(whole, tracked("xhold"))
+    top = top_switch(whole, tracked("xtop"), (cells[pair_variant.name], None))
+    drawn |= {("xtop", name) for name in INTERDIGITATED}
+    schematic = {(block, name) for block, devices in blocks.items() for name in devices}
+    if schematic != drawn:
+        raise SystemExit(f"devices drawn and in the schematic differ: {sorted(schematic ^ drawn)}")
 
-    # substrate ring in two mirrored halves, each holding the ties of its own side
-    x0, y0, x1, y1 = extent_of(shapes, references, cells)
-    x1 = max(-x0, x1) + 2.0
+    # substrate ring, its metal drawn apart
+    x0, y0, x1, y1 = extent(whole, cells)
+    if max(-x0, x1) > -RING_X + 0.3:
+        raise SystemExit("the drawing reaches into the ring")
+    x1 = -RING_X + 0.65
     x0, y0, y1 = -x1, y0 - 2.0, y1 + 2.0
-    width, height = round(x1 - x0, 2), round(y1 - y0, 2)
-    across, along = tap_variant("ptap1", round(x1 - 0.25, 2), 1), tap_variant("ptap1", 1, round(height - 3.0, 2))
-    cells.update(generate_pcells([across, along]))
-    references += [(across.name, x0, y0, False), (across.name, x0, y1 - 1.0, False),
-                   (across.name, 0.25, y0, False), (across.name, 0.25, y1 - 1.0, False),
-                   (along.name, x0, y0 + 1.5, False), (along.name, x1 - 1.0, y0 + 1.5, False)]
-    for box in ((x0, y0, x1, y0 + 1.0), (x0, y1 - 1.0, x1, y1), (x0, y0, x0 + 1.0, y1), (x1 - 1.0, y0, x1, y1)):
-        shapes.append((METAL1, box[0] + 0.08, box[1] + 0.08, box[2] - 0.08, box[3] - 0.08))
+    width, height = x1 - x0, y1 - y0
+    across = round(width, 2)
+    whole.tap("ptap1", x0, y0, width=across, height=1.0)
+    whole.tap("ptap1", x0, y1 - 1.0, width=across, height=1.0)
+    whole.tap("ptap1", x0, y0 + 1.5, width=1.0, height=round(height - 3.0, 2))
+    whole.tap("ptap1", x1 - 1.0, y0 + 1.5, width=1.0, height=round(height - 3.0, 2))
+    for box in ((x0, y0 + 0.5, x0 + 1.0, y1 - 0.5), (x1 - 1.0, y0 + 0.5, x1, y1 - 0.5)):
+        whole.box(METAL1, box[0] + 0.08, box[1], box[2] - 0.08, box[3])
+    cells.update(generate_pcells(list(whole.taps.values()), BUILD / "pcells" / "taps"))
 
-    # row ties of band a down to the ring, those of band c up to it
-    for item in band_a:
-        if item.kind == "ptap":
-            shapes.append((METAL1, item.x0 + 0.2, y0 + 0.5, item.x1 - 0.2, item.base + 0.5))
-    for x in tie_x:
-        shapes.append((METAL1, x + 0.2, band_c_base + 0.5, x + 0.8, y1 - 0.5))
-
-    # ports, labelled on their tracks
-    labels = dict(pins)
-    for net in ports:
-        if net in labels:
-            continue
-        channel = channel_a if net in channel_a.tracks else channel_b
-        if net not in channel.tracks:
-            raise SystemExit(f"the port {net} has no track")
-        _, start, end = channel.tracks[net]
-        labels[net] = (start if start < 0 else end, channel.y(net))
+    # ports, labelled on their metal
+    labels = {"inp": (LABEL_METAL3, (-27.14, INP_Y)), "inn": (LABEL_METAL3, (-18.0, INN_Y)),
+              "vcm": (LABEL_METAL1, (0.0, 16.8)), "phi1e": (LABEL_METAL3, (-14.0, 72.1)),
+              "phi1": (LABEL_METAL3, (0.0, PHI1_Y)), "phi2": (LABEL_METAL1, (0.0, MAIN_TOP - 4.3)),
+              "phi2b": (LABEL_METAL1, (0.0, 16.0)), "bp": (LABEL_METAL2, (-10.0, STRAP_Y)),
+              "bn": (LABEL_METAL2, (10.0, STRAP_Y)), "topp": (LABEL_METAL1, top["pins"]["topp"]),
+              "topn": (LABEL_METAL1, top["pins"]["topn"]), "vdd": (LABEL_METAL3, (-10.0, VDD_Y)),
+              "vss": (LABEL_METAL1, (0.0, 0.3))}
+    if set(labels) != set(ports):
+        raise SystemExit(f"ports and labels differ: {sorted(set(labels) ^ set(ports))}")
 
     library = gdstk.Library("th_core", unit=1e-6, precision=1e-9)
     used = {}
-    top = gdstk.Cell("th_core")
-    for name, x, y, mirrored in references:
+    cell = gdstk.Cell("th_core")
+    for name, x, y, mirrored in whole.references:
         if name not in used:
             used[name] = cells[name].copy(name)
             library.add(used[name])
-        top.add(gdstk.Reference(used[name], (x, y), rotation=math.pi if mirrored else 0, x_reflection=mirrored))
-    for layer, sx0, sy0, sx1, sy1 in shapes:
-        top.add(gdstk.rectangle((sx0, sy0), (sx1, sy1), layer=layer[0], datatype=layer[1]))
+        cell.add(gdstk.Reference(used[name], (x, y), rotation=math.pi if mirrored else 0, x_reflection=mirrored))
+    for layer, sx0, sy0, sx1, sy1 in whole.shapes:
+        cell.add(gdstk.rectangle((sx0, sy0), (sx1, sy1), layer=layer[0], datatype=layer[1]))
     for net in ports:
-        top.add(gdstk.Label(net, labels[net], layer=LABEL_METAL3[0], texttype=LABEL_METAL3[1]))
-    library.add(top)
+        layer, point = labels[net]
+        cell.add(gdstk.Label(net, point, layer=layer[0], texttype=layer[1]))
+    library.add(cell)
     BUILD.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(BUILD / "th_core.gds"))
-    print(f"th_core: {width:.2f} um x {height:.2f} um, {width * height:.0f} um2, {len(references)} pcell instances")
+    print(f"th_core: {width:.2f} um x {height:.2f} um, {width * height:.0f} um2, {len(whole.references)} pcell instances")
 
 
 if __name__ == "__main__":
