@@ -10,9 +10,16 @@ SCHEMATICS = ["cells/th_core.sp", "cells/bootstrap_switch.sp", "cells/top_switch
 
 VIA = 0.19
 STUB = 0.29
+RISER = 0.2
 LANE = 0.2
 TRACK = 0.3
 WELL_MARGIN = 0.4
+
+
+def stub_width(length):
+    """Long stubs narrow, to keep them apart; short ones as wide as the pads they join, which
+    leaves no notch between two pads."""
+    return STUB if abs(length) < 0.8 else RISER
 
 
 def boxes(cell, layer):
@@ -77,7 +84,7 @@ class Drawing:
         xs = [x for x, _ in pins] + list(reach)
         for x, pin_y in pins:
             if abs(pin_y - y) > 1e-6:
-                self.wire(METAL2, [(x, pin_y), (x, y)], STUB)
+                self.wire(METAL2, [(x, pin_y), (x, y)], stub_width(pin_y - y))
             self.via1(x, y)
         self.box(METAL1, min(xs) - 0.1, y - LANE / 2, max(xs) + 0.1, y + LANE / 2)
 
@@ -86,7 +93,7 @@ class Drawing:
 
     def drop(self, x, pin_y, y):
         """An M2 stub from a pin up or down to an M3 track."""
-        self.wire(METAL2, [(x, pin_y), (x, y)], STUB)
+        self.wire(METAL2, [(x, pin_y), (x, y)], stub_width(pin_y - y))
         self.via2(x, y)
 
     def stack(self, x, y, top):
@@ -267,8 +274,8 @@ def bootstrap_half(drawing, device):
     pass_device = d.mos(device("Xpass"), -27.2, top - 6.0, {"d": "top", "s": "bottom"}, gate="bottom")
     d.box(NWELL, -32.5, top - 7.3 + 0.1, -25.5, top + 0.4)
     cascode = d.mos(device("Xcascode"), -25.0, top - 4.0, {"d": "bottom", "s": "top"}, gate="bottom")
-    pass_on = d.mos(device("Xpass_on"), -23.3, top - 1.0, {"d": "bottom", "s": "bottom"}, gate="bottom")
-    link = d.mos(device("Xlink"), -21.6, top - 6.0, {"d": "bottom", "s": "bottom"}, gate="bottom")
+    pass_on = d.mos(device("Xpass_on"), -23.3, top - 10.0, {"d": "bottom", "s": "bottom"}, gate="bottom")
+    link = d.mos(device("Xlink"), -21.6, top - 10.0, {"d": "bottom", "s": "bottom"}, gate="bottom")
     link_cascode = d.mos(device("Xlink_cascode"), -19.9, top - 3.0, {"d": "bottom", "s": "top"}, gate="bottom")
     link_release = d.mos(device("Xlink_release"), -18.2, top - 3.0, {"d": "top", "s": "bottom"})
     pass_start = d.mos(device("Xpass_start"), -16.5, top - 1.0, {"d": "bottom", "s": "bottom"})
@@ -282,12 +289,12 @@ def bootstrap_half(drawing, device):
 
     # links below row b
     d.lane(9.9, [gate_main, pass_device["s"], cascode["d"], charge["g"]])
-    d.lane(10.5, [(-27.14, 10.5), link["d"]])
-    d.drop(-27.14, 10.5, INP_Y)
+    d.lane(12.3, [(-27.14, 12.3), link["d"]])
+    d.drop(-27.14, 12.3, INP_Y)
     d.lane(11.1, [pass_load["plus"], pass_device["g"], link_feed["g"], pass_on["d"], pass_start["d"], pass_off["s"]])
     d.lane(11.7, [boost_cap["minus"], pass_load["minus"], pass_on["s"], link["s"], link_release["s"],
                   pass_start["s"], ground["d"]])
-    d.lane(12.3, [link_feed["s"], pass_on["g"], link["g"], link_cascode["d"]])
+    d.lane(10.5, [link_feed["s"], pass_on["g"], link["g"], link_cascode["d"]])
     for x, y in (charge["d"], cascode["g"], link_cascode["g"]):
         d.drop(x, y, VDD_Y)
     d.track(VDD_Y, -29.2, 0.0)
@@ -366,20 +373,24 @@ def bootstrap_half(drawing, device):
     d.lane(32.4, [load["plus"], n["Xinv_n"]["d"]])
     d.box(METAL5, -33.0, 31.0, -32.0, 32.0)
 
-    # the others above row d, their top plates down on the drains of row d
-    loads = [("Xdelay3_load", -44.0, "Xdelay3_p"), ("Xlate_b_load", -36.6, "Xlate_p"),
-             ("Xground_load", -30.2, "Xnand_pa"), ("Xnor_mid_load", -25.0, "Xnor_pa"),
-             ("Xlate_load", -18.06, "Xnor_pb"), ("Xdrain_load", -13.0, "Xdrain_p")]
-    lane_y = {"Xdelay3_load": 39.5, "Xlate_b_load": 40.1, "Xground_load": 40.7, "Xnor_mid_load": 41.3,
-              "Xlate_load": 41.3, "Xdrain_load": 41.3}
-    for name, x, drain in loads:
+    # the others above row d in the order of their drains, top plates down on them
+    loads = [("Xdelay3_load", -35.4, "Xdelay3_p", 39.5), ("Xnor_mid_load", -28.1, "Xnor_pa", 40.1),
+             ("Xlate_load", -23.9, "Xnor_pb", 40.7), ("Xlate_b_load", -18.04, "Xlate_p", 40.1),
+             ("Xdrain_load", -12.04, "Xdrain_p", 39.5), ("Xground_load", -6.84, "Xnand_pa", 40.1)]
+    for name, x, drain, lane_y in loads:
         plates = d.cap(device(name), x, CAP_ROW_Y, island="below")
-        d.lane(lane_y[name], [plates["plus"], p[drain]["d"]])
+        d.lane(lane_y, [plates["plus"], p[drain]["d"]])
+
     # bottom plates of the loads joined on Metal5 and taken down to the ring
-    d.box(METAL5, -44.6, CAP_ROW_Y - 0.6, -8.8, CAP_ROW_Y - 0.2)
-    d.stack(-44.3, CAP_ROW_Y - 0.4, METAL5)
-    d.via1(-44.3, CAP_ROW_Y - 0.4, tall=True)
-    d.wire(METAL1, [(-44.3, CAP_ROW_Y - 0.4), (RING_X - 0.3, CAP_ROW_Y - 0.4)], 0.3)
+    d.box(METAL5, -36.0, CAP_ROW_Y - 0.6, -2.64, CAP_ROW_Y - 0.2)
+    d.stack(-35.7, CAP_ROW_Y - 0.4, METAL5)
+    d.via1(-35.7, CAP_ROW_Y - 0.4, tall=True)
+    d.wire(METAL1, [(-35.7, CAP_ROW_Y - 0.4), (RING_X - 0.3, CAP_ROW_Y - 0.4)], 0.3)
+
+    # supply up to the logic of the top switch, between the drains of row d
+    d.wire(METAL2, [(-13.45, LOGIC_RAIL_Y + 0.5), (-13.45, 50.5)], STUB)
+    d.via1(-13.45, LOGIC_RAIL_Y + 0.5)
+    d.via1(-13.45, 50.5)
 
 
 def axis(drawing, device):
@@ -530,9 +541,9 @@ def top_switch(drawing, device, pair_device):
     d.track(61.7, charge["d"][0], -29.0)
 
     # supply of the top switch, up from the vdd track of the input switches on Metal4
-    d.box(METAL4, -29.15, VDD_Y, -28.85, hold_rail)
-    d.via3(-29.0, VDD_Y)
+    d.box(METAL4, -29.15, rail, -28.85, hold_rail)
     d.via3(-29.0, 61.7)
+    d.box(METAL1, -15.0, rail - 0.4, -13.2, rail + 0.4)
     for y in (rail, hold_rail):
         d.column(-29.0, y)
 
@@ -549,9 +560,8 @@ def top_switch(drawing, device, pair_device):
     d.lane(71.6, [pass_hold["g"], (late_x, 71.6)])
     d.wire(METAL2, [(late_x, 55.3), (late_x, 71.6)], STUB)
     d.drop(*pass_off["g"], 72.1)
-    d.track(72.1, pass_off["g"][0], -14.0)
-    d.box(METAL3, -14.15, phi_y - 0.15, -13.85, 72.1 + 0.15)
-    d.box(METAL3, n["Xnand_nb"]["g"][0], phi_y - 0.15, -14.0, phi_y + 0.15)
+    d.track(72.1, pass_off["g"][0], -28.2)
+    d.box(METAL3, -28.35, phi_y - 0.15, -28.05, 72.1 + 0.15)
 
     # the two plate switches, strips vcm, topp, vcm, topn, ... so that the mirror swaps topp and topn
     cell, _ = pair_device
@@ -688,7 +698,7 @@ def build():
 
     # ports, labelled on their metal
     labels = {"inp": (LABEL_METAL3, (-27.14, INP_Y)), "inn": (LABEL_METAL3, (-18.0, INN_Y)),
-              "vcm": (LABEL_METAL1, (0.0, 16.8)), "phi1e": (LABEL_METAL3, (-14.0, 72.1)),
+              "vcm": (LABEL_METAL1, (0.0, 16.8)), "phi1e": (LABEL_METAL3, (-28.2, 72.1)),
               "phi1": (LABEL_METAL3, (0.0, PHI1_Y)), "phi2": (LABEL_METAL1, (0.0, MAIN_TOP - 4.3)),
               "phi2b": (LABEL_METAL1, (0.0, 16.0)), "bp": (LABEL_METAL2, (-10.0, STRAP_Y)),
               "bn": (LABEL_METAL2, (10.0, STRAP_Y)), "topp": (LABEL_METAL1, top["pins"]["topp"]),
