@@ -13,7 +13,6 @@ STUB = 0.29
 RISER = 0.2
 LANE = 0.2
 TRACK = 0.3
-WELL_MARGIN = 0.4
 
 
 def stub_width(length):
@@ -37,7 +36,6 @@ class Drawing:
         self.cells = cells
         self.shapes = []
         self.references = []
-        self.pins = {}
         self.taps = {}
 
     def box(self, layer, x0, y0, x1, y1):
@@ -145,8 +143,6 @@ class Drawing:
                 for strip in chosen:
                     self.box(METAL1, x + strip[0], y + (height if end > y else 0), x + strip[2], end)
         right = x + active[2]
-        pins["right"] = right
-        pins["top"] = y + height
         if gate is None:
             return pins
         pad_x = right + 0.35 if side == "right" else x - 0.35
@@ -158,8 +154,6 @@ class Drawing:
         self.box(METAL1, pad_x - 0.155, pad_y - 0.155, pad_x + 0.155, pad_y + 0.155)
         self.via1(pad_x, pad_y)
         pins["g"] = (pad_x, pad_y)
-        pins["right"] = right
-        pins["top"] = y + height
         return pins
 
     def cap(self, device, x, y, plus_at=None, minus_at=None, island="right"):
@@ -188,7 +182,7 @@ class Drawing:
         middle_x, middle_y = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
         self.box(TOPVIA1, middle_x - 0.21, middle_y - 0.21, middle_x + 0.21, middle_y + 0.21)
         self.stack(*plus, METAL5)
-        found = {"plus": plus, "top": y + length + 0.6}
+        found = {"plus": plus}
         if minus_at is not None:
             found["minus"] = (x + width + 0.3, y + minus_at)
             self.stack(*found["minus"], METAL5)
@@ -266,7 +260,7 @@ def bootstrap_half(drawing, device):
     # dummy gate to the tie strip below on Metal1, clear of the strap
     d.wire(METAL1, [gate_dummy, (-15.7, MAIN_GATE_Y), (-15.7, 0.3)], 0.2)
 
-    # row b: boosted devices, top aligned; boosted terminals below, logic ones above
+    # row b: boosted devices, their boosted terminals below and logic ones above
     top = BOOSTED_TOP
     d.tap("ntap1", -32.2, top - 2.4)
     link_feed = d.mos(device("Xlink_feed"), -30.6, top - 1.0, {"d": "top", "s": "bottom"}, gate="bottom")
@@ -409,11 +403,11 @@ def axis(drawing, device):
     d.wire(METAL2, [(-0.8, INN_Y), (-0.8, 1.8), (0.8, 1.8), (0.8, INP_Y)], STUB)
 
     # bottom-plate short: nmos below on the strap, pmos above, each one finger on the axis
-    short_n = d.mos(device("xns"), -0.59, MAIN_TOP - 4.0, {"d": "top", "s": "top"}, gate=None)
+    d.mos(device("xns"), -0.59, MAIN_TOP - 4.0, {"d": "top", "s": "top"}, gate=None)
     d.box(GATPOLY, -0.25, MAIN_TOP - 4.45, 0.25, MAIN_TOP - 4.15)
     d.box(CONT, -0.08, MAIN_TOP - 4.38, 0.08, MAIN_TOP - 4.22)
     d.via1(0.0, MAIN_TOP - 4.3, tall=True)
-    short_p = d.mos(device("xps"), -0.47, 9.6, {"d": "bottom", "s": "bottom"}, gate=None)
+    d.mos(device("xps"), -0.47, 9.6, {"d": "bottom", "s": "bottom"}, gate=None)
     d.box(GATPOLY, -0.15, 15.78, 0.15, 16.15)
     d.box(CONT, -0.08, 15.92, 0.08, 16.08)
     d.via1(0.0, 16.0, tall=True)
@@ -444,7 +438,6 @@ def axis(drawing, device):
 
     # vcm up the axis on Metal4 to the top switch
     d.column(0.0, 16.8)
-    return {"short_n": short_n, "short_p": short_p}
 
 
 def top_switch(drawing, device, pair_device):

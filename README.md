@@ -109,23 +109,30 @@ Planted faults, each a patch applied to a copy by signoff's faults check, whose 
 | wake_short_gates_swapped | the NMOS and PMOS gates of the short across each capacitor swapped in wake_switch, so the short stays closed outside the wake phase | function_typical | held gain 0.0001 at tt (`signoff sim` function on a patched copy, schematic blocks) |
 | sample_caps_half | both sampling capacitors at half their area | noise | 104.6 uV at tt (`signoff sim` noise on a patched copy), model noise 63.6 to 89.9 uV |
 | sync_one_stage | one stage of th_ctrl's PD synchroniser left out | logic_bench | 15272 failures (`make logic` on a patched copy) |
-| ties_one_half | every substrate tie of one half of th_core left out, ring included | the kit's DRC (LU.b) and layout/rules.py | th_core configuration |
+| tie_strip | the substrate tie strip under the N bootstrap switch's logic NMOS left out of th_core, its metal kept | the kit's DRC (LU.b) and layout/rules.py | LU.b on 8 N+ areas, 28.6 um from a tie (th_core configuration) |
 
 In the faults check of the run above, the macro's configuration caught 3 of its 4 faults, cmp_out_of_reset being the listed miss, and th_core's caught its layout fault, counted once for the kit's DRC and once for layout/rules.py. wake_short_gates_swapped is judged on function_typical, the function bench at tt alone, and was caught there with a held gain of 0.00016. The th_core configuration ended in SIGNOFF PASS. The macro's ended in SIGNOFF OPEN with 15 of its 16 rows met, the stress row recorded as out of reach.
 
 ## Drawn core
 
-th_core is drawn by layout/th_core.py from the four switch schematics, with the kit's PCells placed in rows and wired in routing channels above them. The two halves are mirrored about the axis, the top switch's two devices share one interdigitated PCell on the axis, and the hold switch's short sits on the axis between the bottom-plate wiring. A substrate-tie ring and row ties keep every part of every N+ area within 20 um of a tie. The main device of each bootstrap switch has its input fingers joined by Metal1 below it and its bottom-plate fingers by Metal2 across their vias, each net with one lead to its track, so an input step reaches a floating plate only weakly. Its feedthrough dummy is drawn and strapped the same way beside it, so each input now also reaches the other half, and the two input tracks cross the axis at different heights. The drawing is redone by hand placement in the next step, and the channel wiring is kept here. A few logic nodes that their neighbours kicked past a rail (late_b and phase_b of the bootstrap switch, the top switch's pass gate) have a free track on either side.
+th_core is drawn by layout/th_core.py from the four switch schematics. Every device is a kit PCell placed at a coordinate written in the script, in rows in the order the signal passes, and every net is a short Metal1 link of its own, reached from the device terminals by Metal2 stubs, with its height written in the script too. Tracks run only for the supplies, the phases, VCM, the inputs and the bottom plates. The P half is drawn left of the axis and mirrored into the N half.
+
+Each bootstrap switch has its boost capacitor at the outer edge. Beside it, from the bottom up, are the main device and its feedthrough dummy on the bottom-plate strap, the boosted devices, the logic NMOS and PMOS rows facing each other across their links, and the logic loads, each above the drain it loads. The boosted devices face the links below them with their boosted terminals and the links above with their logic terminals, so logic and boosted nets share no link channel. The main device has its input fingers joined by Metal1 below it and its bottom-plate fingers by Metal2 above, and the dummy is drawn the same way beside it. The hold switch sits on the axis between the two bottom-plate straps, with its ties to VCM either side, and the inputs cross under it, INP on Metal3 with a jog and INN on Metal2 beneath it. The top switch is drawn above the left half, its two plate switches interdigitated on the axis under their shared gate, and VCM reaches it from the hold switch on Metal4 along the axis.
+
+A substrate-tie ring surrounds the core, and each device group has a tie strip of its own: one under the main switches and the hold switch, one under the logic NMOS of each bootstrap switch, and one between the rows of the top switch. The metal of each strip is drawn apart from its PCell, so that a strip left out removes the tie and nothing else.
 
 | figure | value | run |
 |---|---|---|
-| size | 462.8 um x 77.7 um, 35969 um2 | th_core configuration of the last CI run (th_core.area_um2) |
+| size | 145.3 um x 79.3 um, 11539 um2, goal 12000 um2 or less | th_core configuration (th_core.area_um2) |
 | DRC | 0 errors in the kit's KLayout deck | th_core configuration |
 | LVS | match, 126 devices and 13 ports | th_core configuration |
-| wiring capacitance | 1270 fF | th_core configuration (th_core.wiring_fF) |
-| BP against BN, TOPP against TOPN | 0.19 % (43.25 fF), 0.051 % (5.68 fF) | `make match` of the last CI run |
+| wiring capacitance | 383.2 fF, goal 400 fF or less | th_core configuration (th_core.wiring_fF) |
+| largest coupling of a logic node to a boosted node or a plate | 0.45 fF (the top switch's discharge node to its gate) | extracted netlist |
+| phase and boosted nets into TOPP against TOPN and into BP against BN, each with its mirror | 0.4 aF or less | extracted netlist |
+| INP and INN into BP, BN, TOPP and TOPN against their mirrors | 4.3 aF or less | extracted netlist |
+| BP against BN, TOPP against TOPN | 0.008 % (13.35 fF), 0.051 % (5.66 fF) | `make match` |
 | LU.b and wide-metal spacing of the project's own | 0 violations | `make rules` |
-| planted layout fault (every tie of the right half left out) | caught by layout/rules.py, and by the kit's DRC through the Metal1 area of the orphaned via pads (M1.d) before LU.b | th_core configuration, faults |
+| planted layout fault (one tie strip left out) | caught by the kit's DRC (LU.b alone) and by layout/rules.py (28.6 um from a tie) | th_core configuration, faults |
 
 ![th_core layout](doc/th_core_layout.png)
 
