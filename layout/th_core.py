@@ -451,7 +451,7 @@ def top_switch(drawing, device, pair_device):
     # logic pmos, sources down on the supply rail
     rail = 50.5
     low = {}
-    for name, x, ends in (("Xinv_p", -25.5, None), ("Xdelay_p", -23.8, None), ("Xlate_p", -22.1, None),
+    for name, x, ends in (("Xinv_p", -25.5, None), ("Xlate_p", -23.8, None), ("Xdelay_p", -22.1, None),
                           ("Xnand_pa", -20.4, None), ("Xnand_pb", -18.7, None)):
         low[name] = d.mos(device(name), x, 51.5, ends or {"d": "top", "s": rail})
     d.tap("ntap1", -30.0, 50.0, width=15.5, height=1.0)
@@ -474,8 +474,8 @@ def top_switch(drawing, device, pair_device):
             ("Xlink_park", -28.9, {"d": "bottom", "s": "bottom"}, "bottom"),
             ("Xdischarge_park", -27.2, {"d": "bottom", "s": "bottom"}, "bottom"),
             ("Xinv_n", -25.5, {"d": "bottom", "s": "bottom"}, "bottom"),
-            ("Xdelay_n", -23.8, {"d": "bottom", "s": "bottom"}, "bottom"),
-            ("Xlate_n", -22.1, {"d": "bottom", "s": "bottom"}, "bottom"),
+            ("Xlate_n", -23.8, {"d": "bottom", "s": "bottom"}, "bottom"),
+            ("Xdelay_n", -22.1, {"d": "bottom", "s": "bottom"}, "bottom"),
             ("Xnand_nb", -20.4, {"d": "bottom", "s": "bottom"}, "bottom"),
             ("Xnand_na", -18.7, {"d": "bottom", "s": "bottom"}, "bottom"),
             ("Xdischarge", -17.0, {"d": "bottom", "s": "bottom"}, "bottom"))
@@ -496,9 +496,10 @@ def top_switch(drawing, device, pair_device):
     d.lane(54.7, [n["Xnand_nb"]["d"], n["Xnand_na"]["s"]])
     late_x = -29.6
     d.lane(55.3, [n["Xlate_n"]["d"], low["Xlate_p"]["d"], (late_x, 55.3)])
-    d.lane(55.9, [n["Xlink_release"]["g"], n["Xinv_n"]["d"], n["Xdelay_n"]["g"], n["Xlate_n"]["g"],
+    # phase_b kept a link away from late, whose weak driver it would kick past vdd as phi1e falls
+    d.lane(56.5, [n["Xlink_release"]["g"], n["Xinv_n"]["d"], n["Xdelay_n"]["g"], n["Xlate_n"]["g"],
                   n["Xdischarge"]["g"], low["Xinv_p"]["d"], low["Xdelay_p"]["g"], low["Xlate_p"]["g"]])
-    d.lane(56.5, [n["Xcascode"]["s"], n["Xdischarge_park"]["s"], n["Xdischarge"]["d"]])
+    d.lane(55.9, [n["Xcascode"]["s"], n["Xdischarge_park"]["s"], n["Xdischarge"]["d"]])
     phi_y = 54.7
     for pin in (n["Xpass_start"]["g"], n["Xlink_park"]["g"], n["Xdischarge_park"]["g"], n["Xinv_n"]["g"],
                 n["Xnand_nb"]["g"], low["Xinv_p"]["g"], low["Xnand_pa"]["g"]):
