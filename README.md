@@ -126,7 +126,7 @@ A substrate-tie ring surrounds the core, and each device group has a tie strip o
 | size | 145.3 um x 79.3 um, 11539 um2, goal 12000 um2 or less | th_core configuration (th_core.area_um2) |
 | DRC | 0 errors in the kit's KLayout deck | th_core configuration |
 | LVS | match, 126 devices and 13 ports | th_core configuration |
-| wiring capacitance | 383.2 fF, goal 400 fF or less | th_core configuration (th_core.wiring_fF) |
+| wiring capacitance | 383.0 fF, goal 400 fF or less | th_core configuration (th_core.wiring_fF) |
 | largest coupling of a logic node to a boosted node or a plate | 0.45 fF (the top switch's discharge node to its gate) | extracted netlist |
 | phase and boosted nets into TOPP against TOPN and into BP against BN, each with its mirror | 0.4 aF or less | extracted netlist |
 | INP and INN into BP, BN, TOPP and TOPN against their mirrors | 4.3 aF or less | extracted netlist |
