@@ -22,8 +22,8 @@ xcmp topp topn 0 vdd 0 cmp_input
 
 * wire loads of the macro's top level
 cw_clk_run clk_run 0 5f
-cw_phi1e phi1e 0 10f
-cw_phi1 phi1 0 10f
+cw_phi1e phi1e 0 5f
+cw_phi1 phi1 0 5f
 cw_phi2 phi2 0 5f
 cw_phi2b phi2b 0 5f
 cw_bp bp 0 5f

@@ -12,8 +12,8 @@ xcmp topp topn vss vdd vss cmp_input
 * wire loads, estimated from the floorplan
 cw_clk_run clk_run vss 5f ; 40 um of metal2 to clock_gen
 cw_pd_force pd_force vss 5f ; 40 um of metal2 to clock_gen
-cw_phi1e phi1e vss 10f ; 80 um across th_core to the top switch
-cw_phi1 phi1 vss 10f ; 80 um across th_core to both input switches
+cw_phi1e phi1e vss 5f ; 40 um of metal2 from clock_gen to the pin of th_core, whose extraction holds the rest
+cw_phi1 phi1 vss 5f ; 40 um of metal2 from clock_gen to the pin of th_core, whose extraction holds the rest
 cw_phi2 phi2 vss 5f ; 40 um to the hold switch on the axis
 cw_phi2b phi2b vss 5f ; 40 um to the hold switch on the axis
 cw_bp bp vss 5f ; bottom-plate strap from the switch to the capacitor

@@ -126,18 +126,18 @@ The plan was revised after the first step for the wake sequence, the overstress 
    * - 14
      - Once th_core is drawn, a planted fault that patches only a drawn block's schematic leaves the extracted netlist, and so every figure, unchanged.
      - blocks faults
-     - The second circuit fault sits in a block that stays schematic: the comparator input stage left out of reset in sulfur_hold.sp. The layout fault patches the drawing and rebuilds it. cmp_input is a dynamic stage with no DC load, so the fault draws no current and is a listed miss (finding 23). The wake short's swapped gates in wake_switch, a schematic block, are the circuit fault that a row catches.
+     - The second circuit fault sits in a block that stays schematic: the comparator input stage left out of reset in sulfur_hold.sp. The layout fault patches the drawing and rebuilds it, and so does the fault that halves the sampling capacitors, which changes both the drawing and the schematic of sample_caps. cmp_input is a dynamic stage with no DC load, so the fault draws no current and is a listed miss (finding 23). The wake short's swapped gates in wake_switch, a schematic block, are the circuit fault that a row catches.
      - faults check of both configurations
    * - 15
      - The kit's LU.b reports an N+ shape only when no part of it lies within 20 um of a tie, and the matching of BP and BN was only printed.
      - risks faults
-     - The layout fault removes every tie of one half, ring included. layout/rules.py measures the stricter rule on every point and runs as a fault command as well. The extracted matching of BP to BN and TOPP to TOPN is bounded at 1 % by ``make match``, since the goals check cannot read it.
+     - The layout fault leaves out one tie strip (finding 25). layout/rules.py measures the stricter rule on every point and runs as a fault command as well. ``make match`` bounds the extracted couplings per aggressor and the totals of BP to BN and TOPP to TOPN at 1 %, since the goals check cannot read them.
      - faults check of the th_core configuration (kit DRC and layout/rules.py); ``make match``
 
 Third round: the drawn core, the model and the logic as built
 --------------------------------------------------------------
 
-The landed design, with th_core extracted, th_ctrl routed and the model in place, was read against the requirement and run against cases that the project does not hold. Findings 16 to 26 come from that reading and 27 to 31 from a second reading of the revised plan. Rows 20, 21, 22, 24, 25 and 29 concern the drawing of th_core and the model, which are reworked in later steps, and name the step that covers them.
+The landed design, with th_core extracted, th_ctrl routed and the model in place, was read against the requirement and run against cases that the project does not hold. Findings 16 to 26 come from that reading and 27 to 31 from a second reading of the revised plan. Rows 21 and 22 concern the model, which is reworked in a later step, and name the step that covers them.
 
 .. list-table::
    :header-rows: 1
@@ -171,8 +171,8 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
    * - 20
      - th_core is wired by a channel router over every schematic net (1316 fF of wiring, 37,980 um2), and logic nodes run in the channels of boosted nodes.
      - blocks layout
-     - The drawing is redone by hand placement in signal order, with short links and tracks only for the supplies, phases, VCM, inputs and bottom plates. In this step the wiring scheme is kept, and only the changed cells are redrawn by it.
-     - the next step (th_core redrawn, wiring and area figures of the th_core configuration)
+     - th_core is drawn by hand placement in signal order (layout/th_core.py): each device at a written coordinate, each net its own Metal1 link with Metal2 stubs, tracks only for the supplies, phases, VCM, inputs and bottom plates, and boosted and logic nets in separate link channels. 383 fF of wiring and 11,539 um2, against goals of 400 fF and 12,000 um2, and 0.45 fF at most from a logic node to a boosted node or a plate.
+     - goals of the th_core configuration (th_core.wiring_fF, th_core.area_um2); ``make match`` (logic nodes at 1 fF); stress.hand_max_v
    * - 21
      - The model's edge-charge term fitted 12 coefficients to ramp holds of the model's own residue at the comparison's slope, so wrong switch equations stayed inside the 3 dB row.
      - risks model agreement
@@ -191,13 +191,13 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
    * - 24
      - layout/rules.py measured the wide-metal run on single edge pairs, so via pads or 0.05 um jogs along a wide line hid a violation.
      - risks layout
-     - The run is measured along the wide line's edge over the region within the space, whatever its jogs.
-     - the next step (rules tests with both cases)
+     - The run is measured along the wide line's edge over the region within the space, joined across jogs shorter than the space.
+     - tests of layout/rules.py: a 0.5 um Metal2 line beside a narrow line at 0.23 um over 10 um, with and without 0.29 um via pads every 0.9 um, and a wide line with 0.05 um jogs, each one violation; the no-tie cell and each layer term of the N+ region; ``make rules`` on both drawn blocks
    * - 25
      - The layout fault stripped every tie of a half, which is no slip a designer makes, and the matching goals summed total capacitance, so 50 aF moved onto the top gate from TOPP alone passed.
      - risks faults, matching
-     - One tie strip of one device group left out, and matching bounded per aggressor.
-     - the next step (layout fault, ``make match``)
+     - The layout fault leaves out the tie strip under the N bootstrap switch's logic NMOS, which puts N+ 28.6 um from a tie and changes nothing else. ``make match`` bounds each phase and boosted net into TOPP against TOPN and into BP against BN, each per-side net against its mirror, within 20 aF (0.4 aF at most on the drawn core).
+     - faults check of the th_core configuration (the kit's DRC, LU.b alone, and layout/rules.py as a fault command); ``make match`` and its tests (a difference just inside and just past 20 aF, the worst pair in both orders, a missing net refused)
    * - 26
      - CI took 48 to 62 minutes on 8 cores, and the model bench's 30-minute record started last, since signoff starts runs in the order of the rows.
      - risks CI
@@ -216,8 +216,8 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
    * - 29
      - The dummy cancellation rests on the inputs' couplings to the plates, and 0.27 fF of difference between an input's coupling to its own plate and to the other's uses the whole 73 uV budget.
      - risks the hold budget
-     - INP and INN bounded as aggressors into BP, BN, TOPP and TOPN within 50 aF by ``make match``.
-     - the next step (``make match`` per aggressor); sfdr.hold_drift_uv on the extracted core in this step
+     - INP and INN bounded as aggressors into BP, BN, TOPP and TOPN within 50 aF by ``make match``, each against its mirror (4.3 aF at most on the drawn core).
+     - ``make match`` and its tests (input pairs just inside and just past 50 aF); sfdr.hold_drift_uv
    * - 30
      - With the top switch opening at phi1e, HD3 at tt may fall to -104 to -109 dBc, near the record's own error, and the model bench's record at trtol 0.1 took 30 minutes.
      - risks model agreement, CI

@@ -215,6 +215,18 @@ Hand-written devices over 1.35 V on the extracted core
 
    Xlink_hold went from 0.5 um to 1 um in both switches, which holds link_release closer to VDD and gave 1.366 V at slow and 1.367 V at fast (the link release device's gate to drain, and a top-switch device at fast). The schematic of the same cells reads 1.345 to 1.351 V, so the remaining 15 mV come from the coupling of the extracted wiring onto nodes that are held only by small devices. The item stands on the pending list as stress_hand_max.
 
+Wiring of the first hand drawing
+   The first drawing by hand placement (layout/th_core.py in place of the channel wiring) gave 438 fF of wiring against the 400 fF budget. The logic loads sat above the boost capacitor and reached their drains over 20 to 40 um links, and every Metal2 stub was 0.29 um wide, so long stubs ran side by side. The loads now sit beside their drains in the order of the drains, and stubs longer than 0.8 um are 0.2 um wide, which gave 383 fF (th_core configuration).
+
+Top switch's late node kicked by phase_b
+   The first hand drawing raised stress.hand_max_v at cold to 1.4233 V in the top switch's Xlate_n. The phase_b link ran beside the late link with 1.84 fF, and the rising phase_b as phi1e falls kicked the weakly held late node past VDD. The links were reordered with the discharge link between them and the late and delay inverters swapped, which left 0.54 fF, and the core's worst device went to 1.3603 V (`signoff sim` stress at cold, 1.32 V).
+
+Tie strip for the layout fault
+   The top switch's tie strip was the first choice for the planted fault, but the ring lies 17.5 um from its N+, so leaving it out removed no tie that LU.b needs. The fault leaves out the strip under the N bootstrap switch's logic NMOS, which puts N+ 28.6 um from a tie.
+
+DRC of the first hand drawing
+   The kit's deck found three kinds of error: TopMetal1 too narrow where the islands of the small capacitors reached past the top plate, NBL.a where an ntap's buried layer overlapped the corner of the well's own, and lone via pads below the Metal2 and Metal3 minimum area. The islands stay within the plate's width, the tap sits inside the well's buried layer, and the pads are larger.
+
 Comparator fault not caught by the power row
    The planted fault ties the comparator input stage's clock to VDD, out of reset. The plan expected its tail current in the power row, but cmp_input holds no DC load: the reset devices are off, and the latch is represented by its input capacitance. The pair pulls its drains down and then carries no current, so supply power stayed at 102.9 uW, as in the clean run (faults check of the signoff run of 2026-12-25). The input stage now has the diode-connected PMOS loads of a static preamplifier ahead of the latch. In reset the drains sit at VDD and the loads carry no current, so the clean macro still draws 102.92 uW and the pair's gate capacitance still moves 0.54 fF over 0.3 to 0.9 V (cmp_cv at tt). Out of reset the tail draws about 210 uA, and the faulty copy reads 354.6 uW at tt (`signoff sim` power, 2026-12-25). That load turned the comparator's dynamic input stage into a preamplifier that would draw about 250 uW out of reset, shaped to catch a fault, so it was removed again. cmp_input is the dynamic stage, the fault is a listed miss, and the swapped gates of the wake short are the circuit fault that the function rows catch.
 

@@ -30,7 +30,14 @@ VIA4 = (66, 0)
 METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+
+# pin labels
+LABEL_METAL1 = (8, 25)
 LABEL_METAL3 = (30, 25)
+LABEL_METAL5 = (67, 25)
+LABEL_TOPMETAL2 = (134, 25)
 
 
 # schematic

@@ -2,14 +2,9 @@ import math
 
 import gdstk
 
-from kit import (BUILD, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, cap_variant,
-                 generate_pcells, micron_text, microns, parse_subcircuits, tap_variant)
-
-TOPVIA2 = (133, 0)
-TOPMETAL2 = (134, 0)
-LABEL_METAL1 = (8, 25)
-LABEL_METAL5 = (67, 25)
-LABEL_TOPMETAL2 = (134, 25)
+from kit import (BUILD, LABEL_METAL1, LABEL_METAL5, LABEL_TOPMETAL2, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1,
+                 TOPMETAL2, TOPVIA1, TOPVIA2, VIA1, VIA2, VIA3, VIA4, cap_variant, generate_pcells, micron_text, microns,
+                 parse_subcircuits, tap_variant)
 
 # Four units of 500 fF a side (2.00 pF at 1.5 fF/um2 and 40 aF/um) in one row, pnnpnppn, cancel linear and
 # quadratic gradients along the row, and both sides share the row's centre line. Each plate keeps its

@@ -136,6 +136,22 @@ A substrate-tie ring surrounds the core, and each device group has a tie strip o
 
 ![th_core layout](doc/th_core_layout.png)
 
+## Sampling capacitors
+
+layout/sample_caps.py draws the two 2 pF capacitors as four cap_cmim units of 18.2 um square (500 fF at typical) each, in one row in the order p n n p n p p n, so that both capacitors share the row's centre and a gradient along the row cancels. A ring of dummy units surrounds the row, one dummy at each end and a full row above and below, with both plates of each dummy tied to the substrate ring. Each unit's bottom plate (Metal5) reaches the strap of its own capacitor on its own side of the row, BP below and BN above, and each top plate rises on TopMetal2 to its bus beyond the other capacitor's strap, TOPP above and TOPN below, so no wire of one capacitor crosses a unit of the other. The N capacitor is the P capacitor turned by 180 degrees about the array's centre, and the script refuses a schematic whose units differ from the drawing.
+
+| figure | value | run |
+|---|---|---|
+| size | 226.0 um x 87.2 um, 19726 um2 | sample_caps configuration (sample_caps.area_um2) |
+| DRC | 0 errors in the kit's KLayout deck | sample_caps configuration |
+| LVS | match, 8 devices and 5 ports, the dummies shorted | sample_caps configuration |
+| each capacitor, units and the wiring between its plates | 2004.44 fF, P against N 0.0000 % | `make match` |
+| top-plate parasitic, each side | 23.73 fF (19.87 fF to VSS, 2.84 fF to the other top plate, 1.03 fF to the other bottom plate) | `make match` and the extracted netlist |
+| bottom-plate parasitic, each side | 25.63 fF | `make match` |
+| LU.b and wide-metal spacing of the project's own | 0 violations | `make rules` |
+
+![sample_caps layout](doc/sample_caps_layout.png)
+
 ## Block runs
 
 The block runs behind the design review are outside signoff's rows. `make blocks` runs each at the four corners and `make crossings` at the crossings of the specification's ranges (ss at -40 C with best-case passives, and ff at 125 C and 1.08 V), with the simulator options of the signoff configuration. core_ron drives the extracted th_core (benches/blocks/core.toml), and every other block run is schematic. The figures are from `make blocks` and `make crossings` run after the last CI run, on the same commit.
@@ -205,7 +221,7 @@ scripts/flow_th_ctrl.sh runs the kit's stock OpenROAD flow (OpenROAD-flow-script
 
 ## Layout rules and matching of the project's own
 
-`make rules` runs layout/rules.py on build/layout/th_core.gds with the top cell th_core flattened (`python3 layout/rules.py GDS --cell TOP`). It measures two of the kit's rules again, each a little stricter than the kit's deck.
+`make rules` runs layout/rules.py on both drawn blocks, build/layout/th_core.gds and build/layout/sample_caps.gds, each with its top cell flattened (`python3 layout/rules.py GDS --cell TOP`). It measures two of the kit's rules again, each a little stricter than the kit's deck.
 
 | rule | measured | limit |
 |---|---|---|
@@ -231,6 +247,8 @@ The script prints one line a rule with its count and, where there are violations
 
 Every bound is printed on its own line with both values and their difference, the worst first in proportion to its bound, and a last line gives the verdict. The exit status is 0 when every bound is met and 1 on a miss. As in `make budgets`, a miss passes as open while signoff/pending holds the key th_core_match, and the key left there once every bound is met fails the check. A net that a device or capacitor touches is present even with no coupling, while a missing or garbled netlist, a missing th_core or a net absent from the netlist is refused with exit 2.
 
+`make match` then reads the extraction of sample_caps (`--subckt sample_caps`). Each capacitor is the sum of its cap_cmim units between its plates, each unit 1.5 fF/um2 of area and 40 aF/um of edge at typical, as in the kit's model, and of the extracted wiring between the same two plates. The two must agree within 0.1 % of their mean. The parasitic of each plate, every other capacitor that touches it, is printed beside them. A capacitor with no unit or a unit without its size is refused with exit 2.
+
 ## Files
 
 | path | contents |
@@ -242,10 +260,10 @@ Every bound is printed on its own line with both values and their difference, th
 | benches/ | ngspice decks of the signoff rows, benches/blocks/ for the block runs and benches/model/ for the model's block runs (its transistor record is the sfdr deck); benches/sampling_network.sp is the sampling network of the sfdr, step and pedestal decks |
 | sulfurhold/ | measurement scripts (held samples and the hold drift, FFT and SFDR, overstress with hand-written and kit devices apart, recovery from PD cases, extracted capacitance, bounds on printed figures), the model (model.py), its bench (model_bench.py) and sweep (sweep.py), the comparison of a record with its rerun at tighter tolerances (tolerance.py), the logic bench runner (logic.py) and the sizing-table sweep |
 | tables/ | gm/ID, Ron and inverter-delay tables at the four signoff corners, generated by `make tables` |
-| signoff/ | the two signoff configurations (th_core alone, and the macro), the locked limits and the pending list |
+| signoff/ | the three signoff configurations (th_core alone, sample_caps alone, and the macro), the locked limits and the pending list |
 | tests/ | pytest tests of the measurement scripts and the model; tests/cases/ holds their inputs, written by the scripts there (make_cases.py, make_netlist_cases.py, make_model_cases.py, and make_gds_cases.py, which writes the GDS cases into each test's own folder); tests/faults/ holds the planted faults |
 | tests/logic/ | th_ctrl's self-checking testbench, its reference model and the reset test, run by sulfurhold/logic.py (`make logic`) |
-| layout/ | the drawn th_core: the kit's PCells generated in KLayout (pcells.py), placed and wired by gdstk (th_core.py), the picture writer (png.py), and the project's own LU.b and wide-metal spacing measurement (rules.py) |
+| layout/ | the drawn blocks: the kit's layers, schematic reader and PCells generated in KLayout (kit.py, pcells.py), th_core and sample_caps placed and wired by gdstk (th_core.py, sample_caps.py), the picture writer (png.py), and the project's own LU.b and wide-metal spacing measurement (rules.py) |
 | doc/ | the datasheet with its curves, the design review, the design failures, the three records of attempts on the stress row (stress_attempts/), and the model sweep (sweep_tt.csv, written by `make sweep`) |
 
 ## Running
@@ -255,15 +273,16 @@ The project needs `signoff`, the sign-off command installed on the machine, with
 On a fresh machine:
 
 ```
-make          # main job: routed logic netlist, drawn core, block runs, both signoff runs and the budgets (hand-written stress, hold drift)
-make test     # what CI runs: netlist check, pytest, layout rules, matching, both signoff runs, whole, and the budgets
+make          # main job: routed logic netlist, drawn blocks, block runs, the three signoff runs and the budgets (hand-written stress, hold drift)
+make test     # what CI runs: netlist check, pytest, layout rules, matching, the three signoff runs, whole, and the budgets
 ```
 
 Other targets, outside CI:
 
 ```
-make layout       # build/layout/th_core.gds from nothing, about 5 s
-make layout_png   # doc/th_core_layout.png from that GDS
+make layout       # build/layout/th_core.gds and build/layout/sample_caps.gds from nothing, about 10 s
+make layout_caps  # the capacitors alone
+make layout_png   # doc/th_core_layout.png and doc/sample_caps_layout.png from those GDS
 make layout_drc   # the kit's KLayout deck on one thread, density left out
 make flow         # th_ctrl through the stock OpenROAD flow, about 70 s
 make logic        # th_ctrl's testbench and reset test in Icarus, about 5 s
@@ -275,7 +294,7 @@ make crossings    # the same at the crossings of the specification's ranges
 make plots        # the datasheet's curves from the last signoff run, the block runs and the sweep
 ```
 
-The GDS is never committed. DRC, LVS and extraction of it are judged by `signoff run signoff/th_core.toml`.
+The GDS is never committed. DRC, LVS and extraction are judged by `signoff run signoff/th_core.toml` and `signoff run signoff/sample_caps.toml`.
 
 `.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints the wall and CPU time of the test command and signoff/pending. The last CI run on 8 cores (clean clone of e5214ad, empty HOME, nothing else running) exited with 0 after 1527 s of wall time (25 minutes) and 9416 s of user and 78 s of system CPU time (158 CPU minutes), within the aim of 30 minutes and 180 CPU minutes. The macro's spec check took 1177 s of it and its faults check 147 s, and the th_core configuration ran beside them. Each of the twelve sfdr records took 230 to 310 s, each of the four stress runs 11 to 12.5 minutes, and the model bench 19 minutes, which with the stress runs sets the wall time. The runs before took 50 minutes and 271 CPU minutes (69ba38e) and 75 minutes and 438 CPU minutes (84074c1).
 
