@@ -133,7 +133,7 @@ layout_caps: setup
 	$(PYTHON) layout/sample_caps.py
 
 layout_png: layout
-	LAYOUT_GDS=$(LAYOUT_GDS) klayout -zz -r layout/png.py
+	LAYOUT_GDS=$(LAYOUT_GDS) LAYOUT_PNG_WIDTH=900 klayout -zz -r layout/png.py
 	LAYOUT_GDS=$(CAPS_GDS) LAYOUT_PNG=doc/sample_caps_layout.png LAYOUT_PNG_WIDTH=600 klayout -zz -r layout/png.py
 
 # the kit's deck on one thread, density left to the chip level

@@ -6,10 +6,10 @@ vcmb vcm_b 0 {vcm}
 vinp inp_src vcm_b sin(0 0.275 9.6875meg)
 vinn vcm_b inn_src sin(0 0.275 9.6875meg)
 
-* Relative tolerance 1e-3 in place of the configuration's 1e-4: the record's own error, which
-* the SNDR it reads bounds (81.8 dB at worst over the corners), sits 11.8 dB under the row's
-* 70 dBc, at half the CPU time (design failures, CI). The model bench reruns this deck at
-* trtol = 0.1 and reltol 1e-4.
+* Relative tolerance 1e-3 in place of the configuration's 1e-4, at half the CPU time (design
+* failures, CI). The record's own error, which the SNDR it reads bounds, sits 3 dB under the
+* row's 70 dBc at cold (SNDR 73.0 dB), where reltol 1e-4 or trtol 0.3 read SNDR 92 to 96 dB
+* at twice the CPU time. The model bench reruns this deck at trtol = 0.1 and reltol 1e-4.
 .options reltol=1e-3
 
 .control

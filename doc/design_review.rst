@@ -44,7 +44,7 @@ Review of the plan
      - Thirteen 3.35 us transistor records at 10 CPU minutes each come to 22 to 34 minutes of CI before layout checks.
      - CI time
      - Each sfdr record budgeted near 5 CPU minutes, only the read nodes saved.
-     - make sfdr_cpu (one tt sfdr run: 4.8 CPU minutes on the schematic at the first step, 15.1 CPU minutes with the core extracted and th_ctrl routed, 2026-12-25) and the CI wall time in the README (25 minutes in the CI run of e5214ad, within the 30 minute aim)
+     - make sfdr_cpu (one tt sfdr run: 4.8 CPU minutes on the schematic at the first step, 15.1 CPU minutes with the core extracted and th_ctrl routed, 2026-12-25) and the CI wall time in the README (27 minutes in the CI run of 7875193, within the 30 minute aim)
    * - 7
      - At 1.32 V with the input at 0.9 V, the discharge cascode sees 1.6 to 1.9 V when phi1 falls, before the gate moves.
      - blocks stress
@@ -157,17 +157,17 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
      - In hold the off main switch couples its input into its bottom plate through 1.5 to 1.9 fF, and only the hold short holds the plates together, so the held differential moved by 174, 289, 465 and 92 uV over a hold (tt, slow, cold, fast) with 1.1 Vpp at 31/64 of fs. No row saw it.
      - blocks the SAR
      - Each bootstrap switch carries an off copy of its main device from the other input to its own plate, gate at VSS, so the two couplings cancel in the difference, and the short is about twice as wide. The sfdr bench prints the largest motion of the held differential from 3 ns after phi2 rises to the read instant (sfdr.hold_drift_uv).
-     - sfdr.hold_drift_uv at every corner, bounded at 73 uV by ``make budgets`` (3.0 to 17.2 uV in the last CI run, 3.2 to 59.0 uV over the mismatch samples); tests of its measurement in tests/test_held.py
+     - sfdr.hold_drift_uv at every corner, bounded at 73 uV by ``make budgets`` (0.9 to 16.2 uV in the last CI run, 8.3 to 122.6 uV over the mismatch samples, pending as hold_drift_mismatch); tests of its measurement in tests/test_held.py
    * - 18
      - The hand-written devices reached 1.366 to 1.368 V on the extracted core, kicked at the start of track when the boosted gate and the input link rose 0.8 V in about 150 ps. About 0.9 pF of cap_cmim edge loads only hid such overshoot, at about 26 uW.
      - risks stress
      - The top switch now starts its track through a weak start device and a weak link and holds its pass gate at VDD through the phi edge, and its edge loads are gone but the one that sets its ground release. Three recorded attempts on the bootstrap switch (design failures) found no ramp that keeps its devices within 1.35 V without the edge loads, so it keeps them. clock_gen keeps edge loads on its input stage only, since loads on its gated sampling path put phi1e 1.8 ns behind CLK at cold.
-     - stress.hand_max_v at every corner, bounded by ``make budgets`` (1.412 to 1.438 V in the last CI run, pending as stress_hand_max); power row (95.8 uW, was 105.0 uW)
+     - stress.hand_max_v at every corner, bounded by ``make budgets`` (1.372 to 1.398 V in the last CI run, set by clock_gen, with th_core's own devices at 1.356 to 1.361 V on the hand-drawn core; pending as stress_hand_max); power row (95.8 uW with the channel-wired core, 65.1 uW with the hand-drawn core and capacitors, was 105.0 uW)
    * - 19
      - PD pulses of 0.6 ns across a falling CLK edge put 1.49 V on clock_gen's three-high hold stack at fast. Every bench had moved PD a quarter period away from CLK.
      - blocks stress
      - clock_gen gates the clock with pd_force through transmission gates with pull-downs in place of three-high stacks, so no node floats between PD and CLK edges. The stress bench runs PD pulses of 0.6 ns across both CLK edges and inside track and hold, and PD rising and falling 0.3 ns before and after both edges, and prints how many cases recover (READY again and the held value back at its steady state).
-     - stress bench PD cases at every corner, with the recovery of each printed (8 of 8 cases recovered at every corner in the last CI run; clock_gen's worst 1.376 to 1.405 V, pending as stress_hand_max)
+     - stress bench PD cases at every corner, with the recovery of each printed (8 of 8 cases recovered at every corner in the last CI run; clock_gen's worst 1.372 to 1.398 V, pending as stress_hand_max)
    * - 20
      - th_core is wired by a channel router over every schematic net (1316 fF of wiring, 37,980 um2), and logic nodes run in the channels of boosted nodes.
      - blocks layout
@@ -201,8 +201,8 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
    * - 26
      - CI took 48 to 62 minutes on 8 cores, and the model bench's 30-minute record started last, since signoff starts runs in the order of the rows.
      - risks CI
-     - The locked rows list the model bench first, then the sfdr records. The model bench reruns the sfdr deck, on the sampling network, at trtol = 0.1 and reltol 1e-4 (19 minutes in the last CI run), and .ci/run prints the wall and CPU time of the test command. The last CI run on 8 cores took 25 minutes and 158 CPU minutes, with both signoff configurations at once (50 and 271 the run before, 75 and 438 the one before that), within the budget, and a run on two of the cores 65 minutes and 127 CPU minutes (CI run of 667ef0a).
-     - CI wall and CPU time, printed by .ci/run and recorded in the README (CI run of e5214ad)
+     - The locked rows list the model bench first, then the sfdr records. The model bench reruns the sfdr deck, on the sampling network, at trtol = 0.1 and reltol 1e-4 (20 minutes in the last CI run), and .ci/run prints the wall and CPU time of the test command. The last CI run on 8 cores took 27 minutes and 171 CPU minutes, with the three signoff configurations at once (25 and 158 the run before with two, 50 and 271 before that), within the budget, and a run of an earlier commit on two of the cores 65 minutes and 127 CPU minutes (CI run of 667ef0a).
+     - CI wall and CPU time, printed by .ci/run and recorded in the README (CI run of 7875193)
    * - 27
      - Grounding the top switch's gate at phi1e while its boost node stays at VCM plus 0.7 VDD would put 1.52 V across the pass and charge devices.
      - risks stress
@@ -221,12 +221,12 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
    * - 30
      - With the top switch opening at phi1e, HD3 at tt may fall to -104 to -109 dBc, near the record's own error, and the model bench's record at trtol 0.1 took 30 minutes.
      - risks model agreement, CI
-     - The model bench's record is the sfdr deck on the sampling network (clocked through th_ctrl's clock gate cells, the rest of th_ctrl left out, since it acts on no sample) at trtol = 0.1 and reads HD3 -108.2 dBc (model_agreement 2.18 dB). Its rerun at ten times tighter tolerances stopped on "timestep too small" after 58 of 64 samples, so the record's own error is not shown yet (pending model_record_tolerance).
+     - The model bench's record is the sfdr deck on the sampling network (clocked through th_ctrl's clock gate cells, the rest of th_ctrl left out, since it acts on no sample) at trtol = 0.1 and reads HD3 -108.5 dBc (model_agreement 2.19 dB). Its rerun at ten times tighter tolerances stopped on "timestep too small" after 58 of 64 samples, so the record's own error is not shown yet (pending model_record_tolerance).
      - model bench wall time; ``make tolerance``
    * - 31
      - One sfdr record took about 15 CPU minutes with the routed logic, so the twelve took about 180, and the whole run used 200 CPU minutes.
      - risks CI
-     - Profile runs found the time in device evaluation: th_ctrl's 342 transistors took two thirds of every time step of the whole macro, while a 0.5 ns or 1 ns step cap saved 12 % at most. The sfdr, step and pedestal rows now run on the sampling network, clocked through th_ctrl's clock gate cells, and an sfdr record took about 430 s under full load in place of 1316 s. The stress bench's PD timing cases are one run, and the circuit fault is judged on function_typical. The stress, function, wake, power and sfdr decks run at reltol 1e-3, each figure compared with the configuration's 1e-4 (design failures, CI), and the last CI run took 158 CPU minutes.
+     - Profile runs found the time in device evaluation: th_ctrl's 342 transistors took two thirds of every time step of the whole macro, while a 0.5 ns or 1 ns step cap saved 12 % at most. The sfdr, step and pedestal rows now run on the sampling network, clocked through th_ctrl's clock gate cells, and an sfdr record took about 430 s under full load in place of 1316 s. The stress bench's PD timing cases are one run, and the circuit fault is judged on function_typical. The stress, function, wake, power and sfdr decks run at reltol 1e-3, each figure compared with the configuration's 1e-4 (design failures, CI), and the last CI run took 171 CPU minutes with the sample_caps configuration beside the others. At reltol 1e-3 the sfdr record's own error at cold lies 3 dB under the row with the hand-drawn core, and the settings that clear it cost about 28 CPU minutes more (pending as sfdr_record_error).
      - CI wall and CPU time, printed by .ci/run and recorded in the README
 
 Cases from the review of the first step

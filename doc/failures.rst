@@ -227,6 +227,9 @@ Tie strip for the layout fault
 DRC of the first hand drawing
    The kit's deck found three kinds of error: TopMetal1 too narrow where the islands of the small capacitors reached past the top plate, NBL.a where an ntap's buried layer overlapped the corner of the well's own, and lone via pads below the Metal2 and Metal3 minimum area. The islands stay within the plate's width, the tap sits inside the well's buried layer, and the pads are larger.
 
+Phase wire loads counted twice
+   cells/sulfur_hold.sp held 10 fF on phi1 and on phi1e for 80 um of wiring across th_core, estimated before the core was drawn. With the core extracted, that wiring is in its netlist (phi1 12.5 fF, phi1e 10.8 fF), so the estimates counted it twice and loaded clock_gen, whose track_b inverter set stress.hand_max_v 0.8 mV above the same cells as schematic at cold (`signoff sim` stress on the hand-drawn core, 1.3983 against 1.3975 V). The two loads now hold only the 40 um leads from clock_gen to the core's pins, 5 fF each, in cells/sulfur_hold.sp and benches/sampling_network.sp. The drawn figure stayed 0.9 mV above the schematic one at cold and 0.1 mV at fast, and 0.2 to 0.3 mV under it at tt and slow (`signoff sim` stress at the four corners on 7875193, drawn and `--schematic`), all in clock_gen.
+
 Comparator fault not caught by the power row
    The planted fault ties the comparator input stage's clock to VDD, out of reset. The plan expected its tail current in the power row, but cmp_input holds no DC load: the reset devices are off, and the latch is represented by its input capacitance. The pair pulls its drains down and then carries no current, so supply power stayed at 102.9 uW, as in the clean run (faults check of the signoff run of 2026-12-25). The input stage now has the diode-connected PMOS loads of a static preamplifier ahead of the latch. In reset the drains sit at VDD and the loads carry no current, so the clean macro still draws 102.92 uW and the pair's gate capacitance still moves 0.54 fF over 0.3 to 0.9 V (cmp_cv at tt). Out of reset the tail draws about 210 uA, and the faulty copy reads 354.6 uW at tt (`signoff sim` power, 2026-12-25). That load turned the comparator's dynamic input stage into a preamplifier that would draw about 250 uW out of reset, shaped to catch a fault, so it was removed again. cmp_input is the dynamic stage, the fault is a listed miss, and the swapped gates of the wake short are the circuit fault that the function rows catch.
 
@@ -284,3 +287,6 @@ Benches held to a tighter tolerance than their figures need
 
 Layout fault's build failing in CI
    The CI run of 980ba47 on the project's CI machine ended in SIGNOFF FAIL for th_core: the fault ties_one_half_drc was no catch, since its build (`make layout` in signoff's copy) stopped with an error, while the same fault built and was caught in seven clean-clone runs on the 8-core machine. The kit's pcell library writes each preprocessed module to a fixed name in the temporary folder (TMPDIR, /tmp in CI) and removes it after loading, and signoff builds the two layout faults at once, so one KLayout start can lose its module to the other's removal. Six KLayout starts at a time with the kit's library, fifteen times over on one folder, failed 8 times in 90 with "No such file or directory: '/tmp/via_stack_code_pre.py'" (and bondpad_code_pre.py); with a temporary folder each, 0 in 90. layout/kit.py now gives each PCell run a temporary folder of its own, with a test (tests/test_layout_kit.py).
+
+sfdr record at cold no longer clear of the row
+   With both blocks drawn, the CI run of 7875193 read SFDR 83.7 dBc at cold with an SNDR of 73.0 dB, against 94.6 dBc and 89.2 dB with the channel-wired core. The held samples of that record were fitted with the fundamental: single samples were off by up to 505 uV while the motion over their holds stayed under 17 uV, so the error arises at the sampling edge. The same deck rerun with nothing changed gave the same figures, and at reltol 1e-4 it read 102.4 dBc with SNDR 92.4 dB and a residual of 9.1 uV rms (ngspice on a copy of the CI run's deck), so the error is the record's own: the hand-drawn core's faster phase edges fall between coarser time points. Reruns at cold to compare (ngspice, up to five at once): a 0.1 ns step cap read SNDR 71.4 dB, reltol 3e-4 88.2 dB in 205 s, reltol 2e-4 84.0 dB in 235 s, reltol 1e-4 92.4 dB in 270 s, trtol 0.5 87.6 dB and trtol 0.3 95.6 dB in 290 to 320 s, against 141 s for the row's own setting. At trtol 0.3 the four corners read SFDR 102.3 to 107.6 dBc with SNDR 95.6 to 102.9 dB. Each setting that clears the error costs about twice the CPU time of the twelve records, about 28 CPU minutes more than the 171 of the CI run, which the budget of 180 does not hold. The deck keeps reltol 1e-3, the row is met at every corner, and the item stands on the pending list (sfdr_record_error).

@@ -56,62 +56,63 @@ th_ctrl's flops have no reset, so no RESET_B switches inside the kit's flops. Th
 
 ## Results
 
-Every figure below comes from the last CI run on 8 cores (`.ci/run` on a clean clone of e5214ad with an empty HOME, 2026-12-26), whose `make test` ran `signoff run signoff/th_core.toml` (the drawn core alone) and `signoff run signoff/sulfur_hold.toml` (the macro) at once, except where a row names another run. The function, wake, power, pd and stress rows run the whole macro. The sfdr, step and pedestal rows run the sampling network (benches/sampling_network.sp): clock_gen, th_core, the sampling capacitors, the comparator and the wake switch held open, clocked through th_ctrl's own clock gate cells (sg13g2_nand2_1 and sg13g2_inv_1) with the enable high. The rest of th_ctrl runs the wake and acts on no sample, and its 342 transistors took two thirds of every time step of the whole macro. th_core is its extracted layout (capacitance only), th_ctrl is its routed netlist with the wire loads of the flow's extraction, and every other block is schematic with estimated wire loads. signoff labels the macro's rows "on the schematic", because sulfur_hold is a configuration of kind models. A row that spans corners gives its range and the corner of its worst figure. The datasheet (doc/datasheet.md) holds the same figures with the curves.
+Every figure below comes from the last CI run on 8 cores (`.ci/run` on a clean clone of 7875193 with an empty HOME, 2026-12-26), whose `make test` ran `signoff run signoff/th_core.toml` (the drawn core alone), `signoff run signoff/sample_caps.toml` (the drawn capacitors alone) and `signoff run signoff/sulfur_hold.toml` (the macro) at once, except where a row names another run. The function, wake, power, pd and stress rows run the whole macro. The sfdr, step and pedestal rows run the sampling network (benches/sampling_network.sp): clock_gen, th_core, the sampling capacitors, the comparator and the wake switch held open, clocked through th_ctrl's own clock gate cells (sg13g2_nand2_1 and sg13g2_inv_1) with the enable high. The rest of th_ctrl runs the wake and acts on no sample, and its 342 transistors took two thirds of every time step of the whole macro. th_core and sample_caps are their extracted layouts (capacitance only), th_ctrl is its routed netlist with the wire loads of the flow's extraction, and clock_gen, the wake switch and cmp_input are schematic, with estimated loads for the wiring between the blocks (cells/sulfur_hold.sp). signoff labels the macro's rows "on the schematic", because sulfur_hold is a configuration of kind models. A row that spans corners gives its range and the corner of its worst figure. The datasheet (doc/datasheet.md) holds the same figures with the curves.
 
 | row | limit | figure | worst at | source | status |
 |---|---|---|---|---|---|
-| core_function, held gain, th_core configuration | 0.9 to 1.0 | 0.9790 to 0.9826 | cold | extracted core | met |
-| function_typical, held gain (held over minus input differential) | 0.9 to 1.0 at tt | 0.9810 | tt | extracted core | met |
-| function, held gain | 0.9 to 1.0 | 0.9790 to 0.9826 | cold (nearest its limit of 1.0) | extracted core | met |
-| sfdr, 1.1 Vpp at 31/64 of fs, 64 held samples | 70 dBc or more | 91.1 to 109.1 dBc (HD3 -94.0 dBc at slow, -109.1 dBc at tt; SNDR 81.8 to 101.8 dB, the record's own error) | slow | extracted core, sampling network | met |
-| sfdr_mismatch, 8 fixed-seed samples at tt | 70 dBc or more | 95.0 to 108.8 dBc | sample 8 | extracted core, sampling network | met |
-| noise, across both sampling capacitors at 125 C | 85 uV rms or less | 71.1 to 78.2 uV rms | fast | .noise estimate, extracted core | met |
-| step, full-scale differential step | 146 uV or less | 3.1 to 4.7 uV | fast | extracted core, sampling network | met |
-| wake, third sample after PD falls | 146 uV or less | 0.17 to 1.44 uV | tt | extracted core | met |
-| stress, Vgs, Vgd, Vds and off gate to bulk at 1.32 V | 1.35 V or less | 1.566 to 1.652 V | cold | extracted core and transistors | not met, recorded as out of reach with three attempts (doc/stress_attempts/) |
-| power at 20 MS/s | 150 uW or less at tt | 95.8 uW | tt | extracted core and transistors | met |
+| core_function, held gain, th_core configuration | 0.9 to 1.0 | 0.9801 to 0.9835 | cold | extracted core, other blocks schematic | met |
+| caps_function, held gain, sample_caps configuration | 0.9 to 1.0 | 0.9682 to 0.9736 | cold | extracted capacitors, other blocks schematic | met |
+| function_typical, held gain (held over minus input differential) | 0.9 to 1.0 at tt | 0.9689 | tt | extracted core and capacitors | met |
+| function, held gain | 0.9 to 1.0 | 0.9657 to 0.9715 | cold (nearest its limit of 1.0) | extracted core and capacitors | met |
+| sfdr, 1.1 Vpp at 31/64 of fs, 64 held samples | 70 dBc or more | 83.7 to 105.4 dBc (HD3 -83.7 dBc at cold; SNDR 73.0 to 105.4 dB, the record's own error) | cold | extracted core and capacitors, sampling network | met |
+| sfdr_mismatch, 8 fixed-seed samples at tt | 70 dBc or more | 96.1 to 107.7 dBc | sample 4 | extracted core and capacitors, sampling network | met |
+| noise, across both sampling capacitors at 125 C | 85 uV rms or less | 71.2 to 78.1 uV rms | fast | .noise estimate, extracted core and capacitors | met |
+| step, full-scale differential step | 146 uV or less | 2.1 to 3.9 uV | fast | extracted core and capacitors, sampling network | met |
+| wake, third sample after PD falls | 146 uV or less | 1.35 to 7.69 uV | fast | extracted core and capacitors | met |
+| stress, Vgs, Vgd, Vds and off gate to bulk at 1.32 V | 1.35 V or less | 1.570 to 1.647 V | cold | extracted core and capacitors, transistors | not met, recorded as out of reach with three attempts (doc/stress_attempts/) |
+| power at 20 MS/s | 150 uW or less at tt | 65.1 uW | tt | extracted core and capacitors, transistors | met |
 | pd_current, fast at 125 C | 5 uA or less | 3.84 uA | fast, 125 C | transistors, routed th_ctrl | met |
-| model_agreement, model SFDR against the transistors on the same record | 3 dB or less at tt | 2.18 dB (model 110.4 dBc, transistors 108.2 dBc at trtol = 0.1) | tt | model, extracted core | met |
+| model_agreement, model SFDR against the transistors on the same record | 3 dB or less at tt | 2.19 dB (model 110.7 dBc, transistors 108.5 dBc at trtol = 0.1) | tt | model, extracted core and capacitors | met |
 | logic_bench, failures of the self-checking bench | 0 | 0 in 417540 checks | | Icarus, RTL and routed netlist | met |
 | logic_reset, unknown outputs after the reset window | 0 | 0 | | Icarus, RTL and routed netlist | met |
 | flow_setup, worst setup slack at slow and fast with a 5 % derate | 0 ns or more | 4.49 ns | slow | routed th_ctrl | met |
 | flow_hold, worst hold slack at slow and fast with a 5 % derate | 0 ns or more | 0.113 ns | fast | routed th_ctrl | met |
 | flow_violations, router, antenna, electrical and KLayout violations | 0 | 0 | | routed th_ctrl | met |
-| pedestal, untrimmed, 8 fixed-seed samples at tt | reported only | mean plus three sigma 118.8 uV (mean 11.1 uV, sigma 35.9 uV) | tt | extracted core, sampling network | reported |
-| sfdr_stretch | 76 dBc or more at tt | 109.1 dBc | tt | extracted core, sampling network | met |
+| pedestal, untrimmed, 8 fixed-seed samples at tt | reported only | mean minus and plus three sigma -99.0 and 72.8 uV (mean -13.1 uV, sigma 28.6 uV) | tt | extracted core and capacitors, sampling network | reported |
+| sfdr_stretch | 76 dBc or more at tt | 100.1 dBc | tt | extracted core and capacitors, sampling network | met |
 | model_sndr_stretch, model SNDR with 200 fs rms jitter | 72 dB or more at tt | 75.7 dB (4096 points, 1983 cycles) | tt | model | met |
 
-signoff prints the pedestal row as mean minus and mean plus three sigma (-96.7 and 118.8 uV). The specification reports mean plus three sigma. The hold common mode of the top plates (function.hold_cm_v) is 0.590 V at tt, 0.592 V at slow, 0.587 V at cold and 0.587 V at fast, and READY rises 363 ns after PD falls at every corner.
+signoff prints the pedestal row as mean minus and mean plus three sigma. The specification reports mean plus three sigma, 72.8 uV, and with the mean below zero the larger magnitude is the lower end, 99.0 uV. The hold common mode of the top plates (function.hold_cm_v) is 0.590 V at tt, 0.592 V at slow, 0.589 V at cold and 0.588 V at fast, and READY rises 363 ns after PD falls at every corner.
 
-The held differential stays still through the hold. The sfdr bench prints its largest motion over a hold, from 3 ns after phi2 rises to the instant the sample is read (sfdr.hold_drift_uv), and `make budgets` bounds it at 73 uV at every corner. It reads 2.9, 17.1, 19.0 and 1.7 uV at tt, slow, cold and fast, against 174, 289, 465 and 92 uV before each bootstrap switch carried its feedthrough dummy, and 4.0 to 83.7 uV over the eight mismatch samples, where the dummies' mismatch sets what remains. One mismatch sample (83.7 uV) lies beyond the 73 uV that the corners are held to, and stands on the pending list (hold_drift_mismatch).
+The held differential stays still through the hold. The sfdr bench prints its largest motion over a hold, from 3 ns after phi2 rises to the instant the sample is read (sfdr.hold_drift_uv), and `make budgets` bounds it at 73 uV at every corner. It reads 3.4, 6.4, 16.2 and 0.9 uV at tt, slow, cold and fast, against 174, 289, 465 and 92 uV before each bootstrap switch carried its feedthrough dummy, and 8.3 to 122.6 uV over the eight mismatch samples, where the dummies' mismatch sets what remains. One mismatch sample (122.6 uV, sample 4) lies beyond the 73 uV that the corners are held to, and stands on the pending list (hold_drift_mismatch). The mismatch draws follow the devices of the extracted netlist, so they are not the same draws as in the runs of the channel-wired core.
 
-With the top switch opening at phi1e, HD3 fell from -91.0 to -107.6 dBc at fast (CI run of 69ba38e, reltol 1e-4), near the numerical floor of the transient run. The sfdr deck runs at reltol 1e-3, where the rest of the benches keep the configuration's 1e-4: the record then takes about half the CPU time, and its own error, which the SNDR that it reads bounds in a run with no noise, lies 11.8 dB or more under the row's 70 dBc (SNDR 81.8 dB at slow, 89.2 at cold, 94.4 at fast and 101.8 at tt). At reltol 1e-4 the same records read SNDR 83.8 to 99.0 dB, so neither tolerance resolves an HD3 near -105 dBc, and the corner figures of the table show where the record's scatter lies, not the circuit's HD3. Reruns of the four corner records at reltol 1e-3 and trtol 0.1 (ngspice on copies of the decks of the CI run of 17c25a8, design failures, CI) read SFDR 99.4 dBc at cold, 103.9 at slow, 107.7 at tt and 108.1 dBc at fast, with SNDR 98.1 to 107.6 dB; they cost three times the CPU time and are not run in CI. `make tolerance` runs the tt sfdr record as signed off and again at tighter tolerances (benches/blocks/tolerance.toml: reltol 1e-5, abstol 1e-13, vntol 1e-7, chgtol 1e-15, trtol 0.7, written after the deck's own reltol by sulfurhold/tight_record.py), and reads the spectrum of the difference of the two sets of held samples with sulfurhold/tolerance.py. Its run of 2026-12-25 on the earlier design gave the largest spur of the difference at -108.6 dBc (the HD3 bin). It was not rerun on this design. The model bench runs its own transistor record at reltol 1e-4 and trtol 0.1.
+With the top switch opening at phi1e, HD3 fell from -91.0 to -107.6 dBc at fast (CI run of 69ba38e, reltol 1e-4), near the numerical floor of the transient run. The sfdr deck runs at reltol 1e-3, where the rest of the benches keep the configuration's 1e-4, at about half the CPU time. Its own error, which the SNDR that it reads bounds in a run with no noise, lay 11.8 dB or more under the row's 70 dBc with the channel-wired core. With the hand-drawn core it lies 3.0 dB under the row at cold (SNDR 73.0 dB, with single held samples off by up to 505 uV while their holds stay flat) and 15.7 dB or more at the other corners (SNDR 91.6 at tt, 105.4 at slow and 88.9 dB at fast), so the row is met at every corner but the cold figure shows the record, not the circuit. The same cold record at reltol 1e-4 reads SFDR 102.4 dBc with SNDR 92.4 dB, and at reltol 1e-3 with trtol 0.3 the four corner records read SFDR 107.6, 103.0, 102.3 and 107.6 dBc at tt, slow, cold and fast, with SNDR 95.6 to 102.9 dB (ngspice on copies of the CI run's decks, five at once). Those settings cost about twice the CPU time of the twelve records, which the CI budget of 180 CPU minutes does not hold beside the 171 used, so the row's record stays at reltol 1e-3 and the item stands on the pending list (sfdr_record_error). `make tolerance` runs the tt sfdr record as signed off and again at tighter tolerances (benches/blocks/tolerance.toml: reltol 1e-5, abstol 1e-13, vntol 1e-7, chgtol 1e-15, trtol 0.7, written after the deck's own reltol by sulfurhold/tight_record.py), and reads the spectrum of the difference of the two sets of held samples with sulfurhold/tolerance.py. Its run of 2026-12-25 on the earlier design gave the largest spur of the difference at -108.6 dBc (the HD3 bin). It was not rerun on this design. The model bench runs its own transistor record at reltol 1e-4 and trtol 0.1.
 
 The stress bench reads four runs, each written to its own raw file: the main record (wake, the input moved by full scale in power-down, full-scale steps of both signs in track, a full-scale sine), a wake from bottom plates at VDD with top plates at VSS and the opposite, and one run of PD timing against CLK with a DC input, its eight cases one after another. These are PD pulses of 0.6 ns across a rising and a falling CLK edge and pulses inside track and inside hold, PD rising 0.3 ns before and falling 0.3 ns after each edge, and PD rising 0.3 ns after and falling 0.3 ns before each edge. The PD run holds one input polarity, since the halves are mirrored. It prints the worst of the hand-written devices and of the kit's standard cells apart, and for each PD case whether READY rose again and the held value came back to the one before the case (sulfurhold/recovery.py).
 
 | figure | tt | slow | cold | fast |
 |---|---|---|---|---|
-| stress.kit_max_v | 1.593 V | 1.566 V | 1.652 V | 1.594 V |
-| worst kit device | th_ctrl sg13g2_dfrbpq_1 (state_0), wake from preset plates | th_ctrl sg13g2_dfrbpq_1 (state_0), PD run | th_ctrl sg13g2_dfrbpq_1 (state_1), PD run | th_ctrl sg13g2_dlhq_1 (pd_gate), PD pulse inside hold |
-| stress.hand_max_v | 1.416 V | 1.416 V | 1.438 V | 1.412 V |
-| worst hand-written device | top switch Xlate_n, drain to source, PD rising 0.3 ns before a falling CLK edge | the same, PD pulse across a falling CLK edge | the same, PD rising 0.3 ns before a falling CLK edge | the same, PD rising 0.3 ns after a falling CLK edge |
-| worst clock_gen device | xp_track_b 1.381 V | 1.371 V | 1.400 V | 1.382 V |
+| stress.kit_max_v | 1.601 V | 1.570 V | 1.647 V | 1.594 V |
+| worst kit device | th_ctrl sg13g2_nand2_1 (driving wake_short_b), wake after a PD case | th_ctrl sg13g2_dfrbpq_1 (state_0), PD run | th_ctrl sg13g2_dfrbpq_1 (state_1), main record | th_ctrl sg13g2_dlhq_1 (pd_gate), PD pulse inside hold |
+| stress.hand_max_v | 1.381 V | 1.372 V | 1.398 V | 1.384 V |
+| worst hand-written device | clock_gen xp_track_b, gate to source, 0.6 ns PD pulse across a rising CLK edge | the same, PD rising 0.3 ns after a rising CLK edge | the same, PD rising 0.3 ns before a rising CLK edge | the same, 0.6 ns PD pulse across a rising CLK edge |
+| worst th_core device | top switch Xdelay_n 1.358 V | 1.356 V | 1.360 V | 1.361 V |
 | PD cases recovered | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
-| largest held error after recovery | 2.3 uV | 4.3 uV | 3.5 uV | 3.6 uV |
+| largest held error after recovery | 6.6 uV | 3.0 uV | 3.3 uV | 6.4 uV |
 
-The worst hand-written device is now the top switch's late inverter (Xlate_n, 0.3 um), which drives the gate of the 6 um clamp that holds the pass gate at VDD through the phi1e edge. A phi1e pulse that a PD pulse leaves kicks its output past a rail through that gate. Before the clamp the pass device itself reached 1.463 V at every start of track, its gate kicked 50 mV past VDD by the 4.2 fF of extracted phi1e wire beside it. clock_gen's worst is its track_b inverter, whose input is pulled below ground when PD rises or falls within 0.35 ns of a rising CLK edge, since the loads that held it moved phi1e 1.8 ns behind CLK at cold. The bootstrap switch keeps its edge loads after three recorded attempts at a ramp without them (design failures). `make budgets` applies the 1.35 V bound to the four stress runs, and the miss stands on the pending list (stress_hand_max) with these figures.
+The worst hand-written device is clock_gen's track_b inverter, whose input is pulled below ground when PD rises or falls within 0.35 ns of a rising CLK edge, since the loads that held it moved phi1e 1.8 ns behind CLK at cold. th_core's own worst device is the top switch's delay inverter (Xdelay_n, 0.3 um, drain to source) at 1.356 to 1.361 V, in a PD pulse across a falling CLK edge. With th_core and sample_caps as schematic, the same runs read 1.360 to 1.381 V in the top switch's late inverter (Xlate_n), and the channel-wired drawing before read 1.412 to 1.438 V there. The macro's figure with both blocks as schematic is 1.3814, 1.3722, 1.3974 and 1.3835 V at tt, slow, cold and fast, against 1.3812, 1.3719, 1.3983 and 1.3836 V drawn, so the drawn core's phase wiring moves clock_gen's worst device by -0.3 to +0.9 mV (`signoff sim` stress at the four corners on 7875193, drawn and `--schematic`). The bootstrap switch keeps its edge loads after three recorded attempts at a ramp without them (design failures). `make budgets` applies the 1.35 V bound to the four stress runs, and the miss stands on the pending list (stress_hand_max) with these figures.
 
 Planted faults, each a patch applied to a copy by signoff's faults check, whose first lines say that it is a deliberate test bug:
 
 | fault | slip | caught by | figure with the fault |
 |---|---|---|---|
-| cmp_out_of_reset | the comparator input stage's clock tied to VDD in sulfur_hold.sp | not caught, a listed miss: the dynamic stage has no static load, so it draws no current out of reset and no row moves | 95.78 uW at tt with the fault against 95.77 uW without (faults check of the last CI run) |
-| wake_short_gates_swapped | the NMOS and PMOS gates of the short across each capacitor swapped in wake_switch, so the short stays closed outside the wake phase | function_typical | held gain 0.0001 at tt (`signoff sim` function on a patched copy, schematic blocks) |
-| sample_caps_half | both sampling capacitors at half their area | noise | 104.6 uV at tt (`signoff sim` noise on a patched copy), model noise 63.6 to 89.9 uV |
+| cmp_out_of_reset | the comparator input stage's clock tied to VDD in sulfur_hold.sp | not caught, a listed miss: the dynamic stage has no static load, so it draws no current out of reset and no row moves | 65.08 uW at tt with the fault, as without (faults check of the last CI run) |
+| wake_short_gates_swapped | the NMOS and PMOS gates of the short across each capacitor swapped in wake_switch, so the short stays closed outside the wake phase | function_typical | held gain 0.00012 at tt (faults check of the last CI run) |
+| sample_caps_half | both sampling capacitors at half their area (12.87 um units in place of 18.2 um), in the drawing and the schematic | noise | 99.5 to 109.0 uV, 103.9 uV at tt (faults check of the last CI run) |
 | sync_one_stage | one stage of th_ctrl's PD synchroniser left out | logic_bench | 15272 failures (`make logic` on a patched copy) |
-| tie_strip | the substrate tie strip under the N bootstrap switch's logic NMOS left out of th_core, its metal kept | the kit's DRC (LU.b) and layout/rules.py | LU.b on 8 N+ areas, 28.6 um from a tie (th_core configuration) |
+| tie_strip | the substrate tie strip under the N bootstrap switch's logic NMOS left out of th_core, its metal kept | the kit's DRC (LU.b) and layout/rules.py | LU.b on 8 N+ areas, 28.6 um from a tie (th_core configuration of the last CI run) |
 
-In the faults check of the run above, the macro's configuration caught 3 of its 4 faults, cmp_out_of_reset being the listed miss, and th_core's caught its layout fault, counted once for the kit's DRC and once for layout/rules.py. wake_short_gates_swapped is judged on function_typical, the function bench at tt alone, and was caught there with a held gain of 0.00016. The th_core configuration ended in SIGNOFF PASS. The macro's ended in SIGNOFF OPEN with 15 of its 16 rows met, the stress row recorded as out of reach.
+In the faults check of the run above, the macro's configuration caught 3 of its 4 faults, cmp_out_of_reset being the listed miss, and th_core's caught its layout fault, counted once for the kit's DRC and once for layout/rules.py. wake_short_gates_swapped is judged on function_typical, the function bench at tt alone. sample_caps_half is rebuilt by `make layout_caps` in signoff's copy, so the macro's benches simulate the halved units extracted. The th_core and sample_caps configurations ended in SIGNOFF PASS. The macro's ended in SIGNOFF OPEN with 15 of its 16 rows met, the stress row recorded as out of reach.
 
 ## Drawn core
 
@@ -154,13 +155,13 @@ layout/sample_caps.py draws the two 2 pF capacitors as four cap_cmim units of 18
 
 ## Block runs
 
-The block runs behind the design review are outside signoff's rows. `make blocks` runs each at the four corners and `make crossings` at the crossings of the specification's ranges (ss at -40 C with best-case passives, and ff at 125 C and 1.08 V), with the simulator options of the signoff configuration. core_ron drives the extracted th_core (benches/blocks/core.toml), and every other block run is schematic. The figures are from `make blocks` and `make crossings` run after the last CI run, on the same commit.
+The block runs behind the design review are outside signoff's rows. `make blocks` runs each at the four corners and `make crossings` at the crossings of the specification's ranges (ss at -40 C with best-case passives, and ff at 125 C and 1.08 V), with the simulator options of the signoff configuration. core_ron drives the extracted th_core (benches/blocks/core.toml), and every other block run is schematic. The figures are from the runs of `make blocks` and `make crossings` on 7875193, the commit of the last CI run, each bench and corner run on its own (`signoff sim ... -j 1`, eight at once).
 
 | block run | budget | tt | slow | cold | fast |
 |---|---|---|---|---|---|
-| bootstrap Ron, largest from 0.3 to 0.9 V (core_ron, extracted) | 40 ohm or less | 21.9 ohm | 33.9 ohm | 29.8 ohm | 16.8 ohm |
-| bootstrap Ron spread about its mean (core_ron, extracted) | 15 % or less | 8.8 % | 10.0 % | 13.8 % | 7.4 % |
-| bootstrap boost efficiency at 0.6 V (core_ron, extracted) | 0.90 to 0.94 | 0.924 | 0.931 | 0.935 | 0.911 |
+| bootstrap Ron, largest from 0.3 to 0.9 V (core_ron, extracted) | 40 ohm or less | 21.5 ohm | 33.2 ohm | 29.3 ohm | 16.4 ohm |
+| bootstrap Ron spread about its mean (core_ron, extracted) | 15 % or less | 8.6 % | 9.8 % | 13.6 % | 7.1 % |
+| bootstrap boost efficiency at 0.6 V (core_ron, extracted) | 0.90 to 0.94 | 0.933 | 0.939 | 0.940 | 0.924 |
 | bootstrap boost efficiency at 0.6 V (ron, schematic) | | 0.936 | 0.943 | 0.945 | 0.925 |
 | cascode Vds during turn-off, input at 0.9 V (turnoff) | 1.35 V or less | 0.83 V | 0.81 V | 0.82 V | 0.81 V |
 | gate to input or output during a 0.6 V input step in track (turnoff) | 1.35 V or less | 1.21 V | 1.14 V | 1.13 V | 1.29 V |
@@ -184,11 +185,11 @@ The block runs behind the design review are outside signoff's rows. `make blocks
 | nand2_1 output peak (kit_cells) | 1.35 V | 1.357 V | 1.364 V | 1.398 V | 1.350 V |
 | and2_1 output peak (kit_cells) | 1.35 V | 1.386 V | 1.384 V | 1.434 V | 1.379 V |
 
-The efficiency budget is held on the drawn core, which is what every whole-macro bench simulates. The schematic reads 0.008 to 0.012 higher, without the wiring of the boosted nodes, and passes 0.94 at slow and cold. At the start of track the discharge path of the bootstrap switch stays on for a moment while the pass device charges the gate, and the charge it takes is part of the efficiency, so the boost capacitor (33.5 um a side) and the discharge stage are sized together on the extracted core.
+The efficiency budget is held on the drawn core, which is what every whole-macro bench simulates. The schematic reads 0.001 to 0.005 higher, without the wiring of the boosted nodes, and passes 0.94 at slow and cold. The hand-drawn core carries less wiring on its boosted nodes than the channel-wired one, so the extracted efficiency rose by 0.005 to 0.013 and stands at 0.9398 at cold, just inside the budget. At the start of track the discharge path of the bootstrap switch stays on for a moment while the pass device charges the gate, and the charge it takes is part of the efficiency, so the boost capacitor (33.5 um a side) and the discharge stage are sized together on the extracted core.
 
 kit_cells holds sg13g2_dfrbpq_1 and sg13g2_dlhq_1 alone with RESET_B high, clean 100 ps edges on CLK and D through 50 ohm, and unloaded sg13g2_nand2_1 and sg13g2_and2_1. Its supply is fixed at the stress row's 1.32 V whatever the corner's vdd, and the corner sets process, passives and temperature. clock_phases starts from zero (uic) with PD high, because th_ctrl's flops without reset give no unique operating point.
 
-At both crossings every block run met its budget. At ss, 1.08 V and -40 C with best-case passives the extracted bootstrap Ron spread is 14.96 % with an efficiency of 0.922, the top switch measures 132.7 ohm and its gate lies 0.28 V below VCM 0.3 ns after phi1e, and the short and ties settle with RC/2 of 0.225 ns. At ff, 1.08 V and 125 C the extracted spread is 8.4 % with an efficiency of 0.902, the top switch measures 78.5 ohm and its gate lies 0.59 V below VCM, and the phi2 gap is 2.53 ns. Every phase window of clock_phases was met at both crossings, and phi2 rises 3.28 ns after phi1 at the slow-and-cold crossing.
+At both crossings every block run met its budget. At ss, 1.08 V and -40 C with best-case passives the extracted bootstrap Ron spread is 14.63 % with an efficiency of 0.928, the top switch measures 132.7 ohm and its gate lies 0.28 V below VCM 0.3 ns after phi1e, and the short and ties settle with RC/2 of 0.225 ns. At ff, 1.08 V and 125 C the extracted spread is 7.9 % with an efficiency of 0.919, the top switch measures 78.5 ohm and its gate lies 0.59 V below VCM, and the phi2 gap is 2.53 ns. Every phase window of clock_phases was met at both crossings, and phi2 rises 3.28 ns after phi1 at the slow-and-cold crossing.
 
 ## Model
 
@@ -200,16 +201,16 @@ With the top switch opening at phi1e, the top plates no longer follow the bottom
 
 | figure of the model bench at tt | value |
 |---|---|
-| model.sfdr_error_db | 2.18 dB |
-| transistor record at trtol = 0.1: SFDR, HD3, SNDR | 108.2 dBc, -108.2 dBc, 108.0 dB |
-| model: SFDR, HD3 | 110.4 dBc, -110.4 dBc |
-| model HD3 of each mechanism alone: top-plate load, charge after the sampling edge, switch, injected charge, feedthrough | -111.4, -114.6, -115.2, -147.2, -224.8 dBc |
+| model.sfdr_error_db | 2.19 dB |
+| transistor record at trtol = 0.1: SFDR, HD3, SNDR | 108.5 dBc, -108.5 dBc, 108.4 dB |
+| model: SFDR, HD3 | 110.7 dBc, -110.7 dBc |
+| model HD3 of each mechanism alone: top-plate load, charge after the sampling edge, switch, injected charge, feedthrough | -111.7, -116.8, -116.2, -174.8, -225.9 dBc |
 | model.sndr_jitter_db, 4096 points, 1983 cycles, 200 fs rms | 75.7 dB |
-| model noise (2kT/Cs at 27 C) | 63.6 uV rms |
-| held gain, boost efficiency | 0.981, 0.923 |
-| composed Ron against the Ron measured in th_core | within 0.57 % |
+| model noise (2kT/Cs at 27 C) | 63.5 uV rms |
+| held gain, boost efficiency | 0.971, 0.932 |
+| composed Ron against the Ron measured in th_core | within 0.55 % |
 
-These figures are from the model bench of the last CI run, which took 19 minutes of wall time, most of it the transistor record. The model lies 2.18 dB above the transistors' SFDR, within the 3 dB of the row. The record's own error is not yet shown at this HD3. A rerun of the same record at ten times tighter tolerances (reltol 1e-5, abstol 1e-13, vntol 1e-7, chgtol 1e-15, trtol 0.01, ngspice on the deck that the model bench wrote in a `signoff run` before the last CI run) stopped on "timestep too small" at 3075 ns, after 58 of the 64 samples and 61 CPU minutes, so it gave no spectrum of the difference. The item stands on the pending list (model_record_tolerance). The model's SFDR against input frequency (doc/sweep_tt.csv) was written from the earlier design and is not yet rerun.
+These figures are from the model bench of the last CI run, which took 20 minutes of wall time, most of it the transistor record. The model lies 2.19 dB above the transistors' SFDR, within the 3 dB of the row. The record's own error is not yet shown at this HD3. A rerun of the same record at ten times tighter tolerances (reltol 1e-5, abstol 1e-13, vntol 1e-7, chgtol 1e-15, trtol 0.01, ngspice on the deck that the model bench wrote in a `signoff run` before the last CI run) stopped on "timestep too small" at 3075 ns, after 58 of the 64 samples and 61 CPU minutes, so it gave no spectrum of the difference. The item stands on the pending list (model_record_tolerance). The model's SFDR against input frequency (doc/sweep_tt.csv) was written by `make sweep` from the parameters of this model bench run, copied from the CI run into build/signoff; it falls from 111.7 dBc at 0.49 MHz to 110.7 dBc at 9.68 MHz, with an SNDR of 75.7 dB throughout.
 
 `make sweep` runs SNDR and SFDR against input frequency on the model at tt from the parameters of the model bench's run, outside CI, and writes doc/sweep_tt.csv, whose first line names its command. `make model` runs the model bench alone at tt with its CPU time.
 
@@ -296,7 +297,7 @@ make plots        # the datasheet's curves from the last signoff run, the block 
 
 The GDS is never committed. DRC, LVS and extraction are judged by `signoff run signoff/th_core.toml` and `signoff run signoff/sample_caps.toml`.
 
-`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints the wall and CPU time of the test command and signoff/pending. The last CI run on 8 cores (clean clone of e5214ad, empty HOME, nothing else running) exited with 0 after 1527 s of wall time (25 minutes) and 9416 s of user and 78 s of system CPU time (158 CPU minutes), within the aim of 30 minutes and 180 CPU minutes. The macro's spec check took 1177 s of it and its faults check 147 s, and the th_core configuration ran beside them. Each of the twelve sfdr records took 230 to 310 s, each of the four stress runs 11 to 12.5 minutes, and the model bench 19 minutes, which with the stress runs sets the wall time. The runs before took 50 minutes and 271 CPU minutes (69ba38e) and 75 minutes and 438 CPU minutes (84074c1).
+`.ci/run` installs what it uses, sets up the Python environment from PyPI and calls `make test`, then prints the wall and CPU time of the test command and signoff/pending. The last CI run on 8 cores (clean clone of 7875193, empty HOME, nothing else running) exited with 0 after 1610 s of wall time (27 minutes) and 10202 s of user and 85 s of system CPU time (171 CPU minutes), within the aim of 30 minutes and 180 CPU minutes. The macro's spec check took 1288 s of it and its faults check 141 s, and the th_core and sample_caps configurations ran beside them (SIGNOFF PASS each). Each of the twelve sfdr records took about 4 to 6 minutes with up to eight runs at once, each of the four stress runs 8 to 11 minutes, and the model bench 20 minutes, which with the stress runs sets the wall time. The sample_caps configuration added its four function records to the CPU time. The runs before took 25 minutes and 158 CPU minutes (e5214ad, channel-wired core, capacitors schematic), 50 minutes and 271 CPU minutes (69ba38e) and 75 minutes and 438 CPU minutes (84074c1).
 
 A CI run of 667ef0a, which differs from e5214ad only in the README, datasheet, design review, design failures, curves, pending list and one comment of the sfdr deck, on two of the machine's cores (`taskset -c 0,1 .ci/run` on a clean clone, empty HOME, so each signoff configuration ran two jobs at once) exited with 0 after 3925 s of wall time (65 minutes) and 7569 s of user and 59 s of system CPU time (127 CPU minutes), inside CI's limit of 120 minutes by 55 minutes, with every figure equal to those of the 8-core run. Its macro spec check took 3553 s. The other six cores were idle, so their share of the cache was free, and a machine of two cores alone may be slower. The same run of a4afa11, at reltol 1e-4 and with the configurations one after the other, had taken 107 minutes and 208 CPU minutes.
 

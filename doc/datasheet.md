@@ -40,28 +40,28 @@ READY      _____________________________________________________________________
 
 ## Specification
 
-Every figure below comes from the last CI run on 8 cores (`.ci/run` on a clean clone of e5214ad, th_core and macro configurations at once), except where the table names another run. SFDR, step settling and pedestal are read on the sampling network (clock_gen, th_core, the sampling capacitors, the comparator and the open wake switch, clocked through th_ctrl's clock gate cells), the other rows on the whole macro. In that run th_core is its extracted layout (capacitance only), and every other block is schematic with estimated wire loads, th_ctrl being written from its routed netlist with the wire loads of its extraction. A range covers the corners of the row: tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C, worst-case passives), cold (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, -40 C, best-case passives).
+Every figure below comes from the last CI run on 8 cores (`.ci/run` on a clean clone of 7875193, th_core, sample_caps and macro configurations at once), except where the table names another run. SFDR, step settling and pedestal are read on the sampling network (clock_gen, th_core, the sampling capacitors, the comparator and the open wake switch, clocked through th_ctrl's clock gate cells), the other rows on the whole macro. In that run th_core and sample_caps are their extracted layouts (capacitance only), th_ctrl is written from its routed netlist with the wire loads of its extraction, and clock_gen, the wake switch and cmp_input are schematic, with estimated loads for the wiring between the blocks. A range covers the corners of the row: tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C, worst-case passives), cold (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, -40 C, best-case passives).
 
 | parameter | condition | limit | figure | source |
 |---|---|---|---|---|
-| held gain (held over minus input differential) | low-frequency staircase, every corner | 0.9 to 1.0 | 0.9790 to 0.9826 | extracted core |
-| SFDR | 1.1 Vpp at 9.6875 MHz (31/64 of fs), 64 held samples, every corner | 70 dBc or more | 91.1 dBc at slow, 94.6 at cold, 104.6 at fast, 109.1 at tt; the record's own error lies under its SNDR of 81.8 to 101.8 dB | extracted core |
-| SFDR with mismatch | the same, 8 fixed-seed mismatch samples at tt | 70 dBc or more | 95.0 to 108.8 dBc | extracted core |
-| SFDR, stretch | the same at tt | 76 dBc or more | 109.1 dBc | extracted core |
-| motion of the held differential over a hold | from 3 ns after phi2 rises to the end of hold, the same record, every corner | 73 uV or less | 1.7 to 19.0 uV (4.0 to 83.7 uV over the mismatch samples, one of them beyond 73 uV) | extracted core |
-| track-mode noise, differential | across both sampling capacitors, 125 C, every corner | 85 uV rms or less | 71.1 to 78.2 uV rms | .noise estimate, extracted core |
-| step settling | held value after a full-scale differential step against its long-track value | 146 uV or less | 3.1 to 4.7 uV | extracted core |
-| wake | third sample after PD falls, 0.5 V differential DC input | 146 uV or less | 0.17 to 1.44 uV | extracted core |
-| overstress | Vgs, Vgd, Vds and off gate to bulk of every device, 1.32 V, every corner | 1.35 V or less | 1.566 to 1.652 V (kit cells of th_ctrl), 1.412 to 1.438 V (hand-written devices) | extracted core, transistors; not met |
-| supply power | 20 MS/s, tt | 150 uW or less | 95.8 uW | extracted core, transistors |
+| held gain (held over minus input differential) | low-frequency staircase, every corner | 0.9 to 1.0 | 0.9657 to 0.9715 | extracted core and capacitors |
+| SFDR | 1.1 Vpp at 9.6875 MHz (31/64 of fs), 64 held samples, every corner | 70 dBc or more | 83.7 dBc at cold, 97.2 at fast, 100.1 at tt, 105.4 at slow; the record's own error lies under its SNDR of 73.0 to 105.4 dB, and the same records at trtol 0.3 read 102.3 to 107.6 dBc | extracted core and capacitors |
+| SFDR with mismatch | the same, 8 fixed-seed mismatch samples at tt | 70 dBc or more | 96.1 to 107.7 dBc | extracted core and capacitors |
+| SFDR, stretch | the same at tt | 76 dBc or more | 100.1 dBc | extracted core and capacitors |
+| motion of the held differential over a hold | from 3 ns after phi2 rises to the end of hold, the same record, every corner | 73 uV or less | 0.9 to 16.2 uV (8.3 to 122.6 uV over the mismatch samples, one of them beyond 73 uV) | extracted core and capacitors |
+| track-mode noise, differential | across both sampling capacitors, 125 C, every corner | 85 uV rms or less | 71.2 to 78.1 uV rms | .noise estimate, extracted core and capacitors |
+| step settling | held value after a full-scale differential step against its long-track value | 146 uV or less | 2.1 to 3.9 uV | extracted core and capacitors |
+| wake | third sample after PD falls, 0.5 V differential DC input | 146 uV or less | 1.35 to 7.69 uV | extracted core and capacitors |
+| overstress | Vgs, Vgd, Vds and off gate to bulk of every device, 1.32 V, every corner | 1.35 V or less | 1.570 to 1.647 V (kit cells of th_ctrl), 1.372 to 1.398 V (hand-written devices, clock_gen), 1.356 to 1.361 V (th_core) | extracted core and capacitors, transistors; not met |
+| supply power | 20 MS/s, tt | 150 uW or less | 65.1 uW | extracted core and capacitors, transistors |
 | power-down current | PD high, CLK running, fast corner at 125 C | 5 uA or less | 3.84 uA | transistors, routed th_ctrl |
-| pedestal, differential, untrimmed | DC input, 8 fixed-seed mismatch samples at tt | reported | mean plus three sigma 118.8 uV (mean 11.1 uV, sigma 35.9 uV) | extracted core |
-| model against transistors | SFDR of the same 64-sample record at tt | 3 dB or less | 2.18 dB (model 110.4 dBc, transistors 108.2 dBc at trtol = 0.1) | model and extracted core |
+| pedestal, differential, untrimmed | DC input, 8 fixed-seed mismatch samples at tt | reported | mean plus three sigma 72.8 uV, mean minus three sigma -99.0 uV (mean -13.1 uV, sigma 28.6 uV) | extracted core and capacitors |
+| model against transistors | SFDR of the same 64-sample record at tt | 3 dB or less | 2.19 dB (model 110.7 dBc, transistors 108.5 dBc at trtol = 0.1) | model and extracted core and capacitors |
 | SNDR with 200 fs rms jitter, stretch | 4096 points near 31/64 of fs, tt, no quantization | 72 dB or more | 75.7 dB | model |
-| READY | after PD falls, benches' PD release | | 363 ns | extracted core |
-| hold common mode of the top plates | | | 0.587 to 0.592 V | extracted core |
+| READY | after PD falls, benches' PD release | | 363 ns | extracted core and capacitors |
+| hold common mode of the top plates | | | 0.588 to 0.592 V | extracted core and capacitors |
 
-The overstress row is not met. The kit's standard cells of th_ctrl overshoot inside their stacks by themselves, which is recorded as out of reach, and the hand-written devices reach 1.412 to 1.438 V in the stress deck's PD timing cases, the worst in the top switch's late inverter. Both stand on the project's pending list with their analysis. The macro recovers from every PD case of the stress deck at every corner.
+The overstress row is not met. The kit's standard cells of th_ctrl overshoot inside their stacks by themselves, which is recorded as out of reach, and the hand-written devices reach 1.372 to 1.398 V in the stress deck's PD timing cases, the worst in clock_gen's track_b inverter when PD rises or falls near a rising CLK edge, while th_core's own devices stay at 1.361 V or less. Both stand on the project's pending list with their analysis. The SFDR record at the cold corner carries a numerical error of its own, 3 dB under the row, which is also on that list. The macro recovers from every PD case of the stress deck at every corner.
 
 ## Curves
 
@@ -69,11 +69,11 @@ The curves are written by `make plots` (scripts/plots.py) from the logs of the s
 
 ![Spectrum of the held samples](spectrum_tt.png)
 
-The spectrum of the 64 held samples of the sfdr row at tt, 1.1 Vpp at 9.6875 MHz, th_core extracted.
+The spectrum of the 64 held samples of the sfdr row at tt, 1.1 Vpp at 9.6875 MHz, th_core and sample_caps extracted.
 
 ![SFDR and SNDR against input frequency](sweep_tt.png)
 
-SFDR and SNDR of the model at tt against input frequency (`make sweep`), with the transistors' SFDR at 31/64 of fs at the four corners from the sfdr records of the run above, whose own error lies under their SNDR of 81.8 to 101.8 dB, so that the spread of the corner points is mostly the records' scatter. The model's SNDR includes kT/C noise and 200 fs rms of aperture jitter, with no quantization.
+SFDR and SNDR of the model at tt against input frequency (`make sweep`), with the transistors' SFDR at 31/64 of fs at the four corners from the sfdr records of the run above, whose own error lies under their SNDR of 73.0 to 105.4 dB, so that the spread of the corner points is mostly the records' scatter. The cold point (83.7 dBc) is the record's own error, and the same record at trtol 0.3 reads 102.3 dBc. The model's parameters are those of the model bench of the same run (`make sweep`). The model's SNDR includes kT/C noise and 200 fs rms of aperture jitter, with no quantization.
 
 ![Ron of the bootstrap switch against input](ron_corners.png)
 
@@ -85,6 +85,18 @@ Error of the bottom-plate differential after a full-scale differential step at t
 
 ![th_core layout](th_core_layout.png)
 
+th_core, the switches, drawn by hand placement (layout/th_core.py).
+
+![sample_caps layout](sample_caps_layout.png)
+
+sample_caps, the two sampling capacitors as four units a side in one common-centroid row inside a ring of dummy units (layout/sample_caps.py).
+
 ## Area
 
-th_core, the drawn core of the switches, measures 462.8 um x 77.7 um (35969 um2, th_core configuration of the run above). It passes the kit's KLayout DRC with no error and netgen LVS with a match, and its own LU.b and wide-metal spacing script with no violation. The sampling capacitors, clock_gen, the wake switch and cmp_input are not drawn yet. th_ctrl, routed by the stock OpenROAD flow, sits in a 140 um x 140 um die with a 100 um core, set by the power ring.
+| block | size | wiring | run |
+|---|---|---|---|
+| th_core, the switches | 145.3 um x 79.3 um, 11539 um2 | 383.0 fF | th_core configuration of the CI run of 7875193 |
+| sample_caps, the sampling capacitors | 226.0 um x 87.2 um, 19726 um2 | 100.8 fF | sample_caps configuration of the CI run of 7875193 |
+| th_ctrl, routed by the stock OpenROAD flow | 140 um x 140 um die, 100 um core, set by the power ring | | flow run |
+
+Both drawn blocks pass the kit's KLayout DRC with no error and netgen LVS with a match, and the project's own LU.b and wide-metal spacing script with no violation. clock_gen, the wake switch and cmp_input are not drawn yet.
