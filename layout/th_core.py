@@ -2,9 +2,9 @@ import math
 
 import gdstk
 
-from kit import (ACTIV, BUILD, CONT, GATPOLY, LABEL_METAL3, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1,
-                 TOPVIA1, VIA1, VIA2, VIA3, VIA4, cap_variant, flatten, generate_pcells, micron_text, microns,
-                 mos_variant, parse_subcircuits, tap_variant)
+from kit import (ACTIV, BUILD, CONT, GATPOLY, LABEL_METAL1, LABEL_METAL2, LABEL_METAL3, METAL1, METAL2, METAL3, METAL4,
+                 METAL5, NWELL, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, cap_variant, flatten, generate_pcells,
+                 micron_text, microns, mos_variant, parse_subcircuits, tap_variant)
 
 SCHEMATICS = ["cells/th_core.sp", "cells/bootstrap_switch.sp", "cells/top_switch.sp", "cells/hold_switch.sp"]
 
@@ -592,9 +592,6 @@ def top_switch(drawing, device, pair_device):
     d.column(1.02, lanes[0], narrow=True)
     return {"pins": pins, "vcm_lane": lanes[0], "pair_x": xs[-1]}
 
-
-LABEL_METAL1 = (8, 25)
-LABEL_METAL2 = (10, 25)
 
 # the two top-plate switches drawn as one interdigitated device
 INTERDIGITATED = ("Xmain_p", "Xmain_n")

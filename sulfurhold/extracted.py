@@ -157,7 +157,7 @@ def mismatch_pct(first, second):
 
 
 def bounds(couplings):
-    """(ratio to its bound, figures, bound) of every bound, the worst first."""
+    """(ratio to its bound, figures, bound) of every bound."""
     rows = []
 
     def pair(aggressor, victim, limit):
@@ -194,7 +194,7 @@ def bounds(couplings):
             rows.append((farads / LOGIC_AF, f"C({node},{worst}) {farads:.1f} aF",
                          f"at most {LOGIC_AF:g} aF"))
 
-    return sorted(rows, key=lambda row: -row[0])
+    return rows
 
 
 def mim(words):
@@ -257,12 +257,14 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    for ratio, figures, limit in sorted(rows, key=lambda row: -row[0]):
+    # the worst first, in proportion to its bound
+    rows = sorted(rows, key=lambda row: -row[0])
+    for ratio, figures, limit in rows:
         print(f"{'missed' if ratio > 1 else 'met':6}  {figures} ({limit})")
     for note in notes:
         print(f"{'note':6}  {note}")
     missed = sum(ratio > 1 for ratio, _figures, _limit in rows)
-    _ratio, worst, limit = max(rows, key=lambda row: row[0])
+    _ratio, worst, limit = rows[0]
     if missed:
         print(f"match: {missed} of {len(rows)} bounds missed, worst {worst} ({limit})")
     else:
