@@ -157,7 +157,7 @@ The landed design, with th_core extracted, th_ctrl routed and the model in place
      - In hold the off main switch couples its input into its bottom plate through 1.5 to 1.9 fF, and only the hold short holds the plates together, so the held differential moved by 174, 289, 465 and 92 uV over a hold (tt, slow, cold, fast) with 1.1 Vpp at 31/64 of fs. No row saw it.
      - blocks the SAR
      - Each bootstrap switch carries an off copy of its main device from the other input to its own plate, gate at VSS, so the two couplings cancel in the difference, and the short is about twice as wide. The sfdr bench prints the largest motion of the held differential from 3 ns after phi2 rises to the read instant (sfdr.hold_drift_uv).
-     - sfdr.hold_drift_uv at every corner, bounded at 73 uV by ``make budgets`` (0.9 to 16.2 uV in the last CI run, 8.3 to 122.6 uV over the mismatch samples, pending as hold_drift_mismatch); tests of its measurement in tests/test_held.py
+     - sfdr.hold_drift_uv at every corner, bounded at 73 uV by ``make budgets`` (0.9 to 16.2 uV in the last CI run, 8.3 to 122.6 uV over the mismatch samples at tt, pending as hold_drift_mismatch); tests of its measurement in tests/test_held.py
    * - 18
      - The hand-written devices reached 1.366 to 1.368 V on the extracted core, kicked at the start of track when the boosted gate and the input link rose 0.8 V in about 150 ps. About 0.9 pF of cap_cmim edge loads only hid such overshoot, at about 26 uW.
      - risks stress

@@ -48,6 +48,8 @@ wake_short closes a switch across each capacitor (BP to TOPP, BN to TOPN), much 
 
 th_ctrl's flops have no reset, so no RESET_B switches inside the kit's flops. The synchroniser is cleared by CLK in power-down. PD holds the clock of the wake and ready count high, and the count is cleared by the edges that come after PD falls and before the synchroniser releases. A PD pulse that ends before the next falling edge of CLK clears nothing and is followed by no wake. PD reaches the count's clock gate through a latch that is shut while CLK is low, so such a pulse also leaves a running wake or ready count where it was.
 
+PD must be high while VDD ramps up and until a falling edge of CLK has passed with VDD up. With PD low from power-up, the synchroniser and the count start in any state, and READY can rise without a wake before it.
+
 | device (cells/wake_switch.sp) | size | figure (block run wake_ron) |
 |---|---|---|
 | short, nmos and pmos on each side | 3 um / 0.26 um each, two fingers, top plate on the shared drain | 10.2 kohm at worst (cold, mid-rail), 1.6 kohm at fast, so 22 ns into 2.2 pF over two periods |
@@ -84,7 +86,7 @@ Every figure below comes from the last CI run on 8 cores (`.ci/run` on a clean c
 
 signoff prints the pedestal row as mean minus and mean plus three sigma. The specification reports mean plus three sigma, 72.8 uV, and with the mean below zero the larger magnitude is the lower end, 99.0 uV. The hold common mode of the top plates (function.hold_cm_v) is 0.590 V at tt, 0.592 V at slow, 0.589 V at cold and 0.588 V at fast, and READY rises 363 ns after PD falls at every corner.
 
-The held differential stays still through the hold. The sfdr bench prints its largest motion over a hold, from 3 ns after phi2 rises to the instant the sample is read (sfdr.hold_drift_uv), and `make budgets` bounds it at 73 uV at every corner. It reads 3.4, 6.4, 16.2 and 0.9 uV at tt, slow, cold and fast, against 174, 289, 465 and 92 uV before each bootstrap switch carried its feedthrough dummy, and 8.3 to 122.6 uV over the eight mismatch samples, where the dummies' mismatch sets what remains. One mismatch sample (122.6 uV, sample 4) lies beyond the 73 uV that the corners are held to, and stands on the pending list (hold_drift_mismatch). The mismatch draws follow the devices of the extracted netlist, so they are not the same draws as in the runs of the channel-wired core.
+Without mismatch, the held differential stays still through the hold. The sfdr bench prints its largest motion over a hold, from 3 ns after phi2 rises to the instant the sample is read (sfdr.hold_drift_uv), and `make budgets` bounds it at 73 uV at every corner. It reads 3.4, 6.4, 16.2 and 0.9 uV at tt, slow, cold and fast, against 174, 289, 465 and 92 uV before each bootstrap switch carried its feedthrough dummy, and 8.3 to 122.6 uV over the eight mismatch samples at tt, where the dummies' mismatch sets what remains. One mismatch sample (122.6 uV, sample 4) lies beyond the 73 uV that the corners are held to, and stands on the pending list (hold_drift_mismatch). The mismatch draws follow the devices of the extracted netlist, so they are not the same draws as in the runs of the channel-wired core.
 
 With the top switch opening at phi1e, HD3 fell from -91.0 to -107.6 dBc at fast (CI run of 69ba38e, reltol 1e-4), near the numerical floor of the transient run. The sfdr deck runs at reltol 1e-3, where the rest of the benches keep the configuration's 1e-4, at about half the CPU time. Its own error, which the SNDR that it reads bounds in a run with no noise, lay 11.8 dB or more under the row's 70 dBc with the channel-wired core. With the hand-drawn core it lies 3.0 dB under the row at cold (SNDR 73.0 dB, with single held samples off by up to 505 uV while their holds stay flat) and 15.7 dB or more at the other corners (SNDR 91.6 at tt, 105.4 at slow and 88.9 dB at fast), so the row is met at every corner but the cold figure shows the record, not the circuit. The same cold record at reltol 1e-4 reads SFDR 102.4 dBc with SNDR 92.4 dB, and at reltol 1e-3 with trtol 0.3 the four corner records read SFDR 107.6, 103.0, 102.3 and 107.6 dBc at tt, slow, cold and fast, with SNDR 95.6 to 102.9 dB (ngspice on copies of the CI run's decks, five at once). Those settings cost about twice the CPU time of the twelve records, which the CI budget of 180 CPU minutes does not hold beside the 171 used, so the row's record stays at reltol 1e-3 and the item stands on the pending list (sfdr_record_error). `make tolerance` runs the tt sfdr record as signed off and again at tighter tolerances (benches/blocks/tolerance.toml: reltol 1e-5, abstol 1e-13, vntol 1e-7, chgtol 1e-15, trtol 0.7, written after the deck's own reltol by sulfurhold/tight_record.py), and reads the spectrum of the difference of the two sets of held samples with sulfurhold/tolerance.py. Its run of 2026-12-25 on the earlier design gave the largest spur of the difference at -108.6 dBc (the HD3 bin). It was not rerun on this design. The model bench runs its own transistor record at reltol 1e-4 and trtol 0.1.
 

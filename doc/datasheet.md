@@ -10,7 +10,7 @@ SULFUR-HOLD is a differential bottom-plate track-and-hold for the input of a 12-
 | INP, INN | analog in | 0.6 V common mode, 1.2 Vpp differential full scale | driven through 50 ohm each |
 | VCM | analog in | 0.6 V | common mode of the top plates in track and of the bottom plates in hold |
 | CLK | digital in | 20 MHz, 50 % duty | high for track, the falling edge samples |
-| PD | digital in | static, active high, asynchronous | power-down |
+| PD | digital in | static, active high, asynchronous | power-down. PD must be high while VDD ramps up and until a falling edge of CLK has passed with VDD up, because th_ctrl's flops have no reset. With PD low from power-up, READY can rise without a wake. |
 | TOPP, TOPN | analog out | VCM plus or minus half the held differential | top plates, holding minus the sampled differential times Cs/(Cs+Cp) |
 | READY | digital out | | high from the third held sample after PD falls |
 
@@ -18,7 +18,7 @@ SULFUR-HOLD is a differential bottom-plate track-and-hold for the input of a 12-
 
 **Track (CLK high).** The bootstrapped switches join INP and INN to the bottom plates BP and BN, and the top switches hold TOPP and TOPN at VCM. The boosted gates sit about VDD above the input, so the on-resistance hardly changes with the signal.
 
-**Hold (CLK low).** phi1e falls 0.2 to 1.0 ns after CLK and opens the top switches, which is the sampling instant. Their shared gate is discharged to VSS at once, and lies at least 0.2 V below VCM 0.3 ns after phi1e begins to fall. phi1 follows 0.3 to 1.5 ns later and opens the bootstrapped switches. phi2 rises once both boosted gates are below 0.3 V and closes the bottom-plate short and its ties to VCM. The held differential is then available on TOPP and TOPN until CLK rises, and phi2 falls at least 0.3 ns before the next track phase begins. An off copy of each main switch from the other input cancels the feedthrough of the open switches, so the held differential stays still through the hold while the input moves.
+**Hold (CLK low).** phi1e falls 0.2 to 1.0 ns after CLK and opens the top switches, which is the sampling instant. Their shared gate is discharged to VSS at once, and lies at least 0.2 V below VCM 0.3 ns after phi1e begins to fall. phi1 follows 0.3 to 1.5 ns later and opens the bootstrapped switches. phi2 rises once both boosted gates are below 0.3 V and closes the bottom-plate short and its ties to VCM. The held differential is then available on TOPP and TOPN until CLK rises, and phi2 falls at least 0.3 ns before the next track phase begins. An off copy of each main switch from the other input cancels the feedthrough of the open switches, so in the records without mismatch the held differential stays still through the hold while the input moves. The dummies' mismatch leaves a motion of its own, given in the Specification table.
 
 **Power-down (PD high).** PD forces every phase low at once and gates the clock, so every switch is open and the boost capacitors stay charged. CLK may keep running.
 
@@ -48,7 +48,7 @@ Every figure below comes from the last CI run on 8 cores (`.ci/run` on a clean c
 | SFDR | 1.1 Vpp at 9.6875 MHz (31/64 of fs), 64 held samples, every corner | 70 dBc or more | 83.7 dBc at cold, 97.2 at fast, 100.1 at tt, 105.4 at slow; the record's own error lies under its SNDR of 73.0 to 105.4 dB, and the same records at trtol 0.3 read 102.3 to 107.6 dBc | extracted core and capacitors |
 | SFDR with mismatch | the same, 8 fixed-seed mismatch samples at tt | 70 dBc or more | 96.1 to 107.7 dBc | extracted core and capacitors |
 | SFDR, stretch | the same at tt | 76 dBc or more | 100.1 dBc | extracted core and capacitors |
-| motion of the held differential over a hold | from 3 ns after phi2 rises to the end of hold, the same record, every corner | 73 uV or less | 0.9 to 16.2 uV (8.3 to 122.6 uV over the mismatch samples, one of them beyond 73 uV) | extracted core and capacitors |
+| motion of the held differential over a hold | from 3 ns after phi2 rises to the end of hold, the same record, every corner | 73 uV or less | 0.9 to 16.2 uV (8.3 to 122.6 uV over the mismatch samples at tt, one of them beyond 73 uV). At the cold corner the mismatch samples also fail 73 uV, by more than at tt. | extracted core and capacitors |
 | track-mode noise, differential | across both sampling capacitors, 125 C, every corner | 85 uV rms or less | 71.2 to 78.1 uV rms | .noise estimate, extracted core and capacitors |
 | step settling | held value after a full-scale differential step against its long-track value | 146 uV or less | 2.1 to 3.9 uV | extracted core and capacitors |
 | wake | third sample after PD falls, 0.5 V differential DC input | 146 uV or less | 1.35 to 7.69 uV | extracted core and capacitors |
